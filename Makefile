@@ -1,0 +1,60 @@
+# junrect build
+
+PDK ?= ihp-sg13g2
+export PDK
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := multiplier reference por limiter sink mux testif
+CONFIG := signoff/junrect.toml
+
+.SECONDARY:
+
+SCHEMATICS := $(patsubst %,build/schematic/%.spice,$(CELLS))
+
+.PHONY: all netlists test sim-% clean
+
+all: netlists
+
+# Netlist each leaf cell, then add estimated wire loads
+netlists: $(SCHEMATICS)
+
+build/netlist/%.spice: cells/%.sch cells/%.sym
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x -r --rcfile $(XSCHEMRC) --tcl "set top_is_subckt 1" -o build/netlist $< >build/netlist/$*.log 2>&1
+	@test -s $@ || { cat build/netlist/$*.log; exit 1; }
+
+build/schematic/%.spice: build/netlist/%.spice scripts/wireload.py
+	@mkdir -p build/schematic
+	$(PYTHON) scripts/wireload.py $< $@
+
+# Python tests, then the sign-off of every configuration
+test: netlists
+	$(PYTHON) -m pytest -q tests
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+# One bench at the typical corner, while designing
+sim-%: netlists
+	signoff sim $(CONFIG) $* --corner tt
+
+clean:
+	rm -rf build
+
+# Recorded runs, too long for CI
+.PHONY: model-params preset-check
+RECORDS := doc/records
+
+# Fit the DTMOS diode at each corner (writes model/dtmos_params.json)
+model-params:
+	$(PYTHON) scripts/fit_dtmos.py
+
+# rf_m15dbm from presets 100 mV above and below the model's, at tt
+preset-check: netlists
+	@mkdir -p $(RECORDS)
+	@for offset in 0.1 -0.1; do \
+	  echo "== start offset $$offset V"; \
+	  RF_START_OFFSET=$$offset signoff sim $(CONFIG) rf_m15dbm --corner tt | grep "^rf_m15dbm tt"; \
+	done | tee $(RECORDS)/preset_check.txt

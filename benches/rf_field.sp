@@ -1,0 +1,26 @@
+junrect from RF in field mode
+.include $ROOT/spice/junrect.spice
+.include $ROOT/spice/lmatch.spice
+
+* Available power and carrier
+.param pin_dbm=-15
+.param fc=915meg
+.param vsrc={2*sqrt(2*50*1e-3*10**(pin_dbm/10))}
+
+* 50 ohm source through the match
+vsrc src 0 dc 0 sin(0 {vsrc} {fc})
+rsrc src in 50
+xmatch in rf 0 lmatch
+
+* Whole circuit, VDDT and scan pins open on their pull-downs
+xdut rf vl 0 rst_n vddt sclk sdata sload srstn sout iref atest junrect
+
+* Loads: the tag's current, its reset input, the unpowered tester pins
+.param tag_load=2u
+iload vl 0 dc {tag_load}
+crst rst_n 0 10f
+rsout sout 0 1meg
+catest atest 0 2p
+
+.options method=gear reltol=1e-4
+.end

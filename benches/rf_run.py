@@ -1,0 +1,257 @@
+#!/usr/bin/env python3
+"""RF bench with a solved preset"""
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model import design, presets  # noqa: E402
+
+STAGES = 7
+MULTIPLIER = "xdut.xcore.xmult"
+LIMITER = "xdut.xcore.xlim"
+CAP_AREA_F_PER_UM2 = 1.5e-15
+CAP_CORNER = {"wcs": 1.1, "bcs": 0.9, "": 1.0, "typ": 1.0}
+
+# Solver and run limits, by count
+TOLERANCE_NA = 10.0
+MAX_STEPS = 8
+SETTLE_CYCLES = 400
+MEASURE_CYCLES = 100
+POINTS_PER_CYCLE = 40
+MAX_POINTS = 300_000
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def cycle_averages(t, v, period, start, count):
+    """Mean of v over each of count cycles from start (trapezoidal, on exact cycle edges)."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    if t.size < 2 or np.any(np.diff(t) < 0):
+        raise BenchError("waveform has too few points or time runs backwards")
+    edges = start + period * np.arange(count + 1)
+    if edges[0] < t[0] or edges[-1] > t[-1] * (1 + 1e-9):
+        raise BenchError(f"window {edges[0]:.3e}..{edges[-1]:.3e} s lies outside the waveform {t[0]:.3e}..{t[-1]:.3e} s")
+    grid = np.union1d(t[(t > edges[0]) & (t < edges[-1])], edges)
+    values = np.interp(grid, t, v)
+    area = np.concatenate([[0.0], np.cumsum(np.diff(grid) * (values[1:] + values[:-1]) / 2)])
+    at_edges = np.interp(edges, grid, area)
+    return np.diff(at_edges) / period
+
+
+def imbalance_na(averages, period, c_l):
+    """C_L dV_L/dt in nA, from a least-squares slope through the cycle means."""
+    averages = np.asarray(averages, float)
+    if averages.size < 3:
+        raise BenchError("need at least three cycles for a slope")
+    x = np.arange(averages.size) * period
+    slope = np.polyfit(x, averages, 1)[0]
+    return c_l * slope * 1e9
+
+
+def drift_mv(averages):
+    """Last cycle mean less the first, in mV."""
+    averages = np.asarray(averages, float)
+    if averages.size < 2:
+        raise BenchError("need at least two cycles for a drift")
+    return (averages[-1] - averages[0]) * 1e3
+
+
+def secant(x0, f0, x1, f1, limit=0.1):
+    """Next root estimate, with the step clipped to limit."""
+    if f1 == f0:
+        step = limit if f1 > 0 else -limit
+    else:
+        step = -f1 * (x1 - x0) / (f1 - f0)
+    return x1 + max(-limit, min(limit, step))
+
+
+def reservoir_farads(netlist_text, cap_corner):
+    """Capacitance of the multiplier's kit capacitors on VL."""
+    body = re.search(r"(?ims)^\.subckt multiplier (\S+) (\S+) (\S+).*?^\.ends", netlist_text)
+    if not body:
+        raise BenchError("no .subckt multiplier in the netlist")
+    vl = body.group(2)
+    total = 0.0
+    for line in body.group(0).splitlines():
+        match = re.match(rf"(?i)x\S+\s+{vl}\s+\S+\s+cap_cmim\s+w=(\S+)\s+l=(\S+)", line.strip())
+        if match:
+            width, length = (float(value) for value in match.groups())
+            total += width * length * 1e12 * CAP_AREA_F_PER_UM2
+    if total == 0:
+        raise BenchError("the multiplier has no capacitor on VL")
+    return total * CAP_CORNER[cap_corner]
+
+
+def shunt_device(netlist_text):
+    """Name of the limiter's widest nMOS from VL to VSS."""
+    body = re.search(r"(?ims)^\.subckt limiter (.*?)$(.*?)^\.ends", netlist_text)
+    if not body:
+        raise BenchError("no .subckt limiter in the netlist")
+    ports = body.group(1).split()
+    vl, vss = ports[0], ports[1]
+    best = None
+    for line in body.group(2).splitlines():
+        words = line.split()
+        if len(words) > 5 and words[5] == "sg13_lv_nmos" and words[1] == vl and words[3] == vss:
+            width = float(re.search(r"w=([\d.e+-]+)u", line).group(1))
+            if best is None or width > best[0]:
+                best = (width, words[0].lower())
+    if best is None:
+        raise BenchError("no nMOS from VL to VSS in the limiter")
+    return best[1]
+
+
+def parse_deck(path, overrides):
+    """Title, body and parameters of a deck, with .param lines overridden by NAME=VALUE."""
+    lines = Path(path).read_text().splitlines()
+    body, params, unused = [], {}, dict(overrides)
+    for line in lines[1:]:
+        if line.strip().lower() == ".end":
+            continue
+        match = re.match(r"\.param (\w+)=(\S+)$", line.strip())
+        if match:
+            name = match.group(1)
+            params[name] = unused.pop(name, match.group(2))
+            line = f".param {name}={params[name]}"
+        body.append(line.replace("$ROOT", str(ROOT)))
+    if unused:
+        raise BenchError(f"the deck has no .param {', '.join(unused)}")
+    return lines[0], body, params
+
+
+def run_ngspice(deck_text, folder, name):
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    started = time.monotonic()
+    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder)
+    seconds = time.monotonic() - started
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"(?mi)^(error|.*simulation interrupted|.*timestep too small)", done.stdout + done.stderr):
+        raise BenchError(f"ngspice failed in {name}; see {folder / (name + '.log')}")
+    rows = re.search(r"No\. of Data Rows\s*:\s*(\d+)", done.stdout)
+    if not rows:
+        raise BenchError(f"ngspice printed no data row count in {name}")
+    points = int(rows.group(1))
+    if points > MAX_POINTS:
+        raise BenchError(f"{name} took {points} time points, over the {MAX_POINTS} limit")
+    return points, seconds
+
+
+def build_deck(title, header, netlist, body, preset, ratios, cycles, period, probes, data_file):
+    nodes = [f"v({MULTIPLIER}.n{k})" for k in range(1, STAGES + 1)]
+    ic = [f".ic v(vl)={preset:.6f}"] + [f".ic {node}={preset * ratio:.6f}" for node, ratio in zip(nodes, ratios)]
+    stop = cycles * period
+    step = period / POINTS_PER_CYCLE
+    control = [
+        ".control", "set num_threads=1", "set filetype=ascii",
+        "save v(vl) v(rst_n) " + " ".join(nodes + probes),
+        f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
+        f"wrdata {data_file} v(vl) v(rst_n) " + " ".join(nodes + probes),
+        ".endc",
+    ]
+    return "\n".join([title, f".include {header}", f".include {netlist}", *body, *ic, *control, ".end", ""])
+
+
+def read_data(path, columns):
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 2 * columns:
+        raise BenchError(f"{path} has {data.shape} values, expected {columns} columns of pairs")
+    return data[:, 0], [data[:, 2 * k + 1] for k in range(columns)]
+
+
+def spice_number(text):
+    """A SPICE value such as 915meg, 2u or -15."""
+    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumkgt]?)\w*", text.strip().lower())
+    if not match:
+        raise BenchError(f"not a number: {text}")
+    scale = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+    return float(match.group(1)) * scale[match.group(2)]
+
+
+def solve(deck_path, bench, overrides, tag="", start_offset=0.0):
+    """Solve the preset of one RF bench, then measure its last hundred cycles.
+    start_offset moves the solver's first preset away from the model's."""
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    netlist_text = Path(netlist).read_text()
+    title, body, params = parse_deck(deck_path, overrides)
+    period = 1.0 / spice_number(params["fc"])
+    c_l = reservoir_farads(netlist_text, os.environ.get("SIGNOFF_CAP", ""))
+    probe = f"@n.{LIMITER}.{shunt_device(netlist_text)}.nsg13_lv_nmos[ids]"
+    print(f"rf_run: {bench}{tag} at {corner}, C_L = {c_l * 1e12:.2f} pF", flush=True)
+
+    # Solve the preset
+    load = spice_number(params["tag_load"]) + spice_number(params.get("code", "0")) * design.SINK_LSB_A
+    start = presets.start(bench, corner, spice_number(params["pin_dbm"]), load)
+    vl, ratios = start + start_offset, [k / (STAGES + 1) for k in range(1, STAGES + 1)]
+    history, total_points, total_seconds = [], 0, 0.0
+    for step in range(MAX_STEPS):
+        name = f"solve{tag}{step}"
+        deck = build_deck(title, header, netlist, body, vl, ratios, SETTLE_CYCLES + MEASURE_CYCLES, period, [], folder / f"{name}.txt")
+        points, seconds = run_ngspice(deck, folder, name)
+        total_points, total_seconds = total_points + points, total_seconds + seconds
+        t, (v_l, _, *stages) = read_data(folder / f"{name}.txt", 2 + STAGES)
+        current = imbalance_na(cycle_averages(t, v_l, period, SETTLE_CYCLES * period, MEASURE_CYCLES), period, c_l)
+        print(f"rf_run: step {step} preset {vl:.4f} V imbalance {current:+.1f} nA ({points} points, {seconds:.1f} s)", flush=True)
+        history.append((vl, current))
+        end = t >= t[-1] - 20 * period
+        ratios = [float(np.mean(stage[end]) / np.mean(v_l[end])) for stage in stages]
+        if abs(current) <= TOLERANCE_NA:
+            break
+        if len(history) == 1:
+            vl = vl + (0.02 if current > 0 else -0.02)
+        else:
+            (x0, f0), (x1, f1) = history[-2], history[-1]
+            vl = secant(x0, f0, x1, f1)
+    else:
+        print(f"rf_run: no preset within {TOLERANCE_NA} nA after {MAX_STEPS} steps", flush=True)
+    vl = min(history, key=lambda pair: abs(pair[1]))[0]
+
+    # Measure the last hundred cycles
+    name = f"final{tag}"
+    deck = build_deck(title, header, netlist, body, vl, ratios, SETTLE_CYCLES + MEASURE_CYCLES, period, [probe], folder / f"{name}.txt")
+    points, seconds = run_ngspice(deck, folder, name)
+    total_points, total_seconds = total_points + points, total_seconds + seconds
+    t, (v_l, rst_n, *rest) = read_data(folder / f"{name}.txt", 3 + STAGES)
+    start_time = SETTLE_CYCLES * period
+    averages = cycle_averages(t, v_l, period, start_time, MEASURE_CYCLES)
+    level = float(np.mean(averages))
+    released = bool(np.min(rst_n[t >= start_time]) > 0.5 * level)
+    print(f"rf_run: {total_points} time points in {total_seconds:.1f} s, {total_points / total_seconds:.0f} points/s", flush=True)
+    return {
+        "vl": level,
+        "vl_ready": level if released else 0.0,
+        "drift_mv": drift_mv(averages),
+        "residual_na": imbalance_na(averages, period, c_l),
+        "shunt_ua": float(np.mean(cycle_averages(t, rest[-1], period, start_time, MEASURE_CYCLES))) * 1e6,
+        "preset_v": vl,
+        "model_start_v": start,
+        "points": total_points,
+        "points_per_s": total_points / total_seconds,
+    }
+
+
+def main(deck_path, bench, overrides):
+    # RF_START_OFFSET moves the first preset for the recorded preset check; sign-off leaves it unset
+    offset = float(os.environ.get("RF_START_OFFSET", "0"))
+    figures = solve(deck_path, bench, overrides, start_offset=offset)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1], sys.argv[2], dict(word.split("=", 1) for word in sys.argv[3:]))
+    except BenchError as error:
+        print(f"rf_run: {error}", file=sys.stderr)
+        sys.exit(1)

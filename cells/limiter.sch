@@ -1,0 +1,130 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 -400 0 0 {name=p1 lab=VL}
+C {iopin.sym} -400 -370 0 0 {name=p2 lab=VSS}
+C {iopin.sym} -400 -340 0 0 {name=p3 lab=VREF}
+C {iopin.sym} -400 -310 0 0 {name=p4 lab=IB}
+C {iopin.sym} -400 -280 0 0 {name=p5 lab=HKOFF}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MB0 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 170 0 1 {name=l6 lab=IB}
+C {lab_pin.sym} 220 230 0 1 {name=l7 lab=VSS}
+C {lab_pin.sym} 180 200 0 0 {name=l8 lab=IB}
+C {lab_pin.sym} 220 200 0 1 {name=l9 lab=VSS}
+T {IB diode: 20 nA from the reference} 160 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 200 0 0 {name=MK1 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 170 0 1 {name=l10 lab=IB}
+C {lab_pin.sym} 520 230 0 1 {name=l11 lab=VSS}
+C {lab_pin.sym} 480 200 0 0 {name=l12 lab=HKOFF}
+C {lab_pin.sym} 520 200 0 1 {name=l13 lab=VSS}
+T {HKOFF stops the bias} 460 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=MB1 l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 170 0 1 {name=l14 lab=PB}
+C {lab_pin.sym} 820 230 0 1 {name=l15 lab=VSS}
+C {lab_pin.sym} 780 200 0 0 {name=l16 lab=IB}
+C {lab_pin.sym} 820 200 0 1 {name=l17 lab=VSS}
+T {1/4 of IB} 760 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 200 0 0 {name=MPB l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 170 0 1 {name=l18 lab=VL}
+C {lab_pin.sym} 1120 230 0 1 {name=l19 lab=PB}
+C {lab_pin.sym} 1080 200 0 0 {name=l20 lab=PB}
+C {lab_pin.sym} 1120 200 0 1 {name=l21 lab=VL}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 200 0 0 {name=MPT l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 170 0 1 {name=l22 lab=VL}
+C {lab_pin.sym} 1420 230 0 1 {name=l23 lab=TAIL}
+C {lab_pin.sym} 1380 200 0 0 {name=l24 lab=PB}
+C {lab_pin.sym} 1420 200 0 1 {name=l25 lab=VL}
+T {tail 10 nA} 1360 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 200 0 0 {name=M1 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 170 0 1 {name=l26 lab=TAIL}
+C {lab_pin.sym} 1720 230 0 1 {name=l27 lab=NA}
+C {lab_pin.sym} 1680 200 0 0 {name=l28 lab=DIV}
+C {lab_pin.sym} 1720 200 0 1 {name=l29 lab=TAIL}
+T {pMOS pair: VREF at 0.4 V is too low for nMOS} 1660 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 450 0 0 {name=M2 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 420 0 1 {name=l30 lab=TAIL}
+C {lab_pin.sym} 220 480 0 1 {name=l31 lab=NB}
+C {lab_pin.sym} 180 450 0 0 {name=l32 lab=VREF}
+C {lab_pin.sym} 220 450 0 1 {name=l33 lab=TAIL}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 450 0 0 {name=M3 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 420 0 1 {name=l34 lab=NA}
+C {lab_pin.sym} 520 480 0 1 {name=l35 lab=VSS}
+C {lab_pin.sym} 480 450 0 0 {name=l36 lab=NA}
+C {lab_pin.sym} 520 450 0 1 {name=l37 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 450 0 0 {name=M4 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 420 0 1 {name=l38 lab=G}
+C {lab_pin.sym} 820 480 0 1 {name=l39 lab=VSS}
+C {lab_pin.sym} 780 450 0 0 {name=l40 lab=NA}
+C {lab_pin.sym} 820 450 0 1 {name=l41 lab=VSS}
+T {output mirrors: G swings to within 0.15 V of either rail} 760 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 450 0 0 {name=M5 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 420 0 1 {name=l42 lab=NB}
+C {lab_pin.sym} 1120 480 0 1 {name=l43 lab=VSS}
+C {lab_pin.sym} 1080 450 0 0 {name=l44 lab=NB}
+C {lab_pin.sym} 1120 450 0 1 {name=l45 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 450 0 0 {name=M6 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 420 0 1 {name=l46 lab=PD}
+C {lab_pin.sym} 1420 480 0 1 {name=l47 lab=VSS}
+C {lab_pin.sym} 1380 450 0 0 {name=l48 lab=NB}
+C {lab_pin.sym} 1420 450 0 1 {name=l49 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 450 0 0 {name=M7 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 420 0 1 {name=l50 lab=VL}
+C {lab_pin.sym} 1720 480 0 1 {name=l51 lab=PD}
+C {lab_pin.sym} 1680 450 0 0 {name=l52 lab=PD}
+C {lab_pin.sym} 1720 450 0 1 {name=l53 lab=VL}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 700 0 0 {name=M8 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 670 0 1 {name=l54 lab=VL}
+C {lab_pin.sym} 220 730 0 1 {name=l55 lab=G}
+C {lab_pin.sym} 180 700 0 0 {name=l56 lab=PD}
+C {lab_pin.sym} 220 700 0 1 {name=l57 lab=VL}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 700 0 0 {name=MD1 l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 670 0 1 {name=l58 lab=VL}
+C {lab_pin.sym} 520 730 0 1 {name=l59 lab=N1}
+C {lab_pin.sym} 480 700 0 0 {name=l60 lab=N1}
+C {lab_pin.sym} 520 700 0 1 {name=l61 lab=VL}
+T {divider: six equal pMOS, own wells, DIV = VL/3} 460 750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 700 0 0 {name=MD2 l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 670 0 1 {name=l62 lab=N1}
+C {lab_pin.sym} 820 730 0 1 {name=l63 lab=N2}
+C {lab_pin.sym} 780 700 0 0 {name=l64 lab=N2}
+C {lab_pin.sym} 820 700 0 1 {name=l65 lab=N1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 700 0 0 {name=MD3 l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 670 0 1 {name=l66 lab=N2}
+C {lab_pin.sym} 1120 730 0 1 {name=l67 lab=N3}
+C {lab_pin.sym} 1080 700 0 0 {name=l68 lab=N3}
+C {lab_pin.sym} 1120 700 0 1 {name=l69 lab=N2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 700 0 0 {name=MD4 l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 670 0 1 {name=l70 lab=N3}
+C {lab_pin.sym} 1420 730 0 1 {name=l71 lab=DIV}
+C {lab_pin.sym} 1380 700 0 0 {name=l72 lab=DIV}
+C {lab_pin.sym} 1420 700 0 1 {name=l73 lab=N3}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 700 0 0 {name=MD5 l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 670 0 1 {name=l74 lab=DIV}
+C {lab_pin.sym} 1720 730 0 1 {name=l75 lab=N5}
+C {lab_pin.sym} 1680 700 0 0 {name=l76 lab=N5}
+C {lab_pin.sym} 1720 700 0 1 {name=l77 lab=DIV}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 950 0 0 {name=MD6 l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 920 0 1 {name=l78 lab=N5}
+C {lab_pin.sym} 220 980 0 1 {name=l79 lab=VSS}
+C {lab_pin.sym} 180 950 0 0 {name=l80 lab=VSS}
+C {lab_pin.sym} 220 950 0 1 {name=l81 lab=N5}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 950 0 0 {name=MS l=0.5u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 920 0 1 {name=l82 lab=VL}
+C {lab_pin.sym} 520 980 0 1 {name=l83 lab=VSS}
+C {lab_pin.sym} 480 950 0 0 {name=l84 lab=G}
+C {lab_pin.sym} 520 950 0 1 {name=l85 lab=VSS}
+T {shunt: 300 uA at ss_cold with G 0.3 V below VL, narrow for leakage at ff_hot} 460 1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 950 0 0 {name=MLK l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 920 0 1 {name=l86 lab=G}
+C {lab_pin.sym} 820 980 0 1 {name=l87 lab=VSS}
+C {lab_pin.sym} 780 950 0 0 {name=l88 lab=VSS}
+C {lab_pin.sym} 820 950 0 1 {name=l89 lab=VSS}
+T {off device: slow leak of G} 760 1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 1250 0 0 {name=CF model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 200 1220 0 0 {name=l90 lab=VL}
+C {lab_pin.sym} 200 1280 0 0 {name=l91 lab=G}
+T {CF: proportional path and clamp before VREF starts} 240 1250 0 0 0.2 0.2 {}
+T {typed out by scripts/schematics/limiter.py; edit the script, not this file} -400 -500 0 0 0.2 0.2 {}

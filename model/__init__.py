@@ -1,0 +1,1 @@
+"""junrect sizing model"""

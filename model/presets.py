@@ -1,0 +1,34 @@
+"""Preset starts for the RF benches"""
+from . import design, match, rectifier
+
+# Bench conditions: available power (dBm) and load current (A)
+BENCHES = {
+    "rf_m15dbm": (-15.0, 2e-6),
+    "rf_m20dbm": (-20.0, 1e-6),
+    "rf_0dbm": (0.0, 0.0),
+    "rf_0dbm_powerup": (0.0, 0.0),
+}
+
+
+def chain_conductance(v_rf, load, i_s, n_phi_t):
+    v_p = design.COUPLING * v_rf
+    power = design.STAGES * rectifier.diode_input_power(v_p, load, i_s, n_phi_t)
+    return power / (v_rf ** 2 / 2) + design.CHAIN_LOSS_CONDUCTANCE
+
+
+def unclamped(p_dbm, load, corner):
+    """V_L of the chain behind the match, before the limiter."""
+    i_s, n_phi_t = design.diode(corner)
+    total = load + design.HOUSEKEEPING_A
+    v_rf = match.solve_chain_voltage(p_dbm, design.MATCH_L, design.MATCH_Q, design.MATCH_C, design.CHAIN_CAPACITANCE,
+                                     lambda v: chain_conductance(v, total, i_s, n_phi_t))
+    if v_rf == float("inf"):
+        return v_rf
+    return rectifier.chain_output(design.STAGES, design.COUPLING * v_rf, total, i_s, n_phi_t)
+
+
+def start(bench, corner, p_dbm=None, load=None):
+    """The model's V_L for a bench, held between 0.3 V and the clamp."""
+    if p_dbm is None:
+        p_dbm, load = BENCHES[bench]
+    return max(0.3, min(unclamped(p_dbm, load, corner), design.CLAMP_V))

@@ -1,0 +1,53 @@
+#!/usr/bin/env python3
+"""Multiplier schematic"""
+import sys
+from pathlib import Path
+
+from sheet import Sheet, symbol
+
+PORTS = ["RF", "VL", "VSS"]
+STAGES = 8
+DIODE_W, DIODE_L, DIODE_NG = 24, 0.13, 4
+PUMP_SIDE = 25.8
+RESERVOIR_SIDE = 57.7
+RESERVOIR_PLATES = 4
+
+NOTES = [
+    "Dickson chain of DTMOS pMOS diodes",
+    "diode: gate, drain and n-well on the cathode, source is the anode",
+    "w=24u: I_S against input capacitance; 48u gave 215 fF at RF and a lower match voltage",
+    "l=0.13u: minimum, for the highest I_S",
+    "coupling and storage 1 pF: 10x the 60 fF node parasitics, I_L/(fC) under 3 mV",
+    "C_L 20 pF: ripple and the dominant pole of the limiter loop, four 5 pF plates",
+]
+
+
+def multiplier(directory):
+    sheet = Sheet()
+    sheet.ports(PORTS)
+    for row, note in enumerate(NOTES):
+        sheet.text(0, -260 + 30 * row, note)
+
+    # Diodes from VSS up to VL
+    nodes = ["VSS"] + [f"n{k}" for k in range(1, STAGES)] + ["VL"]
+    for k in range(1, STAGES + 1):
+        cathode = nodes[k]
+        sheet.mos("pmos", f"M{k}", (k - 1) * 200, 0, cathode, cathode, nodes[k - 1], cathode, DIODE_W, DIODE_L, DIODE_NG)
+
+    # Odd nodes coupled to RF, even nodes stored to VSS, top plate on the stage node
+    for k in range(1, STAGES):
+        name, bottom = (f"CC{k}", "RF") if k % 2 else (f"CS{k}", "VSS")
+        sheet.cap(name, (k - 1) * 200 + 100, 300, f"n{k}", bottom, PUMP_SIDE, PUMP_SIDE)
+
+    # Reservoir
+    for k in range(1, RESERVOIR_PLATES + 1):
+        sheet.cap(f"CL{k}", 1500 + (k - 1) * 120, 300, "VL", "VSS", RESERVOIR_SIDE, RESERVOIR_SIDE)
+
+    sheet.write(f"{directory}/multiplier.sch", "chain.py")
+    symbol(f"{directory}/multiplier.sym", PORTS)
+
+
+if __name__ == "__main__":
+    target = sys.argv[1] if len(sys.argv) > 1 else str(Path(__file__).resolve().parents[2] / "cells")
+    multiplier(target)
+    print("wrote multiplier to", target)

@@ -1,0 +1,102 @@
+"""RF bench measurements"""
+import math
+
+import numpy as np
+import pytest
+
+import rf_run
+
+PERIOD = 1 / 915e6
+
+
+def ramp_with_ripple(slope, level=1.2, cycles=120, points=40):
+    t = np.linspace(0, cycles * PERIOD, cycles * points + 1)
+    return t, level + slope * t + 0.05 * np.sin(2 * math.pi * t / PERIOD)
+
+
+def test_cycle_averages_remove_ripple():
+    t, v = ramp_with_ripple(0.0)
+    averages = rf_run.cycle_averages(t, v, PERIOD, 10 * PERIOD, 100)
+    assert averages.shape == (100,)
+    assert np.allclose(averages, 1.2, atol=1e-6)
+
+
+def test_imbalance_known_answer_and_sign():
+    # 1 mV/us on 20 pF is 20 nA
+    for slope, expected in ((1e3, 20.0), (-1e3, -20.0), (2e3, 40.0)):
+        t, v = ramp_with_ripple(slope)
+        averages = rf_run.cycle_averages(t, v, PERIOD, 10 * PERIOD, 100)
+        assert rf_run.imbalance_na(averages, PERIOD, 20e-12) == pytest.approx(expected, rel=1e-3)
+
+
+def test_drift_is_last_less_first():
+    assert rf_run.drift_mv([1.000, 1.001, 1.003]) == pytest.approx(3.0)
+    assert rf_run.drift_mv([1.003, 1.001, 1.000]) == pytest.approx(-3.0)
+
+
+def test_secant_finds_root_of_line_and_clips():
+    assert rf_run.secant(1.0, -20.0, 1.1, 20.0) == pytest.approx(1.05)
+    assert rf_run.secant(1.1, 20.0, 1.0, -20.0) == pytest.approx(1.05)
+    assert rf_run.secant(1.0, -20.0, 1.001, -19.999) == pytest.approx(1.101)
+
+
+def test_window_outside_waveform_fails():
+    t, v = ramp_with_ripple(0.0, cycles=50)
+    with pytest.raises(rf_run.BenchError):
+        rf_run.cycle_averages(t, v, PERIOD, 10 * PERIOD, 100)
+
+
+def test_garbled_waveform_fails():
+    with pytest.raises(rf_run.BenchError):
+        rf_run.cycle_averages([0.0, 2e-9, 1e-9], [1, 1, 1], PERIOD, 0, 1)
+    with pytest.raises(rf_run.BenchError):
+        rf_run.imbalance_na([1.0, 1.0], PERIOD, 20e-12)
+
+
+def test_reservoir_read_from_netlist():
+    netlist = "\n".join([
+        ".subckt multiplier RF VL VSS",
+        "XCL1 VL VSS cap_cmim w=57.7e-6 l=57.7e-6 m=1",
+        "XCL2 VL VSS cap_cmim w=57.7e-6 l=57.7e-6 m=1",
+        "XCC1 n1 RF cap_cmim w=25.8e-6 l=25.8e-6 m=1",
+        ".ends",
+    ])
+    assert rf_run.reservoir_farads(netlist, "") == pytest.approx(2 * 57.7 ** 2 * 1.5e-15)
+    assert rf_run.reservoir_farads(netlist, "wcs") == pytest.approx(1.1 * 2 * 57.7 ** 2 * 1.5e-15)
+    with pytest.raises(rf_run.BenchError):
+        rf_run.reservoir_farads(".subckt multiplier RF VL VSS\n.ends", "")
+    with pytest.raises(rf_run.BenchError):
+        rf_run.reservoir_farads("* empty", "")
+
+
+def test_shunt_is_widest_nmos_on_vl():
+    netlist = "\n".join([
+        ".subckt limiter VL VSS VREF IB HKOFF",
+        "XMA VL G VSS VSS sg13_lv_nmos w=3u l=0.5u ng=2 m=1",
+        "XMB VL G2 VSS VSS sg13_lv_nmos w=20u l=0.5u ng=2 m=1",
+        "XMC G G VSS VSS sg13_lv_nmos w=50u l=0.5u ng=2 m=1",
+        ".ends",
+    ])
+    assert rf_run.shunt_device(netlist) == "xmb"
+    swapped = netlist.replace("w=3u", "w=40u")
+    assert rf_run.shunt_device(swapped) == "xma"
+    with pytest.raises(rf_run.BenchError):
+        rf_run.shunt_device(".subckt limiter VL VSS VREF IB HKOFF\n.ends")
+
+
+def test_spice_numbers_and_garbage():
+    assert rf_run.spice_number("915meg") == pytest.approx(915e6)
+    assert rf_run.spice_number("2u") == pytest.approx(2e-6)
+    assert rf_run.spice_number("-15") == pytest.approx(-15)
+    with pytest.raises(rf_run.BenchError):
+        rf_run.spice_number("two")
+
+
+def test_deck_overrides(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.param pin_dbm=-15\n.param tag_load=2u\nr1 a 0 1k\n.end\n")
+    title, body, params = rf_run.parse_deck(deck, {"pin_dbm": "-20"})
+    assert title == "title" and params == {"pin_dbm": "-20", "tag_load": "2u"}
+    assert ".param pin_dbm=-20" in body and ".end" not in body
+    with pytest.raises(rf_run.BenchError):
+        rf_run.parse_deck(deck, {"missing": "1"})
