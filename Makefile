@@ -11,7 +11,7 @@ CONFIG := signoff/junrect.toml
 
 SCHEMATICS := $(patsubst %,build/schematic/%.spice,$(CELLS))
 
-.PHONY: all netlists test sim-% clean
+.PHONY: all netlists schematics test sim-% clean
 
 all: netlists
 
@@ -27,8 +27,17 @@ build/schematic/%.spice: build/netlist/%.spice scripts/wireload.py
 	@mkdir -p build/schematic
 	$(PYTHON) scripts/wireload.py $< $@
 
+# Type the regular schematics out again into build/cells, for the rebuilt check
+GENERATORS := $(wildcard scripts/schematics/*.py)
+schematics: build/cells/.done
+
+build/cells/.done: $(GENERATORS)
+	@mkdir -p build/cells
+	@for script in $(filter-out %/sheet.py,$(GENERATORS)); do $(PYTHON) $$script build/cells || exit 1; done
+	@touch $@
+
 # Python tests, then the sign-off of every configuration
-test: netlists
+test: netlists schematics
 	$(PYTHON) -m pytest -q tests
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \

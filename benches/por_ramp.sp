@@ -36,8 +36,8 @@ xporf vlfast 0 vreff ibf hkoff rstf por
 xlimf ilf ilf 0 0 sg13_lv_nmos w=1u l=4u ng=1
 crstf rstf 0 10f
 
-.options method=gear reltol=3e-4
-.save v(vlslow) v(rsts) v(vlmid) v(rstm) v(vlfast) v(rstf) i(vmref) i(vmpor)
+.options method=gear reltol=1e-4
+.save v(vlslow) v(rsts) v(vrefs) v(vlmid) v(rstm) v(vrefm) v(vlfast) v(rstf) v(vreff) i(vmref) i(vmpor)
 
 .control
 set num_threads=1
@@ -48,6 +48,9 @@ let release_v = -1
 let fall_v = 10
 let release_mid = -1
 let release_fast = -1
+let vref_release = -1
+let vref_mid = -1
+let vref_fast = -1
 let iref = 1
 let ipor = 1
 
@@ -57,12 +60,15 @@ let hm = v(rstm) - 0.5*v(vlmid)
 let hf = v(rstf) - 0.5*v(vlfast)
 meas tran trel when hs=0.1 rise=1
 meas tran release_v find v(vlslow) at=trel
+meas tran vref_release find v(vrefs) at=trel
 meas tran tfall when hs=0.1 fall=1
 meas tran fall_v find v(vlslow) at=tfall
 meas tran tmid when hm=0.1 rise=1
 meas tran release_mid find v(vlmid) at=tmid
+meas tran vref_mid find v(vrefm) at=tmid
 meas tran tfast when hf=0.1 rise=1
 meas tran release_fast find v(vlfast) at=tfast
+meas tran vref_fast find v(vreff) at=tfast
 
 * idle currents at the top of the slow ramp
 meas tran iref avg i(vmref) from=1.1m to=1.2m
@@ -73,6 +79,6 @@ let held_from_zero = release_v ge 0.76 and release_mid ge 0.76 and release_fast 
 let hysteresis_mv = (release_v - fall_v)*1000
 let reference_na = iref*1e9
 let por_na = ipor*1e9
-print release_v hysteresis_mv held_from_zero release_mid release_fast reference_na por_na
+print release_v hysteresis_mv held_from_zero vref_release release_mid vref_mid release_fast vref_fast reference_na por_na
 .endc
 .end

@@ -14,16 +14,24 @@ sys.path.insert(0, str(ROOT))
 from model import design, presets  # noqa: E402
 
 STAGES = 7
-MULTIPLIER = "xdut.xcore.xmult"
-LIMITER = "xdut.xcore.xlim"
 CAP_AREA_F_PER_UM2 = 1.5e-15
 CAP_CORNER = {"wcs": 1.1, "bcs": 0.9, "": 1.0, "typ": 1.0}
 
 # Solver and run limits, by count
 TOLERANCE_NA = 10.0
-MAX_STEPS = 8
+MAX_STEPS = 10
 SETTLE_CYCLES = 400
 MEASURE_CYCLES = 100
+
+# Solver runs after the first start from the stage ratios the last run ended with, so they
+# settle for half as long and fit the slope over fewer cycles
+RESETTLE_CYCLES = 200
+SLOPE_CYCLES = 60
+
+# Where the limiter regulates, the imbalance is a cliff a few mV wide; once the root is
+# bracketed within this width, the last run settles longer so that the loop settles too
+CLIFF_V = 1e-3
+REGULATING_SETTLE_CYCLES = 1500
 POINTS_PER_CYCLE = 40
 MAX_POINTS = 300_000
 
@@ -66,12 +74,37 @@ def drift_mv(averages):
 
 
 def secant(x0, f0, x1, f1, limit=0.1):
-    """Next root estimate, with the step clipped to limit."""
-    if f1 == f0:
+    """Next root estimate, with the step clipped to limit. The imbalance falls as V_L rises, so
+    a step against the sign of the imbalance (a flat or noisy run) becomes a full step with it."""
+    step = -f1 * (x1 - x0) / (f1 - f0) if f1 != f0 else 0.0
+    if step * f1 <= 0:
         step = limit if f1 > 0 else -limit
-    else:
-        step = -f1 * (x1 - x0) / (f1 - f0)
     return x1 + max(-limit, min(limit, step))
+
+
+def bracket(history):
+    """(preset with positive imbalance, preset with negative imbalance) nearest each other, or None."""
+    rising = [x for x, f in history if f > 0]
+    falling = [x for x, f in history if f < 0]
+    if not rising or not falling:
+        return None
+    return min(((a, b) for a in rising for b in falling), key=lambda pair: abs(pair[0] - pair[1]))
+
+
+def next_preset(history, limit=0.1):
+    """Next preset from the (preset, imbalance) pairs so far. Secant steps until the imbalance
+    changes sign, then regula falsi inside the tightest bracket, bisecting whenever the last two
+    points fell on the same side, because the limiter makes the curve a flat run and a cliff."""
+    if len(history) < 2:
+        raise BenchError("need two points for a step")
+    around = bracket(history)
+    if not around:
+        (x0, f0), (x1, f1) = history[-2], history[-1]
+        return secant(x0, f0, x1, f1, limit)
+    (xa, xb), imbalance = around, dict(history)
+    if (history[-1][1] > 0) == (history[-2][1] > 0):
+        return (xa + xb) / 2
+    return xa - imbalance[xa] * (xb - xa) / (imbalance[xb] - imbalance[xa])
 
 
 def reservoir_farads(netlist_text, cap_corner):
@@ -108,6 +141,18 @@ def shunt_device(netlist_text):
     if best is None:
         raise BenchError("no nMOS from VL to VSS in the limiter")
     return best[1]
+
+
+def core_path(body):
+    """Instance path of junrect_core in a deck that places junrect or junrect_core as xdut."""
+    for line in body:
+        words = line.split()
+        if words and words[0].lower() == "xdut":
+            if words[-1].lower() == "junrect_core":
+                return "xdut"
+            if words[-1].lower() == "junrect":
+                return "xdut.xcore"
+    raise BenchError("the deck places no junrect or junrect_core as xdut")
 
 
 def parse_deck(path, overrides):
@@ -147,10 +192,10 @@ def run_ngspice(deck_text, folder, name):
 
 
 def build_deck(title, header, netlist, body, preset, ratios, cycles, period, probes, data_file):
-    nodes = [f"v({MULTIPLIER}.n{k})" for k in range(1, STAGES + 1)]
+    nodes = [f"v({core_path(body)}.xmult.n{k})" for k in range(1, STAGES + 1)]
     ic = [f".ic v(vl)={preset:.6f}"] + [f".ic {node}={preset * ratio:.6f}" for node, ratio in zip(nodes, ratios)]
-    stop = cycles * period
     step = period / POINTS_PER_CYCLE
+    stop = cycles * period + step
     control = [
         ".control", "set num_threads=1", "set filetype=ascii",
         "save v(vl) v(rst_n) " + " ".join(nodes + probes),
@@ -187,7 +232,7 @@ def solve(deck_path, bench, overrides, tag="", start_offset=0.0):
     title, body, params = parse_deck(deck_path, overrides)
     period = 1.0 / spice_number(params["fc"])
     c_l = reservoir_farads(netlist_text, os.environ.get("SIGNOFF_CAP", ""))
-    probe = f"@n.{LIMITER}.{shunt_device(netlist_text)}.nsg13_lv_nmos[ids]"
+    probe = f"@n.{core_path(body)}.xlim.{shunt_device(netlist_text)}.nsg13_lv_nmos[ids]"
     print(f"rf_run: {bench}{tag} at {corner}, C_L = {c_l * 1e12:.2f} pF", flush=True)
 
     # Solve the preset
@@ -197,33 +242,40 @@ def solve(deck_path, bench, overrides, tag="", start_offset=0.0):
     history, total_points, total_seconds = [], 0, 0.0
     for step in range(MAX_STEPS):
         name = f"solve{tag}{step}"
-        deck = build_deck(title, header, netlist, body, vl, ratios, SETTLE_CYCLES + MEASURE_CYCLES, period, [], folder / f"{name}.txt")
+        settle = SETTLE_CYCLES if step == 0 else RESETTLE_CYCLES
+        deck = build_deck(title, header, netlist, body, vl, ratios, settle + SLOPE_CYCLES, period, [], folder / f"{name}.txt")
         points, seconds = run_ngspice(deck, folder, name)
         total_points, total_seconds = total_points + points, total_seconds + seconds
         t, (v_l, _, *stages) = read_data(folder / f"{name}.txt", 2 + STAGES)
-        current = imbalance_na(cycle_averages(t, v_l, period, SETTLE_CYCLES * period, MEASURE_CYCLES), period, c_l)
+        current = imbalance_na(cycle_averages(t, v_l, period, settle * period, SLOPE_CYCLES), period, c_l)
         print(f"rf_run: step {step} preset {vl:.4f} V imbalance {current:+.1f} nA ({points} points, {seconds:.1f} s)", flush=True)
         history.append((vl, current))
         end = t >= t[-1] - 20 * period
         ratios = [float(np.mean(stage[end]) / np.mean(v_l[end])) for stage in stages]
         if abs(current) <= TOLERANCE_NA:
             break
+        around = bracket(history)
+        if around and abs(around[0] - around[1]) < CLIFF_V:
+            print(f"rf_run: root bracketed within {CLIFF_V * 1e3:.0f} mV, the limiter regulates", flush=True)
+            break
         if len(history) == 1:
             vl = vl + (0.02 if current > 0 else -0.02)
         else:
-            (x0, f0), (x1, f1) = history[-2], history[-1]
-            vl = secant(x0, f0, x1, f1)
+            vl = next_preset(history)
     else:
         print(f"rf_run: no preset within {TOLERANCE_NA} nA after {MAX_STEPS} steps", flush=True)
-    vl = min(history, key=lambda pair: abs(pair[1]))[0]
+    vl, settle = min(history, key=lambda pair: abs(pair[1]))[0], SETTLE_CYCLES
+    around = bracket(history)
+    if abs(min(history, key=lambda pair: abs(pair[1]))[1]) > TOLERANCE_NA and around and abs(around[0] - around[1]) < CLIFF_V:
+        vl, settle = sum(around) / 2, REGULATING_SETTLE_CYCLES
 
     # Measure the last hundred cycles
     name = f"final{tag}"
-    deck = build_deck(title, header, netlist, body, vl, ratios, SETTLE_CYCLES + MEASURE_CYCLES, period, [probe], folder / f"{name}.txt")
+    deck = build_deck(title, header, netlist, body, vl, ratios, settle + MEASURE_CYCLES, period, [probe], folder / f"{name}.txt")
     points, seconds = run_ngspice(deck, folder, name)
     total_points, total_seconds = total_points + points, total_seconds + seconds
     t, (v_l, rst_n, *rest) = read_data(folder / f"{name}.txt", 3 + STAGES)
-    start_time = SETTLE_CYCLES * period
+    start_time = settle * period
     averages = cycle_averages(t, v_l, period, start_time, MEASURE_CYCLES)
     level = float(np.mean(averages))
     released = bool(np.min(rst_n[t >= start_time]) > 0.5 * level)

@@ -123,8 +123,70 @@ C {lab_pin.sym} 820 980 0 1 {name=l87 lab=VSS}
 C {lab_pin.sym} 780 950 0 0 {name=l88 lab=VSS}
 C {lab_pin.sym} 820 950 0 1 {name=l89 lab=VSS}
 T {off device: slow leak of G} 760 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 1250 0 0 {name=CF model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 200 1220 0 0 {name=l90 lab=VL}
-C {lab_pin.sym} 200 1280 0 0 {name=l91 lab=G}
-T {CF: proportional path and clamp before VREF starts} 240 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 950 0 0 {name=MCS l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 920 0 1 {name=l90 lab=VL}
+C {lab_pin.sym} 1120 980 0 1 {name=l91 lab=TOP}
+C {lab_pin.sym} 1080 950 0 0 {name=l92 lab=RELEASE}
+C {lab_pin.sym} 1120 950 0 1 {name=l93 lab=VL}
+T {switch: off once HOLD has fallen} 1060 1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 950 0 0 {name=MCP l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 920 0 1 {name=l94 lab=TOP}
+C {lab_pin.sym} 1420 980 0 1 {name=l95 lab=DIODE}
+C {lab_pin.sym} 1380 950 0 0 {name=l96 lab=DIODE}
+C {lab_pin.sym} 1420 950 0 1 {name=l97 lab=TOP}
+T {pMOS diode, own well} 1360 1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 950 0 0 {name=MCN l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 920 0 1 {name=l98 lab=DIODE}
+C {lab_pin.sym} 1720 980 0 1 {name=l99 lab=VSS}
+C {lab_pin.sym} 1680 950 0 0 {name=l100 lab=DIODE}
+C {lab_pin.sym} 1720 950 0 1 {name=l101 lab=VSS}
+T {nMOS diode: MS/MCN = 10, 5 uA here for 50 uA in MS} 1660 1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1200 0 0 {name=MCG l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 1170 0 1 {name=l102 lab=G}
+C {lab_pin.sym} 220 1230 0 1 {name=l103 lab=DIODE}
+C {lab_pin.sym} 180 1200 0 0 {name=l104 lab=CLAMP}
+C {lab_pin.sym} 220 1200 0 1 {name=l105 lab=VSS}
+T {pass switch: when open, G keeps its level and sees no diode} 160 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1200 0 0 {name=MHD l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 1170 0 1 {name=l106 lab=HOLD}
+C {lab_pin.sym} 520 1230 0 1 {name=l107 lab=VSS}
+C {lab_pin.sym} 480 1200 0 0 {name=l108 lab=IB}
+C {lab_pin.sym} 520 1200 0 1 {name=l109 lab=VSS}
+T {IB/2 drains CH: release about 7 us after IB starts} 460 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1200 0 0 {name=MHK l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 1170 0 1 {name=l110 lab=HOLD}
+C {lab_pin.sym} 820 1230 0 1 {name=l111 lab=VSS}
+C {lab_pin.sym} 780 1200 0 0 {name=l112 lab=HKOFF}
+C {lab_pin.sym} 820 1200 0 1 {name=l113 lab=VSS}
+T {HKOFF drops HOLD at once} 760 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1200 0 0 {name=MRP l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 1170 0 1 {name=l114 lab=VL}
+C {lab_pin.sym} 1120 1230 0 1 {name=l115 lab=RELEASE}
+C {lab_pin.sym} 1080 1200 0 0 {name=l116 lab=HOLD}
+C {lab_pin.sym} 1120 1200 0 1 {name=l117 lab=VL}
+T {inverter, weak pMOS: trips near 0.35 V} 1060 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1200 0 0 {name=MRN l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 1170 0 1 {name=l118 lab=RELEASE}
+C {lab_pin.sym} 1420 1230 0 1 {name=l119 lab=VSS}
+C {lab_pin.sym} 1380 1200 0 0 {name=l120 lab=HOLD}
+C {lab_pin.sym} 1420 1200 0 1 {name=l121 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1200 0 0 {name=MBP l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 1170 0 1 {name=l122 lab=VL}
+C {lab_pin.sym} 1720 1230 0 1 {name=l123 lab=CLAMP}
+C {lab_pin.sym} 1680 1200 0 0 {name=l124 lab=RELEASE}
+C {lab_pin.sym} 1720 1200 0 1 {name=l125 lab=VL}
+T {inverter: both switches open together} 1660 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1450 0 0 {name=MBN l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 1420 0 1 {name=l126 lab=CLAMP}
+C {lab_pin.sym} 220 1480 0 1 {name=l127 lab=VSS}
+C {lab_pin.sym} 180 1450 0 0 {name=l128 lab=RELEASE}
+C {lab_pin.sym} 220 1450 0 1 {name=l129 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 200 1700 0 0 {name=CF model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 200 1670 0 0 {name=l130 lab=VL}
+C {lab_pin.sym} 200 1730 0 0 {name=l131 lab=G}
+T {CF: proportional path} 240 1700 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 1700 0 0 {name=CH model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 1670 0 0 {name=l132 lab=VL}
+C {lab_pin.sym} 800 1730 0 0 {name=l133 lab=HOLD}
+T {CH: 0.1 pF, holds the clamp on through power-up} 840 1700 0 0 0.2 0.2 {}
 T {typed out by scripts/schematics/limiter.py; edit the script, not this file} -400 -500 0 0 0.2 0.2 {}

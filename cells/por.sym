@@ -7,27 +7,27 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -60 -80 60 -80 {}
-L 4 -60 80 60 80 {}
-L 4 -60 -80 -60 80 {}
-L 4 60 -80 60 80 {}
-L 4 -80 -60 -60 -60 {}
-B 5 -82.5 -62.5 -77.5 -57.5 {name=VL dir=inout}
-T {VL} -55 -65 0 0 0.15 0.15 {}
-L 4 -80 -40 -60 -40 {}
-B 5 -82.5 -42.5 -77.5 -37.5 {name=VSS dir=inout}
-T {VSS} -55 -45 0 0 0.15 0.15 {}
-L 4 -80 -20 -60 -20 {}
-B 5 -82.5 -22.5 -77.5 -17.5 {name=VREF dir=inout}
-T {VREF} -55 -25 0 0 0.15 0.15 {}
-L 4 60 -60 80 -60 {}
-B 5 77.5 -62.5 82.5 -57.5 {name=IB dir=inout}
-T {IB} 55 -65 0 1 0.15 0.15 {}
-L 4 60 -40 80 -40 {}
-B 5 77.5 -42.5 82.5 -37.5 {name=HKOFF dir=inout}
-T {HKOFF} 55 -45 0 1 0.15 0.15 {}
-L 4 60 -20 80 -20 {}
-B 5 77.5 -22.5 82.5 -17.5 {name=RST_N dir=inout}
-T {RST_N} 55 -25 0 1 0.15 0.15 {}
+L 4 -80 -10 80 -10 {}
+L 4 -80 80 80 80 {}
+L 4 -80 -10 -80 80 {}
+L 4 80 -10 80 80 {}
+B 5 -102.5 7.5 -97.5 12.5 {name=VL dir=inout}
+L 4 -100 10 -80 10 {}
+T {VL} -75 4 0 0 0.12 0.12 {}
+B 5 -102.5 27.5 -97.5 32.5 {name=VSS dir=inout}
+L 4 -100 30 -80 30 {}
+T {VSS} -75 24 0 0 0.12 0.12 {}
+B 5 -102.5 47.5 -97.5 52.5 {name=VREF dir=inout}
+L 4 -100 50 -80 50 {}
+T {VREF} -75 44 0 0 0.12 0.12 {}
+B 5 97.5 7.5 102.5 12.5 {name=IB dir=inout}
+L 4 80 10 100 10 {}
+T {IB} 75 4 0 1 0.12 0.12 {}
+B 5 97.5 27.5 102.5 32.5 {name=HKOFF dir=inout}
+L 4 80 30 100 30 {}
+T {HKOFF} 75 24 0 1 0.12 0.12 {}
+B 5 97.5 47.5 102.5 52.5 {name=RST_N dir=inout}
+L 4 80 50 100 50 {}
+T {RST_N} 75 44 0 1 0.12 0.12 {}
 T {@symname} -40 85 0 0 0.2 0.2 {}
-T {@name} -40 -105 0 0 0.2 0.2 {}
+T {@name} -40 -30 0 0 0.2 0.2 {}

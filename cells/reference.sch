@@ -9,7 +9,7 @@ C {lab_pin.sym} 220 170 0 1 {name=l1 lab=VL}
 C {lab_pin.sym} 220 230 0 1 {name=l2 lab=nbias}
 C {lab_pin.sym} 180 200 0 0 {name=l3 lab=pbias}
 C {lab_pin.sym} 220 200 0 1 {name=l4 lab=VL}
-T {mirror L=12u: output resistance for line regulation} 140 250 0 0 0.15 0.15 {}
+T {mirror L=12u} 140 250 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 200 0 0 {name=M2 l=12u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 480 170 0 1 {name=l5 lab=VL}
 C {lab_pin.sym} 480 230 0 1 {name=l6 lab=pbias}
@@ -25,110 +25,122 @@ C {lab_pin.sym} 1000 170 0 1 {name=l13 lab=VL}
 C {lab_pin.sym} 1000 230 0 1 {name=l14 lab=IB_POR}
 C {lab_pin.sym} 960 200 0 0 {name=l15 lab=pbias}
 C {lab_pin.sym} 1000 200 0 1 {name=l16 lab=VL}
-T {w=4u: IB_POR and IB_LIM about 20 nA} 920 250 0 0 0.15 0.15 {}
+T {w=4u: IB_POR and IB_LIM about 17 nA} 920 250 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1240 200 0 0 {name=M5 l=12u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1260 170 0 1 {name=l17 lab=VL}
 C {lab_pin.sym} 1260 230 0 1 {name=l18 lab=IB_LIM}
 C {lab_pin.sym} 1220 200 0 0 {name=l19 lab=pbias}
 C {lab_pin.sym} 1260 200 0 1 {name=l20 lab=VL}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 200 0 0 {name=M6 l=12u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 200 0 0 {name=M6 l=12u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 170 0 1 {name=l21 lab=VL}
 C {lab_pin.sym} 1520 230 0 1 {name=l22 lab=started}
 C {lab_pin.sym} 1480 200 0 0 {name=l23 lab=pbias}
 C {lab_pin.sym} 1520 200 0 1 {name=l24 lab=VL}
+T {w=0.3u: started rises only once the loop carries its full current} 1440 250 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=M7 l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 370 0 1 {name=l25 lab=nbias}
 C {lab_pin.sym} 220 430 0 1 {name=l26 lab=VSS}
 C {lab_pin.sym} 180 400 0 0 {name=l27 lab=nbias}
 C {lab_pin.sym} 220 400 0 1 {name=l28 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 400 0 0 {name=M8 l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 370 0 1 {name=l29 lab=pbias}
+C {lab_pin.sym} 480 370 0 1 {name=l29 lab=casc}
 C {lab_pin.sym} 480 430 0 1 {name=l30 lab=degen}
 C {lab_pin.sym} 440 400 0 0 {name=l31 lab=nbias}
 C {lab_pin.sym} 480 400 0 1 {name=l32 lab=VSS}
-T {M8..M11 with M7: ratio 4, nVT ln4 across M12} 400 450 0 0 0.15 0.15 {}
+T {M8..M12 with M7: ratio 5} 400 450 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 400 0 0 {name=M9 l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 370 0 1 {name=l33 lab=pbias}
+C {lab_pin.sym} 740 370 0 1 {name=l33 lab=casc}
 C {lab_pin.sym} 740 430 0 1 {name=l34 lab=degen}
 C {lab_pin.sym} 700 400 0 0 {name=l35 lab=nbias}
 C {lab_pin.sym} 740 400 0 1 {name=l36 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 980 400 0 0 {name=M10 l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1000 370 0 1 {name=l37 lab=pbias}
+C {lab_pin.sym} 1000 370 0 1 {name=l37 lab=casc}
 C {lab_pin.sym} 1000 430 0 1 {name=l38 lab=degen}
 C {lab_pin.sym} 960 400 0 0 {name=l39 lab=nbias}
 C {lab_pin.sym} 1000 400 0 1 {name=l40 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1240 400 0 0 {name=M11 l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1260 370 0 1 {name=l41 lab=pbias}
+C {lab_pin.sym} 1260 370 0 1 {name=l41 lab=casc}
 C {lab_pin.sym} 1260 430 0 1 {name=l42 lab=degen}
 C {lab_pin.sym} 1220 400 0 0 {name=l43 lab=nbias}
 C {lab_pin.sym} 1260 400 0 1 {name=l44 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 400 0 0 {name=M12 l=80u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 370 0 1 {name=l45 lab=degen}
-C {lab_pin.sym} 1520 430 0 1 {name=l46 lab=VSS}
-C {lab_pin.sym} 1480 400 0 0 {name=l47 lab=VREF}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 400 0 0 {name=M12 l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 370 0 1 {name=l45 lab=casc}
+C {lab_pin.sym} 1520 430 0 1 {name=l46 lab=degen}
+C {lab_pin.sym} 1480 400 0 0 {name=l47 lab=nbias}
 C {lab_pin.sym} 1520 400 0 1 {name=l48 lab=VSS}
-T {triode resistor biased from VREF, I ~ mu VT^2} 1440 450 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=M13 l=250u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 570 0 1 {name=l49 lab=VREF}
-C {lab_pin.sym} 220 630 0 1 {name=l50 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=M13 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 570 0 1 {name=l49 lab=pbias}
+C {lab_pin.sym} 220 630 0 1 {name=l50 lab=casc}
 C {lab_pin.sym} 180 600 0 0 {name=l51 lab=VREF}
 C {lab_pin.sym} 220 600 0 1 {name=l52 lab=VSS}
-T {L=250u: inversion level for a flat VREF over temperature} 140 650 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 600 0 0 {name=M14 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 570 0 1 {name=l53 lab=started}
+T {cascode from VREF: holds VREF within 2% from V_L = 0.75 V up} 140 650 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 600 0 0 {name=M14 l=80u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 570 0 1 {name=l53 lab=degen}
 C {lab_pin.sym} 480 630 0 1 {name=l54 lab=VSS}
-C {lab_pin.sym} 440 600 0 0 {name=l55 lab=VSS}
+C {lab_pin.sym} 440 600 0 0 {name=l55 lab=VREF}
 C {lab_pin.sym} 480 600 0 1 {name=l56 lab=VSS}
-T {leak: clears started after a brown-out} 400 650 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 720 600 0 0 {name=C1 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 720 570 0 1 {name=l57 lab=started}
-C {lab_pin.sym} 720 630 0 1 {name=l58 lab=VSS}
-T {holds started low through a 1 ms ramp} 660 650 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 980 600 0 0 {name=M15 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1000 570 0 1 {name=l59 lab=VL}
-C {lab_pin.sym} 1000 630 0 1 {name=l60 lab=kick_mid}
-C {lab_pin.sym} 960 600 0 0 {name=l61 lab=HKOFF}
-C {lab_pin.sym} 1000 600 0 1 {name=l62 lab=VL}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1240 600 0 0 {name=M16 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1260 570 0 1 {name=l63 lab=kick_mid}
-C {lab_pin.sym} 1260 630 0 1 {name=l64 lab=kick}
-C {lab_pin.sym} 1220 600 0 0 {name=l65 lab=started}
-C {lab_pin.sym} 1260 600 0 1 {name=l66 lab=VL}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 600 0 0 {name=M17 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 570 0 1 {name=l67 lab=kick}
-C {lab_pin.sym} 1520 630 0 1 {name=l68 lab=VSS}
-C {lab_pin.sym} 1480 600 0 0 {name=l69 lab=started}
-C {lab_pin.sym} 1520 600 0 1 {name=l70 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 800 0 0 {name=M18 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 770 0 1 {name=l71 lab=kick}
-C {lab_pin.sym} 220 830 0 1 {name=l72 lab=VSS}
-C {lab_pin.sym} 180 800 0 0 {name=l73 lab=HKOFF}
-C {lab_pin.sym} 220 800 0 1 {name=l74 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 800 0 0 {name=M19 l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 770 0 1 {name=l75 lab=pbias}
+T {triode resistor biased from VREF} 400 650 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 600 0 0 {name=M15 l=250u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 570 0 1 {name=l57 lab=VREF}
+C {lab_pin.sym} 740 630 0 1 {name=l58 lab=VSS}
+C {lab_pin.sym} 700 600 0 0 {name=l59 lab=VREF}
+C {lab_pin.sym} 740 600 0 1 {name=l60 lab=VSS}
+T {small gate area: VREF settles within the ramp} 660 650 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 600 0 0 {name=M17 l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1000 570 0 1 {name=l61 lab=started}
+C {lab_pin.sym} 1000 630 0 1 {name=l62 lab=VSS}
+C {lab_pin.sym} 960 600 0 0 {name=l63 lab=VSS}
+C {lab_pin.sym} 1000 600 0 1 {name=l64 lab=VSS}
+T {leak: clears started after a brown-out} 920 650 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1240 600 0 0 {name=C1 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1240 570 0 1 {name=l65 lab=started}
+C {lab_pin.sym} 1240 630 0 1 {name=l66 lab=VSS}
+T {holds started low through a 1 ms ramp} 1180 650 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 600 0 0 {name=M18 l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 570 0 1 {name=l67 lab=VL}
+C {lab_pin.sym} 1520 630 0 1 {name=l68 lab=kick_mid}
+C {lab_pin.sym} 1480 600 0 0 {name=l69 lab=HKOFF}
+C {lab_pin.sym} 1520 600 0 1 {name=l70 lab=VL}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 800 0 0 {name=M19 l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 770 0 1 {name=l71 lab=kick_mid}
+C {lab_pin.sym} 220 830 0 1 {name=l72 lab=kick}
+C {lab_pin.sym} 180 800 0 0 {name=l73 lab=started}
+C {lab_pin.sym} 220 800 0 1 {name=l74 lab=VL}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 800 0 0 {name=M20 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 770 0 1 {name=l75 lab=kick}
 C {lab_pin.sym} 480 830 0 1 {name=l76 lab=VSS}
-C {lab_pin.sym} 440 800 0 0 {name=l77 lab=kick}
+C {lab_pin.sym} 440 800 0 0 {name=l77 lab=started}
 C {lab_pin.sym} 480 800 0 1 {name=l78 lab=VSS}
-T {start-up pull on pbias, off once started is high} 400 850 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 800 0 0 {name=M20 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 770 0 1 {name=l79 lab=started}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 800 0 0 {name=M21 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 770 0 1 {name=l79 lab=kick}
 C {lab_pin.sym} 740 830 0 1 {name=l80 lab=VSS}
 C {lab_pin.sym} 700 800 0 0 {name=l81 lab=HKOFF}
 C {lab_pin.sym} 740 800 0 1 {name=l82 lab=VSS}
-T {M20..M22 stop the core while HKOFF is high} 660 850 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 980 800 0 0 {name=M21 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1000 770 0 1 {name=l83 lab=nbias}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 800 0 0 {name=M22 l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1000 770 0 1 {name=l83 lab=pbias}
 C {lab_pin.sym} 1000 830 0 1 {name=l84 lab=VSS}
-C {lab_pin.sym} 960 800 0 0 {name=l85 lab=HKOFF}
+C {lab_pin.sym} 960 800 0 0 {name=l85 lab=kick}
 C {lab_pin.sym} 1000 800 0 1 {name=l86 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 800 0 0 {name=M22 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1260 770 0 1 {name=l87 lab=VREF}
+T {start-up pull on pbias, off once started is high} 920 850 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 800 0 0 {name=M23 l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1260 770 0 1 {name=l87 lab=started}
 C {lab_pin.sym} 1260 830 0 1 {name=l88 lab=VSS}
 C {lab_pin.sym} 1220 800 0 0 {name=l89 lab=HKOFF}
 C {lab_pin.sym} 1260 800 0 1 {name=l90 lab=VSS}
-C {iopin.sym} -100 100 0 0 {name=l91 lab=VL}
-C {iopin.sym} -100 140 0 0 {name=l92 lab=VSS}
-C {iopin.sym} -100 180 0 0 {name=l93 lab=HKOFF}
-C {iopin.sym} -100 220 0 0 {name=l94 lab=VREF}
-C {iopin.sym} -100 260 0 0 {name=l95 lab=IB_POR}
-C {iopin.sym} -100 300 0 0 {name=l96 lab=IB_LIM}
+T {M23..M25 stop the core while HKOFF is high, L=4u for low leakage at ff_hot} 1180 850 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 800 0 0 {name=M24 l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 770 0 1 {name=l91 lab=nbias}
+C {lab_pin.sym} 1520 830 0 1 {name=l92 lab=VSS}
+C {lab_pin.sym} 1480 800 0 0 {name=l93 lab=HKOFF}
+C {lab_pin.sym} 1520 800 0 1 {name=l94 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1000 0 0 {name=M25 l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 970 0 1 {name=l95 lab=VREF}
+C {lab_pin.sym} 220 1030 0 1 {name=l96 lab=VSS}
+C {lab_pin.sym} 180 1000 0 0 {name=l97 lab=HKOFF}
+C {lab_pin.sym} 220 1000 0 1 {name=l98 lab=VSS}
+C {iopin.sym} -100 100 0 0 {name=l99 lab=VL}
+C {iopin.sym} -100 140 0 0 {name=l100 lab=VSS}
+C {iopin.sym} -100 180 0 0 {name=l101 lab=HKOFF}
+C {iopin.sym} -100 220 0 0 {name=l102 lab=VREF}
+C {iopin.sym} -100 260 0 0 {name=l103 lab=IB_POR}
+C {iopin.sym} -100 300 0 0 {name=l104 lab=IB_LIM}

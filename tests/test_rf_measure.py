@@ -35,9 +35,12 @@ def test_drift_is_last_less_first():
 
 
 def test_secant_finds_root_of_line_and_clips():
-    assert rf_run.secant(1.0, -20.0, 1.1, 20.0) == pytest.approx(1.05)
-    assert rf_run.secant(1.1, 20.0, 1.0, -20.0) == pytest.approx(1.05)
-    assert rf_run.secant(1.0, -20.0, 1.001, -19.999) == pytest.approx(1.101)
+    assert rf_run.secant(1.0, 20.0, 1.1, -20.0) == pytest.approx(1.05)
+    assert rf_run.secant(1.1, -20.0, 1.0, 20.0) == pytest.approx(1.05)
+    assert rf_run.secant(1.0, -20.0, 1.001, -19.999) == pytest.approx(0.901)
+    # a flat run that leans the wrong way still steps with the imbalance
+    assert rf_run.secant(1.22, -3000.0, 1.20, -3003.0) == pytest.approx(1.10)
+    assert rf_run.secant(1.20, 3003.0, 1.22, 3000.0) == pytest.approx(1.32)
 
 
 def test_window_outside_waveform_fails():
@@ -100,3 +103,50 @@ def test_deck_overrides(tmp_path):
     assert ".param pin_dbm=-20" in body and ".end" not in body
     with pytest.raises(rf_run.BenchError):
         rf_run.parse_deck(deck, {"missing": "1"})
+
+
+def run_solver(function, start, steps=10):
+    history = [(start, function(start))]
+    history.append((start + 0.02, function(start + 0.02)))
+    for _ in range(steps - 2):
+        if abs(history[-1][1]) <= 10:
+            break
+        x = rf_run.next_preset(history)
+        history.append((x, function(x)))
+    return history
+
+
+def test_solver_on_flat_run_and_cliff():
+    # +1.4 uA below the clamp at 1.35 V, then 150 uA/V above it, in nA
+    def cliff(v):
+        return 1400.0 if v < 1.35 else 1400.0 - 150e3 * (v - 1.35)
+    history = run_solver(cliff, 1.22)
+    assert abs(history[-1][1]) <= 10
+    assert history[-1][0] == pytest.approx(1.35 + 1400 / 150e3, abs=1e-4)
+
+
+def test_solver_on_a_smooth_load_line_both_ways():
+    # Root at 1.1 V, approached from below and from above
+    for start in (1.0, 1.2):
+        history = run_solver(lambda v: -5000.0 * (v - 1.1), start)
+        assert abs(history[-1][1]) <= 10
+        assert history[-1][0] == pytest.approx(1.1, abs=2e-3)
+
+
+def test_solver_needs_two_points():
+    with pytest.raises(rf_run.BenchError):
+        rf_run.next_preset([(1.2, 5.0)])
+
+
+def test_core_path_follows_the_placed_cell():
+    assert rf_run.core_path(["* top", "xdut rf vl 0 a b junrect"]) == "xdut.xcore"
+    assert rf_run.core_path(["xdut rf vl 0 a b c junrect_core"]) == "xdut"
+    with pytest.raises(rf_run.BenchError):
+        rf_run.core_path(["x1 rf vl 0 junrect"])
+
+
+def test_bracket_is_the_tightest_sign_change():
+    history = [(1.10, 4500.0), (1.20, -3000.0), (1.195, 2785.0), (1.30, -9000.0)]
+    assert rf_run.bracket(history) == (1.195, 1.20)
+    assert rf_run.bracket(list(reversed(history))) == (1.195, 1.20)
+    assert rf_run.bracket([(1.1, 5.0), (1.2, 3.0)]) is None

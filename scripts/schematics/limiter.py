@@ -32,17 +32,41 @@ DEVICES = [
     ("MLK", "nmos", "G", "VSS", "VSS", "VSS", 0.5, 0.5, 1, "off device: slow leak of G"),
 ]
 
+# Power-up clamp: a pMOS and an nMOS diode in series from VL, the nMOS mirrored 1:10 into MS.
+# In strong inversion the pair sits near its zero temperature coefficient, so with 50 uA in MS
+# the clamp stays within 1.1 to 1.3 V at every corner, which a subthreshold stack does not.
+# HOLD rises with VL through CH and is drained by IB/2, so the clamp holds G from the first
+# edge of VL until a few microseconds after the reference starts, and then leaves G where it is.
+CLAMP = [
+    ("MCS", "pmos", "TOP", "RELEASE", "VL", "VL", 0.5, 0.5, 1, "switch: off once HOLD has fallen"),
+    ("MCP", "pmos", "DIODE", "DIODE", "TOP", "TOP", 0.5, 1, 1, "pMOS diode, own well"),
+    ("MCN", "nmos", "DIODE", "DIODE", "VSS", "VSS", 0.3, 0.5, 1, "nMOS diode: MS/MCN = 10, 5 uA here for 50 uA in MS"),
+    ("MCG", "nmos", "G", "CLAMP", "DIODE", "VSS", 0.15, 2, 1, "pass switch: when open, G keeps its level and sees no diode"),
+    ("MHD", "nmos", "HOLD", "IB", "VSS", "VSS", 1, 4, 1, "IB/2 drains CH: release about 7 us after IB starts"),
+    ("MHK", "nmos", "HOLD", "HKOFF", "VSS", "VSS", 0.3, 0.5, 1, "HKOFF drops HOLD at once"),
+    ("MRP", "pmos", "RELEASE", "HOLD", "VL", "VL", 0.15, 2, 1, "inverter, weak pMOS: trips near 0.35 V"),
+    ("MRN", "nmos", "RELEASE", "HOLD", "VSS", "VSS", 0.5, 0.5, 1, ""),
+    ("MBP", "pmos", "CLAMP", "RELEASE", "VL", "VL", 0.3, 0.5, 1, "inverter: both switches open together"),
+    ("MBN", "nmos", "CLAMP", "RELEASE", "VSS", "VSS", 0.3, 0.5, 1, ""),
+]
+
 
 def limiter(directory):
     sheet = Sheet()
     sheet.ports(PORTS)
-    for index, (name, kind, drain, gate, source, bulk, width, length, fingers, note) in enumerate(DEVICES):
+    devices = DEVICES + CLAMP
+    for index, (name, kind, drain, gate, source, bulk, width, length, fingers, note) in enumerate(devices):
         x, y = 200 + (index % 6) * 300, 200 + (index // 6) * 250
         sheet.mos(kind, name, x, y, drain, gate, source, bulk, width, length, fingers)
         if note:
             sheet.text(x - 40, y + 50, note)
-    sheet.cap("CF", 200, 1250, "VL", "G", 8.2, 8.2)
-    sheet.text(240, 1250, "CF: proportional path and clamp before VREF starts")
+
+    # place the capacitors below the last row
+    y = 200 + (len(devices) // 6 + 1) * 250
+    sheet.cap("CF", 200, y, "VL", "G", 8.2, 8.2)
+    sheet.text(240, y, "CF: proportional path")
+    sheet.cap("CH", 800, y, "VL", "HOLD", 8.2, 8.2)
+    sheet.text(840, y, "CH: 0.1 pF, holds the clamp on through power-up")
     sheet.write(f"{directory}/limiter.sch", "limiter.py")
     symbol(f"{directory}/limiter.sym", PORTS)
 
