@@ -53,12 +53,17 @@ clean:
 	rm -rf build
 
 # Recorded runs, too long for CI
-.PHONY: model-params preset-check
+.PHONY: model-params preset-check sizing
 RECORDS := doc/records
 
 # Fit the DTMOS diode at each corner (writes model/dtmos_params.json)
 model-params:
 	$(PYTHON) scripts/fit_dtmos.py
+
+# The model's verdict on the three sizing cases
+sizing:
+	@mkdir -p $(RECORDS)
+	$(PYTHON) model/sizing.py | tee $(RECORDS)/sizing.txt
 
 # rf_m15dbm from presets 100 mV above and below the model's, at tt
 preset-check: netlists

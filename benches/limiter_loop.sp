@@ -38,7 +38,7 @@ Xdut vldut 0 vref ib hkoff limiter
 .control
 set num_threads=1
 set noaskquit
-save vx vlc xdut.g i(vsense)
+save vx vlc xdut.g xdut.clamp i(vsense)
 
 * housekeeping current with the shunt off
 alterparam iclamp = 0.1u
@@ -49,6 +49,15 @@ op
 let iquiet = i(vsense)
 let vquiet = v(vx)
 echo "housekeeping into VL at $&vquiet V: $&iquiet A"
+
+* the power-up clamp must be open once IB flows
+let vclamp_gate = v(xdut.clamp)
+echo "power-up clamp switch gate $&vclamp_gate V"
+if vclamp_gate > 0.2
+  echo "power-up clamp still closed at the operating point"
+  echo "phase_margin_deg = -999"
+  quit
+end
 set iquiet = "$&iquiet"
 set worst = 1000
 

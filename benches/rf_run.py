@@ -30,7 +30,7 @@ SLOPE_CYCLES = 60
 
 # Where the limiter regulates, the imbalance is a cliff a few mV wide; once the root is
 # bracketed within this width, the last run settles longer so that the loop settles too
-CLIFF_V = 1e-3
+CLIFF_V = 1.001e-3
 REGULATING_SETTLE_CYCLES = 1500
 POINTS_PER_CYCLE = 40
 MAX_POINTS = 300_000
@@ -239,7 +239,7 @@ def solve(deck_path, bench, overrides, tag="", start_offset=0.0):
     load = spice_number(params["tag_load"]) + spice_number(params.get("code", "0")) * design.SINK_LSB_A
     start = presets.start(bench, corner, spice_number(params["pin_dbm"]), load)
     vl, ratios = start + start_offset, [k / (STAGES + 1) for k in range(1, STAGES + 1)]
-    history, total_points, total_seconds = [], 0, 0.0
+    history, ends, total_points, total_seconds = [], {}, 0, 0.0
     for step in range(MAX_STEPS):
         name = f"solve{tag}{step}"
         settle = SETTLE_CYCLES if step == 0 else RESETTLE_CYCLES
@@ -251,11 +251,14 @@ def solve(deck_path, bench, overrides, tag="", start_offset=0.0):
         print(f"rf_run: step {step} preset {vl:.4f} V imbalance {current:+.1f} nA ({points} points, {seconds:.1f} s)", flush=True)
         history.append((vl, current))
         end = t >= t[-1] - 20 * period
-        ratios = [float(np.mean(stage[end]) / np.mean(v_l[end])) for stage in stages]
+        ends[vl] = [float(np.mean(stage[end]) / np.mean(v_l[end])) for stage in stages]
+
+        # Start the next run from the stage ratios of the run nearest balance
+        ratios = ends[min(history, key=lambda pair: abs(pair[1]))[0]]
         if abs(current) <= TOLERANCE_NA:
             break
         around = bracket(history)
-        if around and abs(around[0] - around[1]) < CLIFF_V:
+        if around and abs(around[0] - around[1]) <= CLIFF_V:
             print(f"rf_run: root bracketed within {CLIFF_V * 1e3:.0f} mV, the limiter regulates", flush=True)
             break
         if len(history) == 1:
@@ -264,9 +267,10 @@ def solve(deck_path, bench, overrides, tag="", start_offset=0.0):
             vl = next_preset(history)
     else:
         print(f"rf_run: no preset within {TOLERANCE_NA} nA after {MAX_STEPS} steps", flush=True)
-    vl, settle = min(history, key=lambda pair: abs(pair[1]))[0], SETTLE_CYCLES
+    best = min(history, key=lambda pair: abs(pair[1]))
+    vl, ratios, settle = best[0], ends[best[0]], SETTLE_CYCLES
     around = bracket(history)
-    if abs(min(history, key=lambda pair: abs(pair[1]))[1]) > TOLERANCE_NA and around and abs(around[0] - around[1]) < CLIFF_V:
+    if abs(best[1]) > TOLERANCE_NA and around and abs(around[0] - around[1]) <= CLIFF_V:
         vl, settle = sum(around) / 2, REGULATING_SETTLE_CYCLES
 
     # Measure the last hundred cycles

@@ -38,12 +38,12 @@ C {lab_pin.sym} 1420 230 0 1 {name=l23 lab=TAIL}
 C {lab_pin.sym} 1380 200 0 0 {name=l24 lab=PB}
 C {lab_pin.sym} 1420 200 0 1 {name=l25 lab=VL}
 T {tail 10 nA} 1360 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 200 0 0 {name=M1 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 200 0 0 {name=M1 l=2u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 170 0 1 {name=l26 lab=TAIL}
 C {lab_pin.sym} 1720 230 0 1 {name=l27 lab=NA}
 C {lab_pin.sym} 1680 200 0 0 {name=l28 lab=DIV}
 C {lab_pin.sym} 1720 200 0 1 {name=l29 lab=TAIL}
-T {pMOS pair: VREF at 0.4 V is too low for nMOS} 1660 250 0 0 0.2 0.2 {}
+T {pMOS pair: VREF at 0.4 V is too low for nMOS; M1 2.5x M2 puts DIV 30 mV above VREF, clamp 1.30 V} 1660 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 450 0 0 {name=M2 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 420 0 1 {name=l30 lab=TAIL}
 C {lab_pin.sym} 220 480 0 1 {name=l31 lab=NB}
@@ -117,12 +117,12 @@ C {lab_pin.sym} 520 980 0 1 {name=l83 lab=VSS}
 C {lab_pin.sym} 480 950 0 0 {name=l84 lab=G}
 C {lab_pin.sym} 520 950 0 1 {name=l85 lab=VSS}
 T {shunt: 300 uA at ss_cold with G 0.3 V below VL, narrow for leakage at ff_hot} 460 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 950 0 0 {name=MLK l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 950 0 0 {name=MKG l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 920 0 1 {name=l86 lab=G}
 C {lab_pin.sym} 820 980 0 1 {name=l87 lab=VSS}
-C {lab_pin.sym} 780 950 0 0 {name=l88 lab=VSS}
+C {lab_pin.sym} 780 950 0 0 {name=l88 lab=HKOFF}
 C {lab_pin.sym} 820 950 0 1 {name=l89 lab=VSS}
-T {off device: slow leak of G} 760 1000 0 0 0.2 0.2 {}
+T {HKOFF pulls G down: CF leaves it high after a ramp} 760 1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 950 0 0 {name=MCS l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 920 0 1 {name=l90 lab=VL}
 C {lab_pin.sym} 1120 980 0 1 {name=l91 lab=TOP}

@@ -14,7 +14,7 @@ DEVICES = [
     ("MB1", "nmos", "PB", "IB", "VSS", "VSS", 0.5, 4, 1, "1/4 of IB"),
     ("MPB", "pmos", "PB", "PB", "VL", "VL", 1, 4, 1, ""),
     ("MPT", "pmos", "TAIL", "PB", "VL", "VL", 2, 4, 1, "tail 10 nA"),
-    ("M1", "pmos", "NA", "DIV", "TAIL", "TAIL", 1, 2, 1, "pMOS pair: VREF at 0.4 V is too low for nMOS"),
+    ("M1", "pmos", "NA", "DIV", "TAIL", "TAIL", 2.5, 2, 1, "pMOS pair: VREF at 0.4 V is too low for nMOS; M1 2.5x M2 puts DIV 30 mV above VREF, clamp 1.30 V"),
     ("M2", "pmos", "NB", "VREF", "TAIL", "TAIL", 1, 2, 1, ""),
     ("M3", "nmos", "NA", "NA", "VSS", "VSS", 1, 4, 1, ""),
     ("M4", "nmos", "G", "NA", "VSS", "VSS", 1, 4, 1, "output mirrors: G swings to within 0.15 V of either rail"),
@@ -29,7 +29,7 @@ DEVICES = [
     ("MD5", "pmos", "N5", "N5", "DIV", "DIV", 0.5, 4, 1, ""),
     ("MD6", "pmos", "VSS", "VSS", "N5", "N5", 0.5, 4, 1, ""),
     ("MS", "nmos", "VL", "G", "VSS", "VSS", 3, 0.5, 2, "shunt: 300 uA at ss_cold with G 0.3 V below VL, narrow for leakage at ff_hot"),
-    ("MLK", "nmos", "G", "VSS", "VSS", "VSS", 0.5, 0.5, 1, "off device: slow leak of G"),
+    ("MKG", "nmos", "G", "HKOFF", "VSS", "VSS", 0.15, 1, 1, "HKOFF pulls G down: CF leaves it high after a ramp"),
 ]
 
 # Power-up clamp: a pMOS and an nMOS diode in series from VL, the nMOS mirrored 1:10 into MS.
