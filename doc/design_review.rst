@@ -39,14 +39,17 @@ has its item on ``signoff/pending``.
    * - R4
      - A 0 dBm carrier raises V_L past 1.45 V in about 0.6 us, before the reference starts.
      - High
-     - The limiter has a 0.1 pF capacitor from V_L to the shunt gate, which turns the shunt on
-       during a fast rise without any bias.
+     - A power-up clamp (a pMOS and an nMOS diode in strong inversion, mirrored 1:10 into the
+       shunt) holds the gate from the first edge of V_L until IB has drained a hold node, and then
+       hands the gate to the amplifier. The reference's start-up overshoot still drives the
+       regulated clamp too high, so the row is open.
      - rf_0dbm_powerup, own row powerup_peak (1.45 V at every corner)
    * - R5
      - A fixed nA detector with a slow gate pole makes the clamp loop ring or oscillate.
      - High
      - The detector integrates the error and the V_L-to-gate capacitor adds the proportional
-       path, so the loop is stable over the clamp current range.
+       path, so the loop is stable over the clamp current range. At ff_hot and 0.1 uA the loop
+       gain stays below unity, so no margin is defined there (open).
      - limiter_loop at 0.1, 1, 10, 100 and 300 uA, every corner
    * - R6
      - The mux loads nA nodes, dumps the pad's charge into them, and can make before break.
@@ -70,8 +73,9 @@ has its item on ``signoff/pending``.
      - The shunt's leakage at ff_hot eats the load budget.
      - High
      - The shunt is a 3 um nMOS at L = 0.5 um, gated by an amplifier whose output reaches VSS.
-       Because the clamp is at 1.22 V, the leakage is measured with V_L held just below it
-       (1.15 V); at 1.45 V the limiter is regulating.
+       Because the clamp is at 1.25 to 1.29 V, the leakage is measured with V_L held below it
+       (1.15 V); at 1.45 V the limiter is regulating. The clamp is also kept above 1.2 V at tt, so
+       that the idle current at 1.2 V is not clamp current.
      - quiescent, own row quiescent_ff_hot (500 nA)
    * - R10
      - At 2 uA the whole circuit sits at the clamp, so V_L there measures the limiter.

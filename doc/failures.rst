@@ -28,6 +28,29 @@ Preset runs measured the stage nodes, not the reservoir
    400 cycles before it measures, and each next run starts the stage nodes at the ratios the last
    one ended with.
 
+Preset solver
+-------------
+
+Secant steps wandered at ss_cold
+   Near the clamp the imbalance is flat below the limiter's threshold and falls like a cliff above
+   it, so plain secant steps jumped across the root for eight steps and left 950 nA of residual.
+   Fix: once the sign changes, regula falsi inside the tightest bracket, with bisection when two
+   points fall on the same side.
+
+Steps against the imbalance
+   With the limiter drawing a few uA near its clamp, the imbalance was flat and leaned the wrong
+   way, so a secant step went up while the reservoir was discharging. Fix: without a bracket, a
+   step always follows the sign of the imbalance.
+
+Last run started from a collapsed state
+   The final run took its stage-node ratios from the last solver run, in which V_L had collapsed,
+   so the measured V_L came out at 0.57 V. Fix: every run keeps its own end ratios, and each next
+   run starts from those of the run nearest balance.
+
+Window past the end of the waveform
+   The stop time was printed with seven digits and fell a few fs short of the last cycle edge.
+   Fix: the transient runs one time step past the last edge.
+
 Limiter
 -------
 
@@ -37,6 +60,27 @@ Detector could not pull the gate low
    the gate at 0.03 V, which left the amplifier's output device in triode. Fix: output mirrors
    that swing the gate to within 0.15 V of either rail, so a 3 um shunt suffices and leaks five
    times less.
+
+Clamp held V_L at 0.55 V, then let go
+   The 0.1 pF capacitor from V_L to the shunt gate held V_L near 0.55 V for the first
+   microsecond of a 0 dBm power-up, and once the reference started the amplifier pulled the gate
+   down and could not slew it back, so V_L reached 1.63 V. Fix: a power-up clamp of a pMOS and an
+   nMOS diode mirrored 1:10 into the shunt, switched out by a hold node that IB drains.
+
+V_L follows the reference's overshoot
+   At a fast power-up the reference's start-up turns every mirror fully on, VREF reaches about
+   1.2 V and settles only after about 200 us, and the regulated clamp (3 VREF) follows it to 2.8 to
+   3.5 V. Open: the reference's start-up must be bounded.
+
+Shunt left on in test mode
+   With HKOFF the amplifier stops and the capacitor leaves the gate high, so the shunt drew 77 uA
+   at tt. Fix: an nMOS on HKOFF pulls the gate down.
+
+Clamp at the idle-current point
+   With the clamp at 1.18 V at light current, the idle-current bench, which holds V_L at 1.2 V,
+   measured 16 uA of clamp current at tt. Fix: the divider-side input device is 2.5 times wider,
+   which puts the clamp at 1.25 to 1.29 V over 0.1 to 300 uA at tt (idle current 114 nA). At
+   ff_hot the loop gain at 0.1 uA of clamp current then stays below unity.
 
 Loop bench below the load
    The Norton current of the loop bench was set below the load, which drove V_L to -0.11 V and
@@ -66,8 +110,24 @@ Divider current at ff_hot
    A divider of 0.3/4 um devices drew 175 nA at 1.45 V. Fix: 0.15/20 um and 0.15/32 um devices.
 
 Release edge stops ngspice
-   The regenerative hysteresis switch on fF-scale nodes stops the transient with "timestep too
-   small" at the release edge (por_ramp at tt, quiescent at tt).
+   The regenerative hysteresis switch on nodes of a few fF stopped the transient with "timestep
+   too small" at the release edge (por_ramp and quiescent at tt), also in a path with no feedback.
+   Fix: about 24 fF from each decision node to the rail it follows at power-up. Under mismatch a
+   few runs still stall, because the divider carries only about 2 pA at ss_cold.
+
+VREF followed V_L
+   The drain of the ratio bank followed V_L and the triode-resistor loop amplified it, so VREF
+   moved 9% from 1.0 to 1.45 V. Fix: a cascode gated by VREF (2% from 0.55 to 0.9 V).
+
+Divider ratio moved with temperature
+   An nMOS diode divider changes its ratio with temperature and body effect (0.41 at ss_cold, 0.53
+   at ff_hot). Fix: six equal pMOS diodes, each in its own well, with equal capacitors across them
+   because their current is only pA at ss_cold.
+
+Release before the reference started
+   The timer was discharged by IB before VREF existed, and at V_L of 0.2 V the comparator reads
+   V_L as good, so some ff_hot samples released at 0.22 V. Partly fixed: the timer sink is gated by
+   VREF and re-armed from the comparator. Open under mismatch at ff_hot.
 
 Sink, mux and test interface
 ----------------------------

@@ -1,9 +1,7 @@
 #!/usr/bin/env python3
 """Multiplier schematic"""
-import sys
-from pathlib import Path
 
-from sheet import Sheet, symbol
+from sheet import Sheet, run, symbol
 
 PORTS = ["RF", "VL", "VSS"]
 STAGES = 8
@@ -48,6 +46,4 @@ def multiplier(directory):
 
 
 if __name__ == "__main__":
-    target = sys.argv[1] if len(sys.argv) > 1 else str(Path(__file__).resolve().parents[2] / "cells")
-    multiplier(target)
-    print("wrote multiplier to", target)
+    run(multiplier)

@@ -1,9 +1,7 @@
 #!/usr/bin/env python3
 """Limiter schematic"""
-import sys
-from pathlib import Path
 
-from sheet import Sheet, symbol
+from sheet import Sheet, run, symbol
 
 PORTS = ["VL", "VSS", "VREF", "IB", "HKOFF"]
 
@@ -72,6 +70,4 @@ def limiter(directory):
 
 
 if __name__ == "__main__":
-    target = sys.argv[1] if len(sys.argv) > 1 else str(Path(__file__).resolve().parents[2] / "cells")
-    limiter(target)
-    print("wrote limiter to", target)
+    run(limiter)

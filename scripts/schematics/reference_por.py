@@ -1,9 +1,7 @@
 #!/usr/bin/env python3
 """Power-on reset schematic"""
-import sys
-from pathlib import Path
 
-from sheet import Sheet, symbol
+from sheet import Sheet, run, symbol
 
 POR_PORTS = ["VL", "VSS", "VREF", "IB", "HKOFF", "RST_N"]
 
@@ -81,6 +79,4 @@ def por(directory):
 
 
 if __name__ == "__main__":
-    target = sys.argv[1] if len(sys.argv) > 1 else str(Path(__file__).resolve().parents[2] / "cells")
-    por(target)
-    print("wrote por to", target)
+    run(por)

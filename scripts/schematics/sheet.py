@@ -1,4 +1,6 @@
 """xschem sheets typed out from device lists"""
+import sys
+from pathlib import Path
 
 HEADER = "v {xschem version=3.4.8RC file_version=1.3}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
 PINS = {  # pin offsets at rotation 0
@@ -71,3 +73,11 @@ def symbol(path, ports):
         handle.write("\n".join(out) + "\n")
 
 
+
+
+def run(*cells):
+    """Type out each cell into the folder given on the command line, or into cells/."""
+    target = sys.argv[1] if len(sys.argv) > 1 else str(Path(__file__).resolve().parents[2] / "cells")
+    for cell in cells:
+        cell(target)
+    print(f"wrote {', '.join(cell.__name__ for cell in cells)} to {target}")

@@ -1,9 +1,7 @@
 #!/usr/bin/env python3
 """Sink, mux and test interface schematics"""
-import sys
-from pathlib import Path
 
-from sheet import Sheet, symbol
+from sheet import Sheet, run, symbol
 
 # sink: self-cascoded unit mirror, one switch per unit
 SINK_PORTS = "VL VSS IREF B0 B1 B2 B3 B4".split()
@@ -111,8 +109,4 @@ BIAS_WN, BIAS_LN = 0.3, 20
 MIRROR_W, MIRROR_L, TAIL_W = 1, 20, 2
 
 if __name__ == "__main__":
-    target = sys.argv[1] if len(sys.argv) > 1 else str(Path(__file__).resolve().parents[2] / "cells")
-    sink(target)
-    mux(target)
-    testif(target)
-    print("wrote sink, mux and testif to", target)
+    run(sink, mux, testif)
