@@ -2,7 +2,9 @@
 
 PDK ?= ihp-sg13g2
 export PDK
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := multiplier reference por limiter sink mux testif
 CONFIG := signoff/junrect.toml
@@ -11,9 +13,17 @@ CONFIG := signoff/junrect.toml
 
 SCHEMATICS := $(patsubst %,build/schematic/%.spice,$(CELLS))
 
-.PHONY: all netlists schematics test sim-% clean
+.PHONY: all netlists schematics test sim-% clean venv
 
 all: netlists
+
+# Python packages in the project's own environment; benches run its python3
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 # Netlist each leaf cell, then add estimated wire loads
 netlists: $(SCHEMATICS)
@@ -23,7 +33,7 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 	xschem -n -s -q -x -r --rcfile $(XSCHEMRC) --tcl "set top_is_subckt 1" -o build/netlist $< >build/netlist/$*.log 2>&1
 	@test -s $@ || { cat build/netlist/$*.log; exit 1; }
 
-build/schematic/%.spice: build/netlist/%.spice scripts/wireload.py
+build/schematic/%.spice: build/netlist/%.spice scripts/wireload.py | venv
 	@mkdir -p build/schematic
 	$(PYTHON) scripts/wireload.py $< $@
 
@@ -31,7 +41,7 @@ build/schematic/%.spice: build/netlist/%.spice scripts/wireload.py
 GENERATORS := $(wildcard scripts/schematics/*.py)
 schematics: build/cells/.done
 
-build/cells/.done: $(GENERATORS)
+build/cells/.done: $(GENERATORS) | venv
 	@mkdir -p build/cells
 	@for script in $(filter-out %/sheet.py,$(GENERATORS)); do $(PYTHON) $$script build/cells || exit 1; done
 	@touch $@
@@ -57,11 +67,11 @@ clean:
 RECORDS := doc/records
 
 # Fit the DTMOS diode at each corner (writes model/dtmos_params.json)
-model-params:
+model-params: venv
 	$(PYTHON) scripts/fit_dtmos.py
 
 # The model's verdict on the three sizing cases
-sizing:
+sizing: venv
 	@mkdir -p $(RECORDS)
 	$(PYTHON) model/sizing.py | tee $(RECORDS)/sizing.txt
 

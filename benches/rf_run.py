@@ -35,6 +35,13 @@ REGULATING_SETTLE_CYCLES = 1500
 POINTS_PER_CYCLE = 40
 MAX_POINTS = 300_000
 
+# Housekeeping state: V_L ramps to the preset with the carrier off, then holds long enough for
+# the reference, reset and limiter to settle; its last point starts every RF run
+STATE_RAMP_S = 20e-6
+STATE_HOLD_S = 480e-6
+STATE_WINDOW_S = 10e-6
+START_TOLERANCE_V = 2e-3
+
 
 class BenchError(RuntimeError):
     pass
@@ -182,6 +189,8 @@ def run_ngspice(deck_text, folder, name):
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or re.search(r"(?mi)^(error|.*simulation interrupted|.*timestep too small)", done.stdout + done.stderr):
         raise BenchError(f"ngspice failed in {name}; see {folder / (name + '.log')}")
+    if "Transient op started" in done.stdout + done.stderr:
+        raise BenchError(f"the operating point of {name} did not converge, so its initial state was not applied")
     rows = re.search(r"No\. of Data Rows\s*:\s*(\d+)", done.stdout)
     if not rows:
         raise BenchError(f"ngspice printed no data row count in {name}")
@@ -191,9 +200,10 @@ def run_ngspice(deck_text, folder, name):
     return points, seconds
 
 
-def build_deck(title, header, netlist, body, preset, ratios, cycles, period, probes, data_file):
+def build_deck(title, header, netlist, body, preset, ratios, cycles, period, probes, data_file, state):
     nodes = [f"v({core_path(body)}.xmult.n{k})" for k in range(1, STAGES + 1)]
     ic = [f".ic v(vl)={preset:.6f}"] + [f".ic {node}={preset * ratio:.6f}" for node, ratio in zip(nodes, ratios)]
+    ic += [f".ic {node}={value:.9g}" for node, value in sorted(state.items()) if node not in nodes]
     step = period / POINTS_PER_CYCLE
     stop = cycles * period + step
     control = [
@@ -204,6 +214,60 @@ def build_deck(title, header, netlist, body, preset, ratios, cycles, period, pro
         ".endc",
     ]
     return "\n".join([title, f".include {header}", f".include {netlist}", *body, *ic, *control, ".end", ""])
+
+
+def state_deck(title, header, netlist, body, preset, raw_file):
+    """Deck that ramps V_L to the preset with the carrier off and writes the settled state."""
+    stop = STATE_RAMP_S + STATE_HOLD_S
+    control = [
+        ".control", "set num_threads=1", "set filetype=ascii",
+        f"tran 1u {stop:.6e} {stop - STATE_WINDOW_S:.6e} 1u",
+        f"write {raw_file}",
+        ".endc",
+    ]
+    force = f"vstate_vl vl 0 pwl(0 0 {STATE_RAMP_S:.3e} {preset:.6f})"
+    return "\n".join([title, f".include {header}", f".include {netlist}", *body, force, *control, ".end", ""])
+
+
+def last_point(raw_text):
+    """Node voltages at the last point of an ASCII raw file, as {"v(node)": volts}."""
+    head, _, values = raw_text.partition("Values:")
+    count = re.search(r"No\. Variables:\s*(\d+)", head)
+    points = re.search(r"No\. Points:\s*(\d+)", head)
+    names = re.findall(r"^\s*(\d+)\s+(\S+)\s+(\w+)\s*$", head.split("Variables:")[-1], re.M)
+    if not count or not points or not values.strip():
+        raise BenchError("the raw file has no variable count, point count or values")
+    count, points = int(count.group(1)), int(points.group(1))
+    if len(names) != count:
+        raise BenchError(f"the raw file lists {len(names)} variables, expected {count}")
+    try:
+        numbers = [float(word) for word in values.split()]
+    except ValueError as error:
+        raise BenchError(f"the raw file has a garbled value: {error}") from None
+    if len(numbers) != points * (count + 1) or points < 1:
+        raise BenchError(f"the raw file has {len(numbers)} numbers, expected {points * (count + 1)}")
+    last = numbers[-count:]
+    return {name: last[int(index)] for index, name, kind in names if kind == "voltage"}
+
+
+def housekeeping_state(title, header, netlist, body, preset, folder, name):
+    """Settled voltages of the housekeeping's nodes. The multiplier's nodes are left out, because
+    its stage nodes start from the preset's ratios, and device-internal nodes (#) take no .ic."""
+    raw = folder / f"{name}.raw"
+    run_ngspice(state_deck(title, header, netlist, body, preset, raw), folder, name)
+    state = last_point(raw.read_text())
+    prefix, chain = f"v({core_path(body).split('.')[0]}.", f"v({core_path(body)}.xmult."
+    vl = state.get("v(vl)")
+    if vl is None or abs(vl - preset) > START_TOLERANCE_V:
+        raise BenchError(f"{name} did not hold V_L at the preset {preset:.4f} V")
+    return {node: value for node, value in state.items()
+            if node.startswith(prefix) and not node.startswith(chain) and "#" not in node}
+
+
+def check_start(v_l, preset, name):
+    """A run must start at its preset; ngspice drops .ic where its operating point fails."""
+    if abs(v_l[0] - preset) > START_TOLERANCE_V:
+        raise BenchError(f"{name} started at V_L = {v_l[0]:.4f} V, not at the preset {preset:.4f} V")
 
 
 def read_data(path, columns):
@@ -230,6 +294,7 @@ def solve(deck_path, bench, overrides, tag="", start_offset=0.0):
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     netlist_text = Path(netlist).read_text()
     title, body, params = parse_deck(deck_path, overrides)
+    quiet_body = parse_deck(deck_path, {**overrides, "pin_dbm": "-300"})[1]
     period = 1.0 / spice_number(params["fc"])
     c_l = reservoir_farads(netlist_text, os.environ.get("SIGNOFF_CAP", ""))
     probe = f"@n.{core_path(body)}.xlim.{shunt_device(netlist_text)}.nsg13_lv_nmos[ids]"
@@ -243,10 +308,12 @@ def solve(deck_path, bench, overrides, tag="", start_offset=0.0):
     for step in range(MAX_STEPS):
         name = f"solve{tag}{step}"
         settle = SETTLE_CYCLES if step == 0 else RESETTLE_CYCLES
-        deck = build_deck(title, header, netlist, body, vl, ratios, settle + SLOPE_CYCLES, period, [], folder / f"{name}.txt")
+        state = housekeeping_state(title, header, netlist, quiet_body, vl, folder, f"state{tag}{step}")
+        deck = build_deck(title, header, netlist, body, vl, ratios, settle + SLOPE_CYCLES, period, [], folder / f"{name}.txt", state)
         points, seconds = run_ngspice(deck, folder, name)
         total_points, total_seconds = total_points + points, total_seconds + seconds
         t, (v_l, _, *stages) = read_data(folder / f"{name}.txt", 2 + STAGES)
+        check_start(v_l, vl, name)
         current = imbalance_na(cycle_averages(t, v_l, period, settle * period, SLOPE_CYCLES), period, c_l)
         print(f"rf_run: step {step} preset {vl:.4f} V imbalance {current:+.1f} nA ({points} points, {seconds:.1f} s)", flush=True)
         history.append((vl, current))
@@ -275,10 +342,12 @@ def solve(deck_path, bench, overrides, tag="", start_offset=0.0):
 
     # Measure the last hundred cycles
     name = f"final{tag}"
-    deck = build_deck(title, header, netlist, body, vl, ratios, settle + MEASURE_CYCLES, period, [probe], folder / f"{name}.txt")
+    state = housekeeping_state(title, header, netlist, quiet_body, vl, folder, f"state_final{tag}")
+    deck = build_deck(title, header, netlist, body, vl, ratios, settle + MEASURE_CYCLES, period, [probe], folder / f"{name}.txt", state)
     points, seconds = run_ngspice(deck, folder, name)
     total_points, total_seconds = total_points + points, total_seconds + seconds
     t, (v_l, rst_n, *rest) = read_data(folder / f"{name}.txt", 3 + STAGES)
+    check_start(v_l, vl, name)
     start_time = settle * period
     averages = cycle_averages(t, v_l, period, start_time, MEASURE_CYCLES)
     level = float(np.mean(averages))

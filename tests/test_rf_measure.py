@@ -150,3 +150,49 @@ def test_bracket_is_the_tightest_sign_change():
     assert rf_run.bracket(history) == (1.195, 1.20)
     assert rf_run.bracket(list(reversed(history))) == (1.195, 1.20)
     assert rf_run.bracket([(1.1, 5.0), (1.2, 3.0)]) is None
+
+
+RAW = """Title: state
+Date: Thu Dec 24
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 3
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(vl)\tvoltage
+\t2\ti(vstate_vl)\tcurrent
+Values:
+ 0\t4.9e-04
+\t1.2
+\t-2e-06
+ 1\t5.0e-04
+\t1.25
+\t-3e-06
+"""
+
+
+def test_last_point_takes_last_voltages():
+    assert rf_run.last_point(RAW) == {"v(vl)": 1.25}
+
+
+def test_last_point_garbled_or_short_fails():
+    with pytest.raises(rf_run.BenchError):
+        rf_run.last_point(RAW.replace("1.25", "1.2x5"))
+    with pytest.raises(rf_run.BenchError):
+        rf_run.last_point(RAW.rsplit("\n", 2)[0])
+    with pytest.raises(rf_run.BenchError):
+        rf_run.last_point(RAW.replace("No. Points: 2", ""))
+
+
+def test_run_must_start_at_its_preset():
+    rf_run.check_start(np.array([1.2205, 1.3]), 1.22, "run")
+    for start in (1.2250, 1.2150, 0.0):
+        with pytest.raises(rf_run.BenchError):
+            rf_run.check_start(np.array([start, 1.22]), 1.22, "run")
+
+
+def test_state_deck_ramps_vl_to_preset():
+    deck = rf_run.state_deck("title", "h.spice", "n.spice", ["xdut a b junrect"], 1.234, "s.raw")
+    assert "vstate_vl vl 0 pwl(0 0 2.000e-05 1.234000)" in deck
+    assert "write s.raw" in deck
