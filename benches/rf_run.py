@@ -20,6 +20,9 @@ CAP_CORNER = {"wcs": 1.1, "bcs": 0.9, "": 1.0, "typ": 1.0}
 # Solver and run limits, by count
 TOLERANCE_NA = 10.0
 MAX_STEPS = 10
+
+# Largest secant step; the model's start can lie 0.8 V low at light load
+MAX_STEP_V = 0.3
 SETTLE_CYCLES = 400
 MEASURE_CYCLES = 100
 
@@ -28,10 +31,13 @@ MEASURE_CYCLES = 100
 RESETTLE_CYCLES = 200
 SLOPE_CYCLES = 60
 
-# Where the limiter regulates, the imbalance is a cliff a few mV wide; once the root is
-# bracketed within this width, the last run settles longer so that the loop settles too
-CLIFF_V = 1.001e-3
+# Where the limiter regulates, the imbalance is a cliff a few mV wide. Once the root is
+# bracketed within this width, the chain is replaced by its Thevenin line for the state run, so
+# that the limiter settles at its own V_L and shunt current, and the last run settles longer
+CLIFF_V = 20e-3
 REGULATING_SETTLE_CYCLES = 1500
+LINE_SPAN_V = 20e-3
+LINE_MIN_SPAN_V = 5e-3
 POINTS_PER_CYCLE = 40
 MAX_POINTS = 300_000
 
@@ -111,7 +117,12 @@ def next_preset(history, limit=0.1):
     (xa, xb), imbalance = around, dict(history)
     if (history[-1][1] > 0) == (history[-2][1] > 0):
         return (xa + xb) / 2
-    return xa - imbalance[xa] * (xb - xa) / (imbalance[xb] - imbalance[xa])
+    guess = xa - imbalance[xa] * (xb - xa) / (imbalance[xb] - imbalance[xa])
+
+    # Keep the step in the middle half, so that a cliff still shrinks the bracket
+    low, high = min(xa, xb), max(xa, xb)
+    quarter = (high - low) / 4
+    return min(max(guess, low + quarter), high - quarter)
 
 
 def reservoir_farads(netlist_text, cap_corner):
@@ -216,21 +227,26 @@ def build_deck(title, header, netlist, body, preset, ratios, cycles, period, pro
     return "\n".join([title, f".include {header}", f".include {netlist}", *body, *ic, *control, ".end", ""])
 
 
-def state_deck(title, header, netlist, body, preset, raw_file):
-    """Deck that ramps V_L to the preset with the carrier off and writes the settled state."""
+def state_deck(title, header, netlist, body, preset, raw_file, thevenin=None):
+    """Deck that ramps V_L from all nodes at 0 V to the preset with the carrier off, and writes
+    the settled state.
+    With thevenin = (volts, ohms) the chain's Thevenin line drives V_L instead."""
     stop = STATE_RAMP_S + STATE_HOLD_S
     control = [
         ".control", "set num_threads=1", "set filetype=ascii",
-        f"tran 1u {stop:.6e} {stop - STATE_WINDOW_S:.6e} 1u",
+        f"tran 1u {stop:.6e} {stop - STATE_WINDOW_S:.6e} 1u uic",
         f"write {raw_file}",
         ".endc",
     ]
-    force = f"vstate_vl vl 0 pwl(0 0 {STATE_RAMP_S:.3e} {preset:.6f})"
-    return "\n".join([title, f".include {header}", f".include {netlist}", *body, force, *control, ".end", ""])
+    if thevenin:
+        force = [f"vstate_vl vstate 0 pwl(0 0 {STATE_RAMP_S:.3e} {thevenin[0]:.6f})", f"rstate vstate vl {thevenin[1]:.6g}"]
+    else:
+        force = [f"vstate_vl vl 0 pwl(0 0 {STATE_RAMP_S:.3e} {preset:.6f})"]
+    return "\n".join([title, f".include {header}", f".include {netlist}", *body, *force, *control, ".end", ""])
 
 
-def last_point(raw_text):
-    """Node voltages at the last point of an ASCII raw file, as {"v(node)": volts}."""
+def last_point(raw_text, kind="voltage"):
+    """Values of one kind at the last point of an ASCII raw file, as {"v(node)": volts}."""
     head, _, values = raw_text.partition("Values:")
     count = re.search(r"No\. Variables:\s*(\d+)", head)
     points = re.search(r"No\. Points:\s*(\d+)", head)
@@ -247,21 +263,43 @@ def last_point(raw_text):
     if len(numbers) != points * (count + 1) or points < 1:
         raise BenchError(f"the raw file has {len(numbers)} numbers, expected {points * (count + 1)}")
     last = numbers[-count:]
-    return {name: last[int(index)] for index, name, kind in names if kind == "voltage"}
+    return {name: last[int(index)] for index, name, each in names if each == kind}
 
 
-def housekeeping_state(title, header, netlist, body, preset, folder, name):
-    """Settled voltages of the housekeeping's nodes. The multiplier's nodes are left out, because
-    its stage nodes start from the preset's ratios, and device-internal nodes (#) take no .ic."""
+def housekeeping_state(title, header, netlist, body, preset, folder, name, thevenin=None):
+    """Settled voltages of the housekeeping's nodes, V_L, and the current that the state source
+    gave. The multiplier's nodes are left out, because its stage nodes start from the preset's
+    ratios, and device-internal nodes (#) take no .ic."""
     raw = folder / f"{name}.raw"
-    run_ngspice(state_deck(title, header, netlist, body, preset, raw), folder, name)
-    state = last_point(raw.read_text())
+    run_ngspice(state_deck(title, header, netlist, body, preset, raw, thevenin), folder, name)
+    text = raw.read_text()
+    state, currents = last_point(text), last_point(text, "current")
     prefix, chain = f"v({core_path(body).split('.')[0]}.", f"v({core_path(body)}.xmult."
-    vl = state.get("v(vl)")
-    if vl is None or abs(vl - preset) > START_TOLERANCE_V:
+    vl, given = state.get("v(vl)"), currents.get("i(vstate_vl)")
+    if vl is None or given is None:
+        raise BenchError(f"{name} wrote no V_L or no state source current")
+    if not thevenin and abs(vl - preset) > START_TOLERANCE_V:
         raise BenchError(f"{name} did not hold V_L at the preset {preset:.4f} V")
-    return {node: value for node, value in state.items()
-            if node.startswith(prefix) and not node.startswith(chain) and "#" not in node}
+    nodes = {node: value for node, value in state.items()
+             if node.startswith(prefix) and not node.startswith(chain) and "#" not in node}
+    return nodes, vl, -given
+
+
+def thevenin_line(points):
+    """(volts, ohms) of the line through two (V_L, chain current) points: the one at the highest
+    V_L, and the one nearest LINE_SPAN_V below it but at least LINE_MIN_SPAN_V below. None where
+    no such pair exists. The chain's current must fall as V_L rises."""
+    if not points:
+        raise BenchError("no point below the clamp for the chain's Thevenin line")
+    v1, i1 = max(points)
+    lower = [(v, i) for v, i in points if v <= v1 - LINE_MIN_SPAN_V]
+    if not lower:
+        return None
+    v0, i0 = min(lower, key=lambda point: abs(point[0] - (v1 - LINE_SPAN_V)))
+    if i1 >= i0:
+        raise BenchError(f"the chain's current does not fall with V_L ({i0:.3e} A at {v0:.4f} V, {i1:.3e} A at {v1:.4f} V)")
+    ohms = (v1 - v0) / (i0 - i1)
+    return v1 + i1 * ohms, ohms
 
 
 def check_start(v_l, preset, name):
@@ -304,11 +342,11 @@ def solve(deck_path, bench, overrides, tag="", start_offset=0.0):
     load = spice_number(params["tag_load"]) + spice_number(params.get("code", "0")) * design.SINK_LSB_A
     start = presets.start(bench, corner, spice_number(params["pin_dbm"]), load)
     vl, ratios = start + start_offset, [k / (STAGES + 1) for k in range(1, STAGES + 1)]
-    history, ends, total_points, total_seconds = [], {}, 0, 0.0
+    history, ends, chain_current, total_points, total_seconds = [], {}, {}, 0, 0.0
     for step in range(MAX_STEPS):
         name = f"solve{tag}{step}"
         settle = SETTLE_CYCLES if step == 0 else RESETTLE_CYCLES
-        state = housekeeping_state(title, header, netlist, quiet_body, vl, folder, f"state{tag}{step}")
+        state, _, drawn = housekeeping_state(title, header, netlist, quiet_body, vl, folder, f"state{tag}{step}")
         deck = build_deck(title, header, netlist, body, vl, ratios, settle + SLOPE_CYCLES, period, [], folder / f"{name}.txt", state)
         points, seconds = run_ngspice(deck, folder, name)
         total_points, total_seconds = total_points + points, total_seconds + seconds
@@ -317,6 +355,7 @@ def solve(deck_path, bench, overrides, tag="", start_offset=0.0):
         current = imbalance_na(cycle_averages(t, v_l, period, settle * period, SLOPE_CYCLES), period, c_l)
         print(f"rf_run: step {step} preset {vl:.4f} V imbalance {current:+.1f} nA ({points} points, {seconds:.1f} s)", flush=True)
         history.append((vl, current))
+        chain_current[vl] = current * 1e-9 + drawn
         end = t >= t[-1] - 20 * period
         ends[vl] = [float(np.mean(stage[end]) / np.mean(v_l[end])) for stage in stages]
 
@@ -326,23 +365,41 @@ def solve(deck_path, bench, overrides, tag="", start_offset=0.0):
             break
         around = bracket(history)
         if around and abs(around[0] - around[1]) <= CLIFF_V:
-            print(f"rf_run: root bracketed within {CLIFF_V * 1e3:.0f} mV, the limiter regulates", flush=True)
+            print(f"rf_run: root bracketed within {CLIFF_V * 1e3:.0f} mV", flush=True)
             break
         if len(history) == 1:
             vl = vl + (0.02 if current > 0 else -0.02)
         else:
-            vl = next_preset(history)
+            vl = next_preset(history, MAX_STEP_V)
     else:
         print(f"rf_run: no preset within {TOLERANCE_NA} nA after {MAX_STEPS} steps", flush=True)
     best = min(history, key=lambda pair: abs(pair[1]))
-    vl, ratios, settle = best[0], ends[best[0]], SETTLE_CYCLES
+    vl, ratios, settle, line = best[0], ends[best[0]], SETTLE_CYCLES, None
     around = bracket(history)
     if abs(best[1]) > TOLERANCE_NA and around and abs(around[0] - around[1]) <= CLIFF_V:
-        vl, settle = sum(around) / 2, REGULATING_SETTLE_CYCLES
+        line, settle = thevenin_line([(x, chain_current[x]) for x, f in history if f > 0]), REGULATING_SETTLE_CYCLES
+        if line is None:
+            # One more point below the clamp for the chain's line
+            extra = around[0] - LINE_SPAN_V
+            name = f"solve{tag}_line"
+            state, _, drawn = housekeeping_state(title, header, netlist, quiet_body, extra, folder, f"state{tag}_line")
+            deck = build_deck(title, header, netlist, body, extra, ratios, RESETTLE_CYCLES + SLOPE_CYCLES, period, [], folder / f"{name}.txt", state)
+            points, seconds = run_ngspice(deck, folder, name)
+            total_points, total_seconds = total_points + points, total_seconds + seconds
+            t, (v_l, *_) = read_data(folder / f"{name}.txt", 2 + STAGES)
+            check_start(v_l, extra, name)
+            current = imbalance_na(cycle_averages(t, v_l, period, RESETTLE_CYCLES * period, SLOPE_CYCLES), period, c_l)
+            print(f"rf_run: line point {extra:.4f} V imbalance {current:+.1f} nA", flush=True)
+            chain_current[extra] = current * 1e-9 + drawn
+            line = thevenin_line([(x, chain_current[x]) for x in (extra, around[0])])
+        if line is None:
+            raise BenchError("no pair of points for the chain's Thevenin line")
+        print(f"rf_run: the limiter regulates; state from the chain's line, {line[0]:.4f} V behind {line[1]:.4g} ohm", flush=True)
 
     # Measure the last hundred cycles
     name = f"final{tag}"
-    state = housekeeping_state(title, header, netlist, quiet_body, vl, folder, f"state_final{tag}")
+    state, state_vl, _ = housekeeping_state(title, header, netlist, quiet_body, vl, folder, f"state_final{tag}", line)
+    vl = state_vl if line else vl
     deck = build_deck(title, header, netlist, body, vl, ratios, settle + MEASURE_CYCLES, period, [probe], folder / f"{name}.txt", state)
     points, seconds = run_ngspice(deck, folder, name)
     total_points, total_seconds = total_points + points, total_seconds + seconds

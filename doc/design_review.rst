@@ -114,7 +114,8 @@ has its item on ``signoff/pending``.
      - A diode-stack clamp moves from about 1.41 V (ss_cold) to 0.98 V (ff_hot).
      - High
      - The clamp compares V_L/3 (six equal pMOS diodes, each in its own well) with VREF. No diode
-       stack sets it. Before the reference starts, the V_L-to-gate capacitor holds it (R4).
+       stack sets it in regulation. A pMOS and an nMOS diode hold the shunt gate only until IB
+       flows (R4), so their corner spread never sets the clamp.
      - rf_0dbm and rf_m15dbm at every corner
    * - C2
      - Mux and sink switches driven from V_L lose their gate drive when V_L is 0.35 V.

@@ -51,6 +51,15 @@ Window past the end of the waveform
    The stop time was printed with seven digits and fell a few fs short of the last cycle edge.
    Fix: the transient runs one time step past the last edge.
 
+Runs started from 0 V instead of the preset
+   The whole circuit's operating point did not converge by Newton, because the reference has
+   more than one solution. ngspice then fell back to a pseudo-transient operating point, which
+   drops every ``.ic``, so the runs began at V_L = -0.25 V and the solver chased an imbalance of
+   +3.6 uA that did not depend on the preset. Fix: a short run first ramps V_L to the preset with
+   the carrier off and holds it for 480 us, and its last point sets every housekeeping node of
+   the RF run. A run whose operating point falls back, or whose V_L starts more than 2 mV from
+   its preset, now fails.
+
 Limiter
 -------
 

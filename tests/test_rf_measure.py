@@ -196,3 +196,43 @@ def test_state_deck_ramps_vl_to_preset():
     deck = rf_run.state_deck("title", "h.spice", "n.spice", ["xdut a b junrect"], 1.234, "s.raw")
     assert "vstate_vl vl 0 pwl(0 0 2.000e-05 1.234000)" in deck
     assert "write s.raw" in deck
+
+
+def test_thevenin_line_known_answer_both_orders():
+    # chain current (2.0 V - V_L) / 10 kohm
+    points = [(1.18, 82e-6), (1.20, 80e-6), (1.199, 80.1e-6)]
+    for order in (points, points[::-1]):
+        volts, ohms = rf_run.thevenin_line(order)
+        assert volts == pytest.approx(2.0, rel=1e-6)
+        assert ohms == pytest.approx(10e3, rel=1e-6)
+
+
+def test_thevenin_line_needs_a_falling_pair():
+    assert rf_run.thevenin_line([(1.20, 80e-6), (1.199, 80.1e-6)]) is None
+    with pytest.raises(rf_run.BenchError):
+        rf_run.thevenin_line([(1.18, 78e-6), (1.20, 80e-6)])
+    with pytest.raises(rf_run.BenchError):
+        rf_run.thevenin_line([])
+
+
+def test_state_deck_with_thevenin_line():
+    deck = rf_run.state_deck("title", "h.spice", "n.spice", ["xdut a b junrect"], 1.2, "s.raw", (2.0, 1e4))
+    assert "vstate_vl vstate 0 pwl(0 0 2.000e-05 2.000000)" in deck
+    assert "rstate vstate vl 10000" in deck
+
+
+def test_last_point_takes_currents_on_request():
+    assert rf_run.last_point(RAW, "current") == {"i(vstate_vl)": -3e-6}
+
+
+def test_solver_shrinks_a_bracket_at_a_step():
+    # +90 nA below the clamp at 1.25 V and -7 uA above it: the bracket must close to 20 mV
+    def step(v):
+        return 90.0 if v < 1.25 else -7000.0
+    history = [(1.22, step(1.22)), (1.3335, step(1.3335))]
+    for _ in range(4):
+        preset = rf_run.next_preset(history)
+        history.append((preset, step(preset)))
+    low, high = rf_run.bracket(history)
+    assert abs(high - low) <= 0.02
+    assert min(low, high) < 1.25 <= max(low, high)
