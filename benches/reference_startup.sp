@@ -99,6 +99,7 @@ let reference_na = (-isupply - ip_fast - il_fast)*1e9
 let vref_peak = max(vpk_step, max(vpk_fast, vpk_slow))
 let ib_peak_na = max(max(ipk_step, ilk_step), max(max(ipk_fast, ilk_fast), max(ipk_slow, ilk_slow)))*1e9
 let ib_peak_ratio = ib_peak_na/max(ib_por_na, ib_lim_na)
-print started vref ib_por_na ib_lim_na reference_na vref_peak ib_peak_na ib_peak_ratio settle_us
+let vref_peak_pct = (vref_peak/vref_end - 1)*100
+print started vref ib_por_na ib_lim_na reference_na vref_peak vref_peak_pct ib_peak_na ib_peak_ratio settle_us
 .endc
 .end

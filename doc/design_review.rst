@@ -41,8 +41,8 @@ has its item on ``signoff/pending``.
      - High
      - A power-up clamp (a pMOS and an nMOS diode in strong inversion, mirrored 1:10 into the
        shunt) holds the gate from the first edge of V_L until IB has drained a hold node, and then
-       hands the gate to the amplifier. The reference's start-up overshoot still drives the
-       regulated clamp too high, so the row is open.
+       hands the gate to the amplifier. The reference's start-up is now bounded, and the row
+       stays open until rf_0dbm_powerup is rerun with it.
      - rf_0dbm_powerup, own row powerup_peak (1.45 V at every corner)
    * - R5
      - A fixed nA detector with a slow gate pole makes the clamp loop ring or oscillate.

@@ -70,7 +70,8 @@ Clamp held V_L at 0.55 V, then let go
 V_L follows the reference's overshoot
    At a fast power-up the reference's start-up turns every mirror fully on, VREF reaches about
    1.2 V and settles only after about 200 us, and the regulated clamp (3 VREF) follows it to 2.8 to
-   3.5 V. Open: the reference's start-up must be bounded.
+   3.5 V. The reference's start-up is now bounded (see below). Open: rf_0dbm_powerup must be
+   rerun with it.
 
 Shunt left on in test mode
    With HKOFF the amplifier stops and the capacitor leaves the gate high, so the shunt drew 77 uA
@@ -118,6 +119,27 @@ Release edge stops ngspice
 VREF followed V_L
    The drain of the ratio bank followed V_L and the triode-resistor loop amplified it, so VREF
    moved 9% from 1.0 to 1.45 V. Fix: a cascode gated by VREF (2% from 0.55 to 0.9 V).
+
+Reference with a second operating point
+   With the triode resistor and the VREF diode both biased from VREF, the loop had no scale of
+   its own. A strong kick overshot VREF to 1.15 to 1.30 V for 70 to 117 us, and a bounded kick let
+   ff_hot rest at VREF = 0.28 V. Fix: VREF is the difference of an hv and an lv nMOS gate voltage
+   at the loop current, and the triode resistor is gated from the hv diode. The loop then crosses
+   unity gain once at every corner, and a kick limited by an hv device of L = 30 um leaves VREF
+   within 4% of its final value.
+
+Kick current on the supply
+   An lv device of L = 100 um with its gate on V_L drew about 150 nA of gate leakage at ff_hot,
+   and lv switches that are off leak tens of nA there. Fix: the kick limiter and the HKOFF
+   pull-downs of the reference are hv devices.
+
+Follower drain on V_L
+   The short VREF follower sat with its drain on V_L, and its DIBL moved VREF by 2.2% from 1.0 to
+   1.45 V. Fix: an lv cascode whose gate sits one diode above the hv diode (0.5% at tt).
+
+Newton op of the reference
+   From a blank start, an op with gmin and source stepping disabled converges only at ff_hot. With
+   the default stepping every corner lands on the single operating point without a nodeset.
 
 Divider ratio moved with temperature
    An nMOS diode divider changes its ratio with temperature and body effect (0.41 at ss_cold, 0.53
