@@ -20,24 +20,22 @@ CAP_CORNER = {"wcs": 1.1, "bcs": 0.9, "": 1.0, "typ": 1.0}
 # Solver and run limits, by count
 TOLERANCE_NA = 10.0
 MAX_STEPS = 10
-
-# Largest secant step; the model's start can lie 0.8 V low at light load
-MAX_STEP_V = 0.3
 SETTLE_CYCLES = 400
 MEASURE_CYCLES = 100
 
-# Solver runs after the first start from the stage ratios the last run ended with, so they
+# Solver runs after the first start from the stage ratios of the run nearest balance, so they
 # settle for half as long and fit the slope over fewer cycles
 RESETTLE_CYCLES = 200
 SLOPE_CYCLES = 60
 
-# Where the limiter regulates, the imbalance is a cliff a few mV wide. Once the root is
-# bracketed within this width, the chain is replaced by its Thevenin line for the state run, so
-# that the limiter settles at its own V_L and shunt current, and the last run settles longer
-CLIFF_V = 20e-3
-REGULATING_SETTLE_CYCLES = 1500
-LINE_SPAN_V = 20e-3
-LINE_MIN_SPAN_V = 5e-3
+# The chain's line runs through two points at least this far apart; with one point, or a pair
+# whose current does not fall, its slope is that of a diode chain, (STAGES + 1) n phi_t / I
+LINE_MIN_SPAN_V = 2e-3
+CHAIN_NPHIT_V = 0.035
+
+# Within this imbalance a run that started from the chain's line adds its imbalance to the
+# state run's extra current
+NEAR_NA = 1000.0
 POINTS_PER_CYCLE = 40
 MAX_POINTS = 300_000
 
@@ -86,45 +84,6 @@ def drift_mv(averages):
     return (averages[-1] - averages[0]) * 1e3
 
 
-def secant(x0, f0, x1, f1, limit=0.1):
-    """Next root estimate, with the step clipped to limit. The imbalance falls as V_L rises, so
-    a step against the sign of the imbalance (a flat or noisy run) becomes a full step with it."""
-    step = -f1 * (x1 - x0) / (f1 - f0) if f1 != f0 else 0.0
-    if step * f1 <= 0:
-        step = limit if f1 > 0 else -limit
-    return x1 + max(-limit, min(limit, step))
-
-
-def bracket(history):
-    """(preset with positive imbalance, preset with negative imbalance) nearest each other, or None."""
-    rising = [x for x, f in history if f > 0]
-    falling = [x for x, f in history if f < 0]
-    if not rising or not falling:
-        return None
-    return min(((a, b) for a in rising for b in falling), key=lambda pair: abs(pair[0] - pair[1]))
-
-
-def next_preset(history, limit=0.1):
-    """Next preset from the (preset, imbalance) pairs so far. Secant steps until the imbalance
-    changes sign, then regula falsi inside the tightest bracket, bisecting whenever the last two
-    points fell on the same side, because the limiter makes the curve a flat run and a cliff."""
-    if len(history) < 2:
-        raise BenchError("need two points for a step")
-    around = bracket(history)
-    if not around:
-        (x0, f0), (x1, f1) = history[-2], history[-1]
-        return secant(x0, f0, x1, f1, limit)
-    (xa, xb), imbalance = around, dict(history)
-    if (history[-1][1] > 0) == (history[-2][1] > 0):
-        return (xa + xb) / 2
-    guess = xa - imbalance[xa] * (xb - xa) / (imbalance[xb] - imbalance[xa])
-
-    # Keep the step in the middle half, so that a cliff still shrinks the bracket
-    low, high = min(xa, xb), max(xa, xb)
-    quarter = (high - low) / 4
-    return min(max(guess, low + quarter), high - quarter)
-
-
 def reservoir_farads(netlist_text, cap_corner):
     """Capacitance of the multiplier's kit capacitors on VL."""
     body = re.search(r"(?ims)^\.subckt multiplier (\S+) (\S+) (\S+).*?^\.ends", netlist_text)
@@ -161,6 +120,19 @@ def shunt_device(netlist_text):
     return best[1]
 
 
+def chain_output_device(netlist_text):
+    """Name of the multiplier's last diode, the pMOS whose drain is VL."""
+    body = re.search(r"(?ims)^\.subckt multiplier (.*?)$(.*?)^\.ends", netlist_text)
+    if not body:
+        raise BenchError("no .subckt multiplier in the netlist")
+    vl = body.group(1).split()[1]
+    names = [line.split()[0].lower() for line in body.group(2).splitlines()
+             if len(line.split()) > 5 and line.split()[5] == "sg13_lv_pmos" and line.split()[1] == vl]
+    if len(names) != 1:
+        raise BenchError(f"the multiplier has {len(names)} pMOS with the drain on VL, expected 1")
+    return names[0]
+
+
 def core_path(body):
     """Instance path of junrect_core in a deck that places junrect or junrect_core as xdut."""
     for line in body:
@@ -191,7 +163,9 @@ def parse_deck(path, overrides):
     return lines[0], body, params
 
 
-def run_ngspice(deck_text, folder, name):
+def run_ngspice(deck_text, folder, name, strict=True):
+    """Run one deck. strict: fail where the operating point falls back to a pseudo-transient,
+    which drops every .ic; an op deck without .ic may take that fallback."""
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     started = time.monotonic()
@@ -200,7 +174,7 @@ def run_ngspice(deck_text, folder, name):
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or re.search(r"(?mi)^(error|.*simulation interrupted|.*timestep too small)", done.stdout + done.stderr):
         raise BenchError(f"ngspice failed in {name}; see {folder / (name + '.log')}")
-    if "Transient op started" in done.stdout + done.stderr:
+    if strict and "Transient op started" in done.stdout + done.stderr:
         raise BenchError(f"the operating point of {name} did not converge, so its initial state was not applied")
     rows = re.search(r"No\. of Data Rows\s*:\s*(\d+)", done.stdout)
     if not rows:
@@ -227,10 +201,9 @@ def build_deck(title, header, netlist, body, preset, ratios, cycles, period, pro
     return "\n".join([title, f".include {header}", f".include {netlist}", *body, *ic, *control, ".end", ""])
 
 
-def state_deck(title, header, netlist, body, preset, raw_file, thevenin=None):
+def state_deck(title, header, netlist, body, preset, raw_file):
     """Deck that ramps V_L from all nodes at 0 V to the preset with the carrier off, and writes
-    the settled state.
-    With thevenin = (volts, ohms) the chain's Thevenin line drives V_L instead."""
+    the settled state."""
     stop = STATE_RAMP_S + STATE_HOLD_S
     control = [
         ".control", "set num_threads=1", "set filetype=ascii",
@@ -238,11 +211,18 @@ def state_deck(title, header, netlist, body, preset, raw_file, thevenin=None):
         f"write {raw_file}",
         ".endc",
     ]
-    if thevenin:
-        force = [f"vstate_vl vstate 0 pwl(0 0 {STATE_RAMP_S:.3e} {thevenin[0]:.6f})", f"rstate vstate vl {thevenin[1]:.6g}"]
-    else:
-        force = [f"vstate_vl vl 0 pwl(0 0 {STATE_RAMP_S:.3e} {preset:.6f})"]
-    return "\n".join([title, f".include {header}", f".include {netlist}", *body, *force, *control, ".end", ""])
+    force = f"vstate_vl vl 0 pwl(0 0 {STATE_RAMP_S:.3e} {preset:.6f})"
+    return "\n".join([title, f".include {header}", f".include {netlist}", *body, force, *control, ".end", ""])
+
+
+def line_deck(title, header, netlist, body, nodeset, thevenin, raw_file, extra=0.0):
+    """Operating point with the chain's line on V_L, started from a settled state. extra is a
+    current into V_L for what the RF runs showed beyond the line."""
+    hints = [f".nodeset {node}={value:.9g}" for node, value in sorted(nodeset.items())]
+    source = [f"vstate_vl vstate 0 dc {thevenin[0]:.6f}", f"rstate vstate vl {thevenin[1]:.6g}",
+              f"istate_extra 0 vl dc {extra:.6g}"]
+    control = [".control", "set num_threads=1", "set filetype=ascii", "op", f"write {raw_file}", ".endc"]
+    return "\n".join([title, f".include {header}", f".include {netlist}", *body, *source, *hints, *control, ".end", ""])
 
 
 def last_point(raw_text, kind="voltage"):
@@ -266,40 +246,59 @@ def last_point(raw_text, kind="voltage"):
     return {name: last[int(index)] for index, name, each in names if each == kind}
 
 
-def housekeeping_state(title, header, netlist, body, preset, folder, name, thevenin=None):
+def housekeeping_state(title, header, netlist, body, preset, folder, name, thevenin=None, extra=0.0):
     """Settled voltages of the housekeeping's nodes, V_L, and the current that the state source
-    gave. The multiplier's nodes are left out, because its stage nodes start from the preset's
-    ratios, and device-internal nodes (#) take no .ic."""
-    raw = folder / f"{name}.raw"
-    run_ngspice(state_deck(title, header, netlist, body, preset, raw, thevenin), folder, name)
-    text = raw.read_text()
-    state, currents = last_point(text), last_point(text, "current")
+    gave. V_L ramps to the preset; with thevenin = (volts, ohms) an operating point with the
+    chain's line on V_L follows, so that the limiter settles at its own V_L. The multiplier's
+    nodes are left out, because its stage nodes start from the preset's ratios, and
+    device-internal nodes (#) take no .ic."""
     prefix, chain = f"v({core_path(body).split('.')[0]}.", f"v({core_path(body)}.xmult."
-    vl, given = state.get("v(vl)"), currents.get("i(vstate_vl)")
-    if vl is None or given is None:
-        raise BenchError(f"{name} wrote no V_L or no state source current")
-    if not thevenin and abs(vl - preset) > START_TOLERANCE_V:
+
+    def read(raw):
+        text = raw.read_text()
+        state, currents = last_point(text), last_point(text, "current")
+        if "v(vl)" not in state or "i(vstate_vl)" not in currents:
+            raise BenchError(f"{raw.name} holds no V_L or no state source current")
+        nodes = {node: value for node, value in state.items()
+                 if node.startswith(prefix) and not node.startswith(chain) and "#" not in node}
+        return nodes, state["v(vl)"], -currents["i(vstate_vl)"]
+
+    raw = folder / f"{name}.raw"
+    run_ngspice(state_deck(title, header, netlist, body, preset, raw), folder, name)
+    nodes, vl, given = read(raw)
+    if abs(vl - preset) > START_TOLERANCE_V:
         raise BenchError(f"{name} did not hold V_L at the preset {preset:.4f} V")
-    nodes = {node: value for node, value in state.items()
-             if node.startswith(prefix) and not node.startswith(chain) and "#" not in node}
-    return nodes, vl, -given
+    if not thevenin:
+        return nodes, vl, given
+    raw = folder / f"{name}_line.raw"
+    run_ngspice(line_deck(title, header, netlist, body, nodes, thevenin, raw, extra), folder, f"{name}_line", strict=False)
+    return read(raw)
 
 
 def thevenin_line(points):
-    """(volts, ohms) of the line through two (V_L, chain current) points: the one at the highest
-    V_L, and the one nearest LINE_SPAN_V below it but at least LINE_MIN_SPAN_V below. None where
-    no such pair exists. The chain's current must fall as V_L rises."""
+    """(volts, ohms) of the chain's line through the last (V_L, chain current) point and the
+    latest earlier one at least LINE_MIN_SPAN_V away from it, or None where there is no such pair
+    or its current does not fall as V_L rises."""
     if not points:
-        raise BenchError("no point below the clamp for the chain's Thevenin line")
-    v1, i1 = max(points)
-    lower = [(v, i) for v, i in points if v <= v1 - LINE_MIN_SPAN_V]
-    if not lower:
+        raise BenchError("no point for the chain's line")
+    v1, i1 = points[-1]
+    earlier = [point for point in points[:-1] if abs(point[0] - v1) >= LINE_MIN_SPAN_V]
+    if not earlier:
         return None
-    v0, i0 = min(lower, key=lambda point: abs(point[0] - (v1 - LINE_SPAN_V)))
-    if i1 >= i0:
-        raise BenchError(f"the chain's current does not fall with V_L ({i0:.3e} A at {v0:.4f} V, {i1:.3e} A at {v1:.4f} V)")
+    v0, i0 = earlier[-1]
+    if (i1 - i0) * (v1 - v0) >= 0:
+        return None
     ohms = (v1 - v0) / (i0 - i1)
     return v1 + i1 * ohms, ohms
+
+
+def diode_chain_line(point):
+    """(volts, ohms) of a line through one (V_L, chain current) point with a diode chain's slope."""
+    volts, amps = point
+    if amps <= 0:
+        raise BenchError(f"the chain gives no current at {volts:.4f} V ({amps:.3e} A)")
+    ohms = (STAGES + 1) * CHAIN_NPHIT_V / amps
+    return volts + amps * ohms, ohms
 
 
 def check_start(v_l, preset, name):
@@ -336,73 +335,54 @@ def solve(deck_path, bench, overrides, tag="", start_offset=0.0):
     period = 1.0 / spice_number(params["fc"])
     c_l = reservoir_farads(netlist_text, os.environ.get("SIGNOFF_CAP", ""))
     probe = f"@n.{core_path(body)}.xlim.{shunt_device(netlist_text)}.nsg13_lv_nmos[ids]"
+    chain_probe = f"@n.{core_path(body)}.xmult.{chain_output_device(netlist_text)}.nsg13_lv_pmos[ids]"
     print(f"rf_run: {bench}{tag} at {corner}, C_L = {c_l * 1e12:.2f} pF", flush=True)
 
-    # Solve the preset
+    # Solve the preset: each run measures the chain's current at its V_L, and the chain's line
+    # through the last two points drives the next state run, in which the housekeeping and the
+    # limiter settle at their own V_L
     load = spice_number(params["tag_load"]) + spice_number(params.get("code", "0")) * design.SINK_LSB_A
     start = presets.start(bench, corner, spice_number(params["pin_dbm"]), load)
-    vl, ratios = start + start_offset, [k / (STAGES + 1) for k in range(1, STAGES + 1)]
-    history, ends, chain_current, total_points, total_seconds = [], {}, {}, 0, 0.0
+    vl, ratios, line, extra = start + start_offset, [k / (STAGES + 1) for k in range(1, STAGES + 1)], None, 0.0
+    runs, points, total_points, total_seconds = [], [], 0, 0.0
     for step in range(MAX_STEPS):
         name = f"solve{tag}{step}"
         settle = SETTLE_CYCLES if step == 0 else RESETTLE_CYCLES
-        state, _, drawn = housekeeping_state(title, header, netlist, quiet_body, vl, folder, f"state{tag}{step}")
-        deck = build_deck(title, header, netlist, body, vl, ratios, settle + SLOPE_CYCLES, period, [], folder / f"{name}.txt", state)
-        points, seconds = run_ngspice(deck, folder, name)
-        total_points, total_seconds = total_points + points, total_seconds + seconds
-        t, (v_l, _, *stages) = read_data(folder / f"{name}.txt", 2 + STAGES)
+        state, state_vl, _ = housekeeping_state(title, header, netlist, quiet_body, vl, folder, f"state{tag}{step}", line, extra)
+        vl = state_vl if line else vl
+        deck = build_deck(title, header, netlist, body, vl, ratios, settle + SLOPE_CYCLES, period, [chain_probe], folder / f"{name}.txt", state)
+        count, seconds = run_ngspice(deck, folder, name)
+        total_points, total_seconds = total_points + count, total_seconds + seconds
+        t, (v_l, _, *stages, diode) = read_data(folder / f"{name}.txt", 3 + STAGES)
         check_start(v_l, vl, name)
-        current = imbalance_na(cycle_averages(t, v_l, period, settle * period, SLOPE_CYCLES), period, c_l)
-        print(f"rf_run: step {step} preset {vl:.4f} V imbalance {current:+.1f} nA ({points} points, {seconds:.1f} s)", flush=True)
-        history.append((vl, current))
-        chain_current[vl] = current * 1e-9 + drawn
+        window = cycle_averages(t, v_l, period, settle * period, SLOPE_CYCLES)
+        current = imbalance_na(window, period, c_l)
+        # PSP gives the diode's forward current as a positive ids
+        chain = float(np.mean(cycle_averages(t, diode, period, settle * period, SLOPE_CYCLES)))
+        print(f"rf_run: step {step} preset {vl:.4f} V imbalance {current:+.1f} nA, chain {chain * 1e6:.3f} uA at {np.mean(window):.4f} V ({count} points, {seconds:.1f} s)", flush=True)
         end = t >= t[-1] - 20 * period
-        ends[vl] = [float(np.mean(stage[end]) / np.mean(v_l[end])) for stage in stages]
+        runs.append((abs(current), vl, state, [float(np.mean(stage[end]) / np.mean(v_l[end])) for stage in stages]))
+        points.append((float(np.mean(window)), chain))
 
         # Start the next run from the stage ratios of the run nearest balance
-        ratios = ends[min(history, key=lambda pair: abs(pair[1]))[0]]
+        ratios = min(runs, key=lambda run: run[0])[3]
         if abs(current) <= TOLERANCE_NA:
             break
-        around = bracket(history)
-        if around and abs(around[0] - around[1]) <= CLIFF_V:
-            print(f"rf_run: root bracketed within {CLIFF_V * 1e3:.0f} mV", flush=True)
-            break
-        if len(history) == 1:
-            vl = vl + (0.02 if current > 0 else -0.02)
-        else:
-            vl = next_preset(history, MAX_STEP_V)
+        # Near balance the rest is the limiter's response to ripple, which a DC run lacks
+        if line and abs(current) < NEAR_NA:
+            extra += current * 1e-9
+        line = thevenin_line(points) or diode_chain_line(points[-1])
+        print(f"rf_run: chain's line {line[0]:.4f} V behind {line[1]:.4g} ohm", flush=True)
     else:
         print(f"rf_run: no preset within {TOLERANCE_NA} nA after {MAX_STEPS} steps", flush=True)
-    best = min(history, key=lambda pair: abs(pair[1]))
-    vl, ratios, settle, line = best[0], ends[best[0]], SETTLE_CYCLES, None
-    around = bracket(history)
-    if abs(best[1]) > TOLERANCE_NA and around and abs(around[0] - around[1]) <= CLIFF_V:
-        line, settle = thevenin_line([(x, chain_current[x]) for x, f in history if f > 0]), REGULATING_SETTLE_CYCLES
-        if line is None:
-            # One more point below the clamp for the chain's line
-            extra = around[0] - LINE_SPAN_V
-            name = f"solve{tag}_line"
-            state, _, drawn = housekeeping_state(title, header, netlist, quiet_body, extra, folder, f"state{tag}_line")
-            deck = build_deck(title, header, netlist, body, extra, ratios, RESETTLE_CYCLES + SLOPE_CYCLES, period, [], folder / f"{name}.txt", state)
-            points, seconds = run_ngspice(deck, folder, name)
-            total_points, total_seconds = total_points + points, total_seconds + seconds
-            t, (v_l, *_) = read_data(folder / f"{name}.txt", 2 + STAGES)
-            check_start(v_l, extra, name)
-            current = imbalance_na(cycle_averages(t, v_l, period, RESETTLE_CYCLES * period, SLOPE_CYCLES), period, c_l)
-            print(f"rf_run: line point {extra:.4f} V imbalance {current:+.1f} nA", flush=True)
-            chain_current[extra] = current * 1e-9 + drawn
-            line = thevenin_line([(x, chain_current[x]) for x in (extra, around[0])])
-        if line is None:
-            raise BenchError("no pair of points for the chain's Thevenin line")
-        print(f"rf_run: the limiter regulates; state from the chain's line, {line[0]:.4f} V behind {line[1]:.4g} ohm", flush=True)
+    _, vl, state, ratios = min(runs, key=lambda run: run[0])
+    settle = SETTLE_CYCLES
 
     # Measure the last hundred cycles
     name = f"final{tag}"
-    state, state_vl, _ = housekeeping_state(title, header, netlist, quiet_body, vl, folder, f"state_final{tag}", line)
-    vl = state_vl if line else vl
     deck = build_deck(title, header, netlist, body, vl, ratios, settle + MEASURE_CYCLES, period, [probe], folder / f"{name}.txt", state)
-    points, seconds = run_ngspice(deck, folder, name)
-    total_points, total_seconds = total_points + points, total_seconds + seconds
+    count, seconds = run_ngspice(deck, folder, name)
+    total_points, total_seconds = total_points + count, total_seconds + seconds
     t, (v_l, rst_n, *rest) = read_data(folder / f"{name}.txt", 3 + STAGES)
     check_start(v_l, vl, name)
     start_time = settle * period

@@ -33,14 +33,9 @@ Preset solver
 
 Secant steps wandered at ss_cold
    Near the clamp the imbalance is flat below the limiter's threshold and falls like a cliff above
-   it, so plain secant steps jumped across the root for eight steps and left 950 nA of residual.
-   Fix: once the sign changes, regula falsi inside the tightest bracket, with bisection when two
-   points fall on the same side.
-
-Steps against the imbalance
-   With the limiter drawing a few uA near its clamp, the imbalance was flat and leaned the wrong
-   way, so a secant step went up while the reservoir was discharging. Fix: without a bracket, a
-   step always follows the sign of the imbalance.
+   it, so plain secant steps on the imbalance jumped across the root for eight steps and left
+   950 nA of residual. Regula falsi inside a bracket helped at tt but still ran out of steps at
+   -20 dBm. Fix: the solver no longer steps on the imbalance (see the chain's line below).
 
 Last run started from a collapsed state
    The final run took its stage-node ratios from the last solver run, in which V_L had collapsed,
@@ -52,13 +47,22 @@ Window past the end of the waveform
    Fix: the transient runs one time step past the last edge.
 
 Runs started from 0 V instead of the preset
-   The whole circuit's operating point did not converge by Newton, because the reference has
+   The whole circuit's operating point did not converge by Newton, because the old reference had
    more than one solution. ngspice then fell back to a pseudo-transient operating point, which
    drops every ``.ic``, so the runs began at V_L = -0.25 V and the solver chased an imbalance of
-   +3.6 uA that did not depend on the preset. Fix: a short run first ramps V_L to the preset with
-   the carrier off and holds it for 480 us, and its last point sets every housekeeping node of
-   the RF run. A run whose operating point falls back, or whose V_L starts more than 2 mV from
-   its preset, now fails.
+   +3.6 uA that did not depend on the preset. Fix: a short run ramps V_L from 0 V with the carrier
+   off and holds it for 480 us, and its last point sets every housekeeping node of the RF run. A
+   run whose operating point falls back, or whose V_L starts more than 2 mV from its preset, now
+   fails.
+
+A forced V_L left the limiter at a rail
+   With V_L held by a source in the state run, the limiter's amplifier ends at a rail: off below
+   the clamp, full on above it. Its integrator then needs microseconds to reach its real gate
+   voltage, far longer than a solver run, so at 0 dBm V_L rose from 1.22 V to 1.43 V in the last
+   run and was still falling. Fix: each run measures the chain's own current (the last diode's)
+   at its mean V_L, and from the second run on, the state run drives V_L through the chain's line
+   through the last two such points. The limiter then settles in the cheap DC run at its own
+   V_L and shunt current, and the RF run starts there.
 
 Limiter
 -------

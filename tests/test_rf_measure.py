@@ -34,15 +34,6 @@ def test_drift_is_last_less_first():
     assert rf_run.drift_mv([1.003, 1.001, 1.000]) == pytest.approx(-3.0)
 
 
-def test_secant_finds_root_of_line_and_clips():
-    assert rf_run.secant(1.0, 20.0, 1.1, -20.0) == pytest.approx(1.05)
-    assert rf_run.secant(1.1, -20.0, 1.0, 20.0) == pytest.approx(1.05)
-    assert rf_run.secant(1.0, -20.0, 1.001, -19.999) == pytest.approx(0.901)
-    # a flat run that leans the wrong way still steps with the imbalance
-    assert rf_run.secant(1.22, -3000.0, 1.20, -3003.0) == pytest.approx(1.10)
-    assert rf_run.secant(1.20, 3003.0, 1.22, 3000.0) == pytest.approx(1.32)
-
-
 def test_window_outside_waveform_fails():
     t, v = ramp_with_ripple(0.0, cycles=50)
     with pytest.raises(rf_run.BenchError):
@@ -105,51 +96,11 @@ def test_deck_overrides(tmp_path):
         rf_run.parse_deck(deck, {"missing": "1"})
 
 
-def run_solver(function, start, steps=10):
-    history = [(start, function(start))]
-    history.append((start + 0.02, function(start + 0.02)))
-    for _ in range(steps - 2):
-        if abs(history[-1][1]) <= 10:
-            break
-        x = rf_run.next_preset(history)
-        history.append((x, function(x)))
-    return history
-
-
-def test_solver_on_flat_run_and_cliff():
-    # +1.4 uA below the clamp at 1.35 V, then 150 uA/V above it, in nA
-    def cliff(v):
-        return 1400.0 if v < 1.35 else 1400.0 - 150e3 * (v - 1.35)
-    history = run_solver(cliff, 1.22)
-    assert abs(history[-1][1]) <= 10
-    assert history[-1][0] == pytest.approx(1.35 + 1400 / 150e3, abs=1e-4)
-
-
-def test_solver_on_a_smooth_load_line_both_ways():
-    # Root at 1.1 V, approached from below and from above
-    for start in (1.0, 1.2):
-        history = run_solver(lambda v: -5000.0 * (v - 1.1), start)
-        assert abs(history[-1][1]) <= 10
-        assert history[-1][0] == pytest.approx(1.1, abs=2e-3)
-
-
-def test_solver_needs_two_points():
-    with pytest.raises(rf_run.BenchError):
-        rf_run.next_preset([(1.2, 5.0)])
-
-
 def test_core_path_follows_the_placed_cell():
     assert rf_run.core_path(["* top", "xdut rf vl 0 a b junrect"]) == "xdut.xcore"
     assert rf_run.core_path(["xdut rf vl 0 a b c junrect_core"]) == "xdut"
     with pytest.raises(rf_run.BenchError):
         rf_run.core_path(["x1 rf vl 0 junrect"])
-
-
-def test_bracket_is_the_tightest_sign_change():
-    history = [(1.10, 4500.0), (1.20, -3000.0), (1.195, 2785.0), (1.30, -9000.0)]
-    assert rf_run.bracket(history) == (1.195, 1.20)
-    assert rf_run.bracket(list(reversed(history))) == (1.195, 1.20)
-    assert rf_run.bracket([(1.1, 5.0), (1.2, 3.0)]) is None
 
 
 RAW = """Title: state
@@ -198,41 +149,59 @@ def test_state_deck_ramps_vl_to_preset():
     assert "write s.raw" in deck
 
 
-def test_thevenin_line_known_answer_both_orders():
-    # chain current (2.0 V - V_L) / 10 kohm
-    points = [(1.18, 82e-6), (1.20, 80e-6), (1.199, 80.1e-6)]
-    for order in (points, points[::-1]):
-        volts, ohms = rf_run.thevenin_line(order)
-        assert volts == pytest.approx(2.0, rel=1e-6)
-        assert ohms == pytest.approx(10e3, rel=1e-6)
-
-
-def test_thevenin_line_needs_a_falling_pair():
-    assert rf_run.thevenin_line([(1.20, 80e-6), (1.199, 80.1e-6)]) is None
-    with pytest.raises(rf_run.BenchError):
-        rf_run.thevenin_line([(1.18, 78e-6), (1.20, 80e-6)])
-    with pytest.raises(rf_run.BenchError):
-        rf_run.thevenin_line([])
-
-
-def test_state_deck_with_thevenin_line():
-    deck = rf_run.state_deck("title", "h.spice", "n.spice", ["xdut a b junrect"], 1.2, "s.raw", (2.0, 1e4))
-    assert "vstate_vl vstate 0 pwl(0 0 2.000e-05 2.000000)" in deck
+def test_line_deck_holds_the_line_and_hints():
+    deck = rf_run.line_deck("title", "h.spice", "n.spice", ["xdut a b junrect"], {"v(xdut.a)": 0.4}, (2.0, 1e4), "s.raw")
+    assert "vstate_vl vstate 0 dc 2.000000" in deck
     assert "rstate vstate vl 10000" in deck
+    assert ".nodeset v(xdut.a)=0.4" in deck
+    assert "\nop\n" in deck
 
 
 def test_last_point_takes_currents_on_request():
     assert rf_run.last_point(RAW, "current") == {"i(vstate_vl)": -3e-6}
 
 
-def test_solver_shrinks_a_bracket_at_a_step():
-    # +90 nA below the clamp at 1.25 V and -7 uA above it: the bracket must close to 20 mV
-    def step(v):
-        return 90.0 if v < 1.25 else -7000.0
-    history = [(1.22, step(1.22)), (1.3335, step(1.3335))]
-    for _ in range(4):
-        preset = rf_run.next_preset(history)
-        history.append((preset, step(preset)))
-    low, high = rf_run.bracket(history)
-    assert abs(high - low) <= 0.02
-    assert min(low, high) < 1.25 <= max(low, high)
+
+
+def test_thevenin_line_known_answer_and_sign():
+    # chain current (2.0 V - V_L) / 10 kohm, last point above or below the earlier one
+    for points in ([(1.18, 82e-6), (1.20, 80e-6)], [(1.20, 80e-6), (1.18, 82e-6)]):
+        volts, ohms = rf_run.thevenin_line(points)
+        assert volts == pytest.approx(2.0, rel=1e-6)
+        assert ohms == pytest.approx(10e3, rel=1e-6)
+
+
+def test_thevenin_line_skips_a_close_point():
+    volts, ohms = rf_run.thevenin_line([(1.10, 90e-6), (1.199, 80.1e-6), (1.20, 80e-6)])
+    assert (volts, ohms) == (pytest.approx(2.0, rel=1e-6), pytest.approx(10e3, rel=1e-6))
+    assert rf_run.thevenin_line([(1.199, 80.1e-6), (1.20, 80e-6)]) is None
+
+
+def test_thevenin_line_needs_a_falling_chain():
+    assert rf_run.thevenin_line([(1.18, 78e-6), (1.20, 80e-6)]) is None
+    with pytest.raises(rf_run.BenchError):
+        rf_run.thevenin_line([])
+
+
+def test_diode_chain_line_known_answer():
+    # 8 diodes of 35 mV at 4.4 uA: 63.6 kohm
+    volts, ohms = rf_run.diode_chain_line((1.2, 4.4e-6))
+    assert ohms == pytest.approx(8 * 0.035 / 4.4e-6, rel=1e-9)
+    assert volts == pytest.approx(1.2 + 8 * 0.035, rel=1e-9)
+    for amps in (0.0, -1e-6):
+        with pytest.raises(rf_run.BenchError):
+            rf_run.diode_chain_line((1.2, amps))
+
+
+def test_chain_output_is_the_diode_on_vl():
+    netlist = """.subckt multiplier RF VL VSS
+XM1 n1 n1 VSS n1 sg13_lv_pmos w=24u l=0.13u ng=4 m=1
+XM8 VL VL n7 VL sg13_lv_pmos w=24u l=0.13u ng=4 m=1
+XCL1 VL VSS cap_cmim w=57.7e-6 l=57.7e-6 m=1
+.ends
+"""
+    assert rf_run.chain_output_device(netlist) == "xm8"
+    with pytest.raises(rf_run.BenchError):
+        rf_run.chain_output_device(netlist.replace("XM8 VL", "XM8 n8"))
+    with pytest.raises(rf_run.BenchError):
+        rf_run.chain_output_device("no subcircuit")
