@@ -18,7 +18,8 @@ CAP_AREA_F_PER_UM2 = 1.5e-15
 CAP_CORNER = {"wcs": 1.1, "bcs": 0.9, "": 1.0, "typ": 1.0}
 
 # Solver and run limits, by count
-TOLERANCE_NA = 10.0
+# The solver stops at half the 10 nA row, because the longer last run still drifts a little
+TOLERANCE_NA = 5.0
 MAX_STEPS = 10
 SETTLE_CYCLES = 400
 MEASURE_CYCLES = 100
@@ -36,6 +37,7 @@ CHAIN_NPHIT_V = 0.035
 # Within this imbalance a run that started from the chain's line adds its imbalance to the
 # state run's extra current
 NEAR_NA = 1000.0
+MAX_EXTRA_A = 2e-6
 POINTS_PER_CYCLE = 40
 MAX_POINTS = 300_000
 
@@ -301,6 +303,21 @@ def diode_chain_line(point):
     return volts + amps * ohms, ohms
 
 
+def next_extra(trials):
+    """Next extra current from (extra, imbalance) pairs in A: the first adds the imbalance, later
+    ones take a secant step through the last two distinct extras, clipped to MAX_EXTRA_A."""
+    if not trials:
+        raise BenchError("no trial for the extra current")
+    extra, imbalance = trials[-1]
+    earlier = [trial for trial in trials[:-1] if trial[0] != extra]
+    if not earlier or earlier[-1][1] == imbalance:
+        guess = extra + imbalance
+    else:
+        before, then = earlier[-1]
+        guess = extra - imbalance * (extra - before) / (imbalance - then)
+    return max(-MAX_EXTRA_A, min(MAX_EXTRA_A, guess))
+
+
 def check_start(v_l, preset, name):
     """A run must start at its preset; ngspice drops .ic where its operating point fails."""
     if abs(v_l[0] - preset) > START_TOLERANCE_V:
@@ -344,6 +361,7 @@ def solve(deck_path, bench, overrides, tag="", start_offset=0.0):
     load = spice_number(params["tag_load"]) + spice_number(params.get("code", "0")) * design.SINK_LSB_A
     start = presets.start(bench, corner, spice_number(params["pin_dbm"]), load)
     vl, ratios, line, extra = start + start_offset, [k / (STAGES + 1) for k in range(1, STAGES + 1)], None, 0.0
+    trials = []
     runs, points, total_points, total_seconds = [], [], 0, 0.0
     for step in range(MAX_STEPS):
         name = f"solve{tag}{step}"
@@ -368,9 +386,11 @@ def solve(deck_path, bench, overrides, tag="", start_offset=0.0):
         ratios = min(runs, key=lambda run: run[0])[3]
         if abs(current) <= TOLERANCE_NA:
             break
-        # Near balance the rest is the limiter's response to ripple, which a DC run lacks
+        # Near balance the rest is the limiter's response to ripple, which a DC run lacks; the
+        # state run's extra current moves by secant steps on (extra, imbalance)
         if line and abs(current) < NEAR_NA:
-            extra += current * 1e-9
+            trials.append((extra, current * 1e-9))
+            extra = next_extra(trials)
         line = thevenin_line(points) or diode_chain_line(points[-1])
         print(f"rf_run: chain's line {line[0]:.4f} V behind {line[1]:.4g} ohm", flush=True)
     else:

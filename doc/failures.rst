@@ -167,6 +167,12 @@ Release before the reference started
 Sink, mux and test interface
 ----------------------------
 
+Efficiency bench left three chain outputs open
+   In test mode testif's pull-downs are off, because the powered scan chain drives the bit nets.
+   rf_test drove only the five code bits, so mux_sel, mux_en and hk_bit floated near 0.6 V, and
+   the V_L-powered inverters behind them drew 2.9 uA from V_L. Fix: the bench drives all eight
+   chain outputs through 1 kohm.
+
 Plain long mirror drifted with V_L
    One mirror device of L = 4 to 64 um drifted +6 to +16% from 0.3 to 1.2 V (DIBL). Fix: a
    self-cascode unit, a long bottom device under a wide short top device.

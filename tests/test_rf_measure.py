@@ -205,3 +205,15 @@ XCL1 VL VSS cap_cmim w=57.7e-6 l=57.7e-6 m=1
         rf_run.chain_output_device(netlist.replace("XM8 VL", "XM8 n8"))
     with pytest.raises(rf_run.BenchError):
         rf_run.chain_output_device("no subcircuit")
+
+
+def test_next_extra_first_adds_then_secant():
+    assert rf_run.next_extra([(0.0, 10e-9)]) == pytest.approx(10e-9)
+    # imbalance falls 0.3 nA for 10 nA of extra: the root lies at 10 nA + 10.6/0.03 nA
+    trials = [(0.0, 10.9e-9), (10e-9, 10.6e-9)]
+    assert rf_run.next_extra(trials) == pytest.approx(10e-9 + 10.6e-9 / 0.03, rel=1e-6)
+    assert rf_run.next_extra(trials[::-1]) == pytest.approx(10e-9 + 10.6e-9 / 0.03, rel=1e-6)
+    assert rf_run.next_extra([(0.0, 1e-9), (1e-9, 0.9999e-9)]) == pytest.approx(2e-6)
+    assert rf_run.next_extra([(0.0, 1e-9), (1e-9, 1.0001e-9)]) == pytest.approx(-2e-6)
+    with pytest.raises(rf_run.BenchError):
+        rf_run.next_extra([])
