@@ -158,7 +158,60 @@ Divider ratio moved with temperature
 Release before the reference started
    The timer was discharged by IB before VREF existed, and at V_L of 0.2 V the comparator reads
    V_L as good, so some ff_hot samples released at 0.22 V. Partly fixed: the timer sink is gated by
-   VREF and re-armed from the comparator. Open under mismatch at ff_hot.
+   VREF and re-armed from the comparator. With the present reference and the gates below, the
+   ff_hot samples release at 0.85 to 0.88 V.
+
+Release on a reference that was still rising
+   On the 1 ms ramp at tt the reference starts only at about 0.56 V, and VREF then takes some
+   60 us to rise. The comparator read V_L as good while VREF was still below VL/2, and the 7 us
+   timer ran out, so RST_N rose at 0.60 V with VREF at 0.22 to 0.25 V and fell again at 0.64 V.
+   Fix: a second comparator holds the timer while VREF is below div4 (4/17 of V_L), and the timer
+   sink is IB/3 into 0.2 pF (about 20 us), so the timer advances only while IB is nearly full.
+
+Release on a headroom-limited VREF at ss_cold
+   At ss_cold VREF is limited by headroom up to about 0.9 V and rises only about 0.4 V per volt of
+   V_L, so a VL/2 tap crossed it at 0.72 V. At ff_hot VREF settles at 0.38 V, which put the VL/2
+   threshold at 0.76 V, on the lower limit. Fix: 17 equal diodes with the tap at 8/17, and the
+   hysteresis switches short the top three (8/14), so release is at 0.82 to 0.93 V at every corner.
+
+Switch left two divider nodes floating
+   A single switch across three diodes left the two inner nodes with no current and no capacitor.
+   They sat 1.5 mV above V_L, and these runs stopped with "timestep too small" at the reset edge.
+   Fix: one switch per node, each tied to V_L after release.
+
+Divider ratio pulled down by the comparator gate
+   The capacitors set the tap on a ramp at ss_cold, where the diodes carry only pA. The gate of
+   the comparator input loaded div8, so the tap sat at 0.454 instead of 0.471. Fix: four capacitors
+   of 4:2:3:3 units across the diode groups, and 3 x 3 um from V_L to div8 to balance the gate.
+
+Timer held at the tail of its steering pair
+   A pair that steered the timer current between VREF and div4 could pull the timer only down to
+   its own tail (about 0.2 V), so the timer_done inverter drew 40 nA at tt and 1 uA at ff_hot.
+   Fix: a separate comparator gates the timer sink, and RST_N holds the timer on the same sink.
+
+Latch on the timer stopped ngspice
+   Holding the timer through timer_done closed a fast loop at the release edge, and 24 of 30
+   runs stopped with "timestep too small". Fix: the hold is gated by RST_N and shares the IB/3
+   sink, so it adds no current at the edge.
+
+Starved logic released at 0.25 V at ff_hot
+   With every gate current-limited on both sides, nMOS leakage at 70 C overcame the capacitors
+   that hold the decision nodes below about 0.3 V, and all ff_hot samples released at 0.24 to
+   0.26 V. Fix: the asserting side of each gate is a plain device, and only the releasing side
+   runs through pbias or an IB mirror, so nothing can release without the reference's bias.
+
+Mirror ratios of long devices
+   A 0.5/8 um sink mirrored 0.43 to 0.49 of the 1/4 um IB diode instead of 1/4, because the halo
+   implant gives long devices a lower threshold. The timer and tail sizes account for the
+   measured ratios.
+
+Edges still stop ngspice under mismatch
+   Nine of 30 runs stop with "timestep too small" at about 1.64 ms (tt) and 1.73 ms (ff_hot), where
+   RST_N is asserted on the way down, or at the ff_hot release. The bench steps up to 1 us into
+   an edge, and the loss of convergence follows the edge's onset, not the divider current. A
+   thick-oxide device in the timer path, a latch or a floating node raises the count, and logic
+   starved on both sides lowers it to one in 30. A step limit of 0.2 us removes the stall in every
+   run tried, but is not used. Open.
 
 Sink, mux and test interface
 ----------------------------

@@ -34,8 +34,8 @@ class Sheet:
             self.label += 1
             self.lines.append(f"C {{iopin.sym}} {x} {y + 30 * i} 0 0 {{name=p{i + 1} lab={net}}}")
 
-    def cap(self, name, x, y, top, bottom, w, l):
-        self.lines.append(f"C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 {{name={name} model=cap_cmim w={w}e-6 l={l}e-6 m=1 spiceprefix=X}}")
+    def cap(self, name, x, y, top, bottom, w, l, m=1):
+        self.lines.append(f"C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 {{name={name} model=cap_cmim w={w}e-6 l={l}e-6 m={m} spiceprefix=X}}")
         self.pin_label(x, y - 30, top, False)
         self.pin_label(x, y + 30, bottom, False)
 
