@@ -41,7 +41,9 @@ crstf rstf 0 10f
 
 .control
 set num_threads=1
-tran 1u 2.3m
+* Steps of at most 0.2 us: with the default limit of tstop/50 ngspice steps far into the
+* comparator's edge and stops with "timestep too small" in some mismatch samples
+tran 0.2u 2.3m 0 0.2u
 
 * preset figures to impossible values so that a missed measure shows
 let release_v = -1

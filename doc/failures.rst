@@ -214,8 +214,9 @@ Edges still stop ngspice under mismatch
    RST_N is asserted on the way down, or at the ff_hot release. The bench steps up to 1 us into
    an edge, and the loss of convergence follows the edge's onset, not the divider current. A
    thick-oxide device in the timer path, a latch or a floating node raises the count, and logic
-   starved on both sides lowers it to one in 30. A step limit of 0.2 us removes the stall in every
-   run tried, but is not used. Open.
+   starved on both sides lowers it to one in 30. The bench ran with ngspice's default step limit
+   of tstop/50 (46 us). Fix: a step limit of 0.2 us, which also resolves the release voltage to
+   0.3 mV on the 1.2 V/ms ramp. All 30 runs then finish and meet every row.
 
 Sink, mux and test interface
 ----------------------------
