@@ -26,6 +26,14 @@ def neighbours(code):
     return [one for one in (code - 1, code, code + 1) if 1 <= one <= 31]
 
 
+def surplus_code(code, shunt_ua):
+    """Code that also takes the current the shunt still sinks, inside 1..31, or None where that is
+    less than one step. The limiter holds V_L while it sinks, so that current is free to load."""
+    steps = int(shunt_ua * 1e-6 / design.SINK_LSB_A)
+    target = min(31, code + steps)
+    return target if target > code else None
+
+
 def efficiency_pct(vl, code, p_dbm=P_DBM):
     return 100 * vl * code * design.SINK_LSB_A / (1e-3 * 10 ** (p_dbm / 10))
 
@@ -42,11 +50,21 @@ def main():
     pick = model_best_code(corner)
     print(f"rf_efficiency: model picks code {pick}", flush=True)
     results = {}
-    for code in neighbours(pick):
+    def run(code):
         figures = rf_run.solve(str(DECK), "rf_efficiency", {"code": str(code)}, tag=f"_code{code}")
         figures["efficiency_pct"] = efficiency_pct(figures["vl"], code)
         print(f"rf_efficiency: code {code} V_L {figures['vl']:.4f} V efficiency {figures['efficiency_pct']:.2f} %", flush=True)
         results[code] = figures
+
+    for code in neighbours(pick):
+        run(code)
+
+    # Where the best code still leaves current in the shunt, try the code that takes it
+    code, figures = best(results)
+    more = surplus_code(code, figures["shunt_ua"])
+    if more is not None and more not in results:
+        print(f"rf_efficiency: code {code} leaves {figures['shunt_ua']:.2f} uA in the shunt, trying code {more}", flush=True)
+        run(more)
     code, figures = best(results)
     print(f"model_code = {pick}")
     print(f"code = {code}")

@@ -33,8 +33,9 @@ has its item on ``signoff/pending``.
    * - R3
      - A threshold-like VREF moves the reset release and the clamp out of their windows.
      - High
-     - Both thresholds compare a divider of equal devices with VREF from a self-biased reference.
-       The 6% budget over process, temperature, supply and mismatch is not shown yet.
+     - Both thresholds compare a divider of equal devices with VREF. VREF is the difference of an
+       hv and an lv nMOS gate voltage at the loop current, so it moves -4.5% (ff_hot) to +0.1%
+       (ss_cold) from its 0.40 V at tt.
      - por_ramp and rf_0dbm at every corner, reference_startup (vref)
    * - R4
      - A 0 dBm carrier raises V_L past 1.45 V in about 0.6 us, before the reference starts.
@@ -133,8 +134,11 @@ has its item on ``signoff/pending``.
    * - C4
      - On a real RF ramp the comparator sees V_L as good before VREF settles.
      - High
-     - Release also waits for a timer that lets VREF settle first.
-     - por_ramp, which also ramps at 0.2 V/us and 2 V/us
+     - A second comparator lets the release timer run only while VREF is above 4/17 of V_L, so
+       reset holds until the reference has settled, and the tap is 8/17 of V_L so that the
+       release stays inside 0.76 to 0.98 V over the corners.
+     - por_ramp, which also ramps at 0.2 V/us and 2 V/us, at every corner with 10 mismatch
+       samples
    * - C5
      - Model agreement checked on the schematic misses the layout's loss of V_L.
      - Medium

@@ -24,3 +24,11 @@ def test_neighbours_stay_in_range():
 def test_empty_results_fail():
     with pytest.raises(ValueError):
         rf_efficiency.best({})
+
+
+def test_surplus_code_takes_the_shunt_current():
+    # 1.5 uA is 12 steps of 125 nA, capped at code 31
+    assert rf_efficiency.surplus_code(24, 1.5) == 31
+    assert rf_efficiency.surplus_code(10, 0.26) == 12
+    assert rf_efficiency.surplus_code(10, 0.1) is None
+    assert rf_efficiency.surplus_code(31, 2.0) is None
