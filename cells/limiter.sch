@@ -123,70 +123,155 @@ C {lab_pin.sym} 820 980 0 1 {name=l87 lab=VSS}
 C {lab_pin.sym} 780 950 0 0 {name=l88 lab=HKOFF}
 C {lab_pin.sym} 820 950 0 1 {name=l89 lab=VSS}
 T {HKOFF pulls G down: CF leaves it high after a ramp} 760 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 950 0 0 {name=MCS l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 920 0 1 {name=l90 lab=VL}
-C {lab_pin.sym} 1120 980 0 1 {name=l91 lab=TOP}
-C {lab_pin.sym} 1080 950 0 0 {name=l92 lab=RELEASE}
-C {lab_pin.sym} 1120 950 0 1 {name=l93 lab=VL}
-T {switch: off once HOLD has fallen} 1060 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 950 0 0 {name=MCP l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 920 0 1 {name=l94 lab=TOP}
-C {lab_pin.sym} 1420 980 0 1 {name=l95 lab=DIODE}
-C {lab_pin.sym} 1380 950 0 0 {name=l96 lab=DIODE}
-C {lab_pin.sym} 1420 950 0 1 {name=l97 lab=TOP}
-T {pMOS diode, own well} 1360 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 950 0 0 {name=MCN l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 920 0 1 {name=l98 lab=DIODE}
-C {lab_pin.sym} 1720 980 0 1 {name=l99 lab=VSS}
-C {lab_pin.sym} 1680 950 0 0 {name=l100 lab=DIODE}
-C {lab_pin.sym} 1720 950 0 1 {name=l101 lab=VSS}
-T {nMOS diode: MS/MCN = 10, 5 uA here for 50 uA in MS} 1660 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1200 0 0 {name=MCG l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 1170 0 1 {name=l102 lab=G}
-C {lab_pin.sym} 220 1230 0 1 {name=l103 lab=DIODE}
-C {lab_pin.sym} 180 1200 0 0 {name=l104 lab=CLAMP}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 950 0 0 {name=MTP l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 920 0 1 {name=l90 lab=TOP}
+C {lab_pin.sym} 1120 980 0 1 {name=l91 lab=SENSE}
+C {lab_pin.sym} 1080 950 0 0 {name=l92 lab=SENSE}
+C {lab_pin.sym} 1120 950 0 1 {name=l93 lab=TOP}
+T {long stack: the held clamp draws 91 nA at 0.6 V (tt)} 1060 1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 950 0 0 {name=MTN l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 920 0 1 {name=l94 lab=SENSE}
+C {lab_pin.sym} 1420 980 0 1 {name=l95 lab=VSS}
+C {lab_pin.sym} 1380 950 0 0 {name=l96 lab=SENSE}
+C {lab_pin.sym} 1420 950 0 1 {name=l97 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 950 0 0 {name=MTM l=2u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 920 0 1 {name=l98 lab=TOP}
+C {lab_pin.sym} 1720 980 0 1 {name=l99 lab=TRIP}
+C {lab_pin.sym} 1680 950 0 0 {name=l100 lab=SENSE}
+C {lab_pin.sym} 1720 950 0 1 {name=l101 lab=TOP}
+T {stack current times 3 into TRIP} 1660 1000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1200 0 0 {name=MTL l=16u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 1170 0 1 {name=l102 lab=TRIP}
+C {lab_pin.sym} 220 1230 0 1 {name=l103 lab=VSS}
+C {lab_pin.sym} 180 1200 0 0 {name=l104 lab=TOP}
 C {lab_pin.sym} 220 1200 0 1 {name=l105 lab=VSS}
-T {pass switch: when open, G keeps its level and sees no diode} 160 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1200 0 0 {name=MHD l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 1170 0 1 {name=l106 lab=HOLD}
+T {loads on TOP and TOP/3: their mix sets the trip and narrows its spread over the corners} 160 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1200 0 0 {name=MTD l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 1170 0 1 {name=l106 lab=TRIP}
 C {lab_pin.sym} 520 1230 0 1 {name=l107 lab=VSS}
-C {lab_pin.sym} 480 1200 0 0 {name=l108 lab=IB}
+C {lab_pin.sym} 480 1200 0 0 {name=l108 lab=THIRD}
 C {lab_pin.sym} 520 1200 0 1 {name=l109 lab=VSS}
-T {IB/2 drains CH: release about 7 us after IB starts} 460 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1200 0 0 {name=MHK l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 1170 0 1 {name=l110 lab=HOLD}
-C {lab_pin.sym} 820 1230 0 1 {name=l111 lab=VSS}
-C {lab_pin.sym} 780 1200 0 0 {name=l112 lab=HKOFF}
-C {lab_pin.sym} 820 1200 0 1 {name=l113 lab=VSS}
-T {HKOFF drops HOLD at once} 760 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1200 0 0 {name=MRP l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 1170 0 1 {name=l114 lab=VL}
-C {lab_pin.sym} 1120 1230 0 1 {name=l115 lab=RELEASE}
-C {lab_pin.sym} 1080 1200 0 0 {name=l116 lab=HOLD}
-C {lab_pin.sym} 1120 1200 0 1 {name=l117 lab=VL}
-T {inverter, weak pMOS: trips near 0.35 V} 1060 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1200 0 0 {name=MRN l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 1170 0 1 {name=l118 lab=RELEASE}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1200 0 0 {name=MQ1 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 1170 0 1 {name=l110 lab=TOP}
+C {lab_pin.sym} 820 1230 0 1 {name=l111 lab=Q1}
+C {lab_pin.sym} 780 1200 0 0 {name=l112 lab=Q1}
+C {lab_pin.sym} 820 1200 0 1 {name=l113 lab=TOP}
+T {own divider for MTD, TOP/3: a gate on DIV costs the loop 3 deg} 760 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1200 0 0 {name=MQ2 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 1170 0 1 {name=l114 lab=Q1}
+C {lab_pin.sym} 1120 1230 0 1 {name=l115 lab=THIRD}
+C {lab_pin.sym} 1080 1200 0 0 {name=l116 lab=THIRD}
+C {lab_pin.sym} 1120 1200 0 1 {name=l117 lab=Q1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1200 0 0 {name=MQ3 l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 1170 0 1 {name=l118 lab=THIRD}
 C {lab_pin.sym} 1420 1230 0 1 {name=l119 lab=VSS}
-C {lab_pin.sym} 1380 1200 0 0 {name=l120 lab=HOLD}
-C {lab_pin.sym} 1420 1200 0 1 {name=l121 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1200 0 0 {name=MBP l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 1170 0 1 {name=l122 lab=VL}
-C {lab_pin.sym} 1720 1230 0 1 {name=l123 lab=CLAMP}
-C {lab_pin.sym} 1680 1200 0 0 {name=l124 lab=RELEASE}
-C {lab_pin.sym} 1720 1200 0 1 {name=l125 lab=VL}
-T {inverter: both switches open together} 1660 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1450 0 0 {name=MBN l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 1420 0 1 {name=l126 lab=CLAMP}
-C {lab_pin.sym} 220 1480 0 1 {name=l127 lab=VSS}
-C {lab_pin.sym} 180 1450 0 0 {name=l128 lab=RELEASE}
-C {lab_pin.sym} 220 1450 0 1 {name=l129 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 200 1700 0 0 {name=CF model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 200 1670 0 0 {name=l130 lab=VL}
-C {lab_pin.sym} 200 1730 0 0 {name=l131 lab=G}
-T {CF: proportional path} 240 1700 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 1700 0 0 {name=CH model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 800 1670 0 0 {name=l132 lab=VL}
-C {lab_pin.sym} 800 1730 0 0 {name=l133 lab=HOLD}
-T {CH: 0.1 pF, holds the clamp on through power-up} 840 1700 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1380 1200 0 0 {name=l120 lab=VSS}
+C {lab_pin.sym} 1420 1200 0 1 {name=l121 lab=THIRD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1200 0 0 {name=MTH l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 1170 0 1 {name=l122 lab=TOP}
+C {lab_pin.sym} 1720 1230 0 1 {name=l123 lab=TRIP}
+C {lab_pin.sym} 1680 1200 0 0 {name=l124 lab=ARM}
+C {lab_pin.sym} 1720 1200 0 1 {name=l125 lab=TOP}
+T {hysteresis: snaps TRIP high once ARM falls} 1660 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1450 0 0 {name=MIP l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 1420 0 1 {name=l126 lab=TOP}
+C {lab_pin.sym} 220 1480 0 1 {name=l127 lab=ARM}
+C {lab_pin.sym} 180 1450 0 0 {name=l128 lab=TRIP}
+C {lab_pin.sym} 220 1450 0 1 {name=l129 lab=TOP}
+T {long inverter: little crowbar current near the trip} 160 1500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1450 0 0 {name=MIN l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 1420 0 1 {name=l130 lab=ARM}
+C {lab_pin.sym} 520 1480 0 1 {name=l131 lab=VSS}
+C {lab_pin.sym} 480 1450 0 0 {name=l132 lab=TRIP}
+C {lab_pin.sym} 520 1450 0 1 {name=l133 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1450 0 0 {name=MCS l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 1420 0 1 {name=l134 lab=VL}
+C {lab_pin.sym} 820 1480 0 1 {name=l135 lab=TOP}
+C {lab_pin.sym} 780 1450 0 0 {name=l136 lab=RELEASE}
+C {lab_pin.sym} 820 1450 0 1 {name=l137 lab=VL}
+T {switch: off once HOLD has fallen} 760 1500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1450 0 0 {name=MCT l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 1420 0 1 {name=l138 lab=TOP}
+C {lab_pin.sym} 1120 1480 0 1 {name=l139 lab=VSS}
+C {lab_pin.sym} 1080 1450 0 0 {name=l140 lab=RELEASE}
+C {lab_pin.sym} 1120 1450 0 1 {name=l141 lab=VSS}
+T {grounds TOP once released: a floating detector stalls the operating point} 1060 1500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1450 0 0 {name=MCE l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 1420 0 1 {name=l142 lab=TOP}
+C {lab_pin.sym} 1420 1480 0 1 {name=l143 lab=FEED}
+C {lab_pin.sym} 1380 1450 0 0 {name=l144 lab=ARM}
+C {lab_pin.sym} 1420 1450 0 1 {name=l145 lab=TOP}
+T {enable: wide, little drop at 50 uA in MS} 1360 1500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1450 0 0 {name=MCP l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 1420 0 1 {name=l146 lab=FEED}
+C {lab_pin.sym} 1720 1480 0 1 {name=l147 lab=DIODE}
+C {lab_pin.sym} 1680 1450 0 0 {name=l148 lab=DIODE}
+C {lab_pin.sym} 1720 1450 0 1 {name=l149 lab=FEED}
+T {pMOS diode, own well} 1660 1500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1700 0 0 {name=MCN l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 1670 0 1 {name=l150 lab=DIODE}
+C {lab_pin.sym} 220 1730 0 1 {name=l151 lab=VSS}
+C {lab_pin.sym} 180 1700 0 0 {name=l152 lab=DIODE}
+C {lab_pin.sym} 220 1700 0 1 {name=l153 lab=VSS}
+T {nMOS diode: MS/MCN = 10} 160 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1700 0 0 {name=MDL l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 1670 0 1 {name=l154 lab=DIODE}
+C {lab_pin.sym} 520 1730 0 1 {name=l155 lab=VSS}
+C {lab_pin.sym} 480 1700 0 0 {name=l156 lab=ARM}
+C {lab_pin.sym} 520 1700 0 1 {name=l157 lab=VSS}
+T {holds G low below the trip against CF} 460 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1700 0 0 {name=MCG l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 1670 0 1 {name=l158 lab=G}
+C {lab_pin.sym} 820 1730 0 1 {name=l159 lab=DIODE}
+C {lab_pin.sym} 780 1700 0 0 {name=l160 lab=CLAMP}
+C {lab_pin.sym} 820 1700 0 1 {name=l161 lab=VSS}
+T {pass switch: when open, G keeps its level and sees no diode} 760 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1700 0 0 {name=MHD l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 1670 0 1 {name=l162 lab=HOLD}
+C {lab_pin.sym} 1120 1730 0 1 {name=l163 lab=SINK}
+C {lab_pin.sym} 1080 1700 0 0 {name=l164 lab=IB}
+C {lab_pin.sym} 1120 1700 0 1 {name=l165 lab=VSS}
+T {IB/2 drains CH} 1060 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1700 0 0 {name=MHV l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 1670 0 1 {name=l166 lab=SINK}
+C {lab_pin.sym} 1420 1730 0 1 {name=l167 lab=VSS}
+C {lab_pin.sym} 1380 1700 0 0 {name=l168 lab=VREF}
+C {lab_pin.sym} 1420 1700 0 1 {name=l169 lab=VSS}
+T {weak inversion on VREF: the drain waits for VREF to settle} 1360 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1700 0 0 {name=MHK l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 1670 0 1 {name=l170 lab=HOLD}
+C {lab_pin.sym} 1720 1730 0 1 {name=l171 lab=VSS}
+C {lab_pin.sym} 1680 1700 0 0 {name=l172 lab=HKOFF}
+C {lab_pin.sym} 1720 1700 0 1 {name=l173 lab=VSS}
+T {HKOFF drops HOLD at once} 1660 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1950 0 0 {name=MRP l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 1920 0 1 {name=l174 lab=VL}
+C {lab_pin.sym} 220 1980 0 1 {name=l175 lab=RELEASE}
+C {lab_pin.sym} 180 1950 0 0 {name=l176 lab=HOLD}
+C {lab_pin.sym} 220 1950 0 1 {name=l177 lab=VL}
+T {inverter, weak pMOS: trips near 0.35 V} 160 2000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1950 0 0 {name=MRN l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 1920 0 1 {name=l178 lab=RELEASE}
+C {lab_pin.sym} 520 1980 0 1 {name=l179 lab=VSS}
+C {lab_pin.sym} 480 1950 0 0 {name=l180 lab=HOLD}
+C {lab_pin.sym} 520 1950 0 1 {name=l181 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1950 0 0 {name=MBP l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 1920 0 1 {name=l182 lab=VL}
+C {lab_pin.sym} 820 1980 0 1 {name=l183 lab=CLAMP}
+C {lab_pin.sym} 780 1950 0 0 {name=l184 lab=RELEASE}
+C {lab_pin.sym} 820 1950 0 1 {name=l185 lab=VL}
+T {inverter: both switches open together} 760 2000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1950 0 0 {name=MBN l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 1920 0 1 {name=l186 lab=CLAMP}
+C {lab_pin.sym} 1120 1980 0 1 {name=l187 lab=VSS}
+C {lab_pin.sym} 1080 1950 0 0 {name=l188 lab=RELEASE}
+C {lab_pin.sym} 1120 1950 0 1 {name=l189 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 200 2200 0 0 {name=CF model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 200 2170 0 0 {name=l190 lab=VL}
+C {lab_pin.sym} 200 2230 0 0 {name=l191 lab=G}
+T {CF: proportional path} 240 2200 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 2200 0 0 {name=CH model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 2170 0 0 {name=l192 lab=VL}
+C {lab_pin.sym} 800 2230 0 0 {name=l193 lab=HOLD}
+T {CH: 0.1 pF, holds the clamp on through power-up} 840 2200 0 0 0.2 0.2 {}
 T {typed out by scripts/schematics/limiter.py; edit the script, not this file} -400 -500 0 0 0.2 0.2 {}

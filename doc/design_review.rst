@@ -39,10 +39,11 @@ has its item on ``signoff/pending``.
    * - R4
      - A 0 dBm carrier raises V_L past 1.45 V in about 0.6 us, before the reference starts.
      - High
-     - A power-up clamp (a pMOS and an nMOS diode in strong inversion, mirrored 1:10 into the
-       shunt) holds the gate from the first edge of V_L until IB has drained a hold node, and then
-       hands the gate to the amplifier. The reference's start-up is now bounded, and the row
-       stays open until rf_0dbm_powerup is rerun with it.
+     - A power-up clamp holds the shunt gate from the first edge of V_L. A detector keeps the gate
+       low below 0.85 to 1.20 V and above that switches in a pMOS and an nMOS diode mirrored 1:10
+       into the shunt, so the held clamp stays under 0.3 uA up to 0.8 V. IB/2 drains a hold node
+       once VREF is up, and the gate then goes to the amplifier. A slow ramp does not charge the
+       hold node, and the shunt gate then floats up at tt and ss_cold (open).
      - rf_0dbm_powerup, own row powerup_peak (1.45 V at every corner)
    * - R5
      - A fixed nA detector with a slow gate pole makes the clamp loop ring or oscillate.
@@ -114,8 +115,8 @@ has its item on ``signoff/pending``.
      - A diode-stack clamp moves from about 1.41 V (ss_cold) to 0.98 V (ff_hot).
      - High
      - The clamp compares V_L/3 (six equal pMOS diodes, each in its own well) with VREF. No diode
-       stack sets it in regulation. A pMOS and an nMOS diode hold the shunt gate only until IB
-       flows (R4), so their corner spread never sets the clamp.
+       stack sets it in regulation. The power-up clamp holds the shunt gate only until VREF is
+       up (R4), so its corner spread never sets the clamp.
      - rf_0dbm and rf_m15dbm at every corner
    * - C2
      - Mux and sink switches driven from V_L lose their gate drive when V_L is 0.35 V.

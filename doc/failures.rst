@@ -100,6 +100,50 @@ Loop bench below the load
    The Norton current of the loop bench was set below the load, which drove V_L to -0.11 V and
    gave a false figure at 0.1 uA. Fix: the Norton current is solved for the clamp voltage.
 
+Power-up clamp drew microamps before the reference started
+   With the clamp held on, its diode pair conducted in weak inversion, and the shunt carried
+   0.3 uA at 0.52 V (tt), 0.65 V (ss_cold) and 0.36 V (ff_hot), at or below the reference's start
+   (0.52 V at tt). A tag powering up on a weak carrier (1.8 uA at -20 dBm) could stall there. A
+   longer diode stack does not help, because its knee moves by about 0.15 V per device between
+   ss_cold and ff_hot, so no stack stays below 0.3 uA up to 0.8 V and still reaches 50 uA by
+   1.40 V at every corner. Fix: a detector on its own long stack, powered through the clamp
+   switch, holds the diode node low below its trip and switches the diode pair in above it. The
+   trip is set against two loads, one on TOP and one on TOP/3, whose corner drifts partly cancel,
+   which puts it at 0.85 V (ff_hot) to 1.20 V (ss_cold).
+
+Clamp released while VREF was still rising
+   In rf_0dbm_powerup the reference's bounded start-up drove IB to several times its final value,
+   so HOLD fell within 1 us and the clamp opened at 2.1 us with VREF at 0.20 V. The amplifier
+   then regulated V_L toward 3 VREF and drove the shunt gate to 0.5 V. V_L fell from 1.18 V to
+   0.62 V by 5 us with RST_N low. From 2.5 us on, the gate stayed at 0.50 V, held by the 0.1 pF
+   capacitor, while VREF rose by only 15 mV/us, so V_L was still falling at 5 us. Whether it
+   recovers was not shown, because a 20 us run did not finish in time. Fix: HOLD's drain
+   runs through an nMOS on VREF in weak inversion, so the clamp opens only once VREF is near its
+   final value.
+
+Hold node stays low on a slow ramp
+   On a 2 ms ramp of V_L, CH injects 65 fA into HOLD, less than the leakage there, so HOLD
+   stays below 60 mV and the power-up clamp is open from the start. The draw on that ramp is not
+   the clamp's. At tt, CF pumps the same 65 fA into the unbiased shunt gate, which has only
+   leakage to VSS, and the shunt drew 5.4 uA at 0.50 V. At ss_cold the amplifier drives the gate up while
+   VREF still lags V_L/3, and the shunt drew 120 uA between 0.70 and 0.76 V. Open. A keeper on
+   HOLD (an off pMOS, a pMOS on the divider, or a latch on RELEASE) either lost to leakage at tt
+   or never let go at ff_hot. A detector on V_L that pulls the gate low drew 0.5 uA or more once
+   tripped at 1.2 V. A bleed from the gate on V_L/6 held it at tt but took the amplifier's
+   output current in regulation, so the loop bench found no unity-gain crossing at most clamp
+   currents.
+
+Detector gate on the clamp divider
+   The detector's second load first had its gate on DIV, which cost the regulated loop 2.7 deg
+   of phase margin at 0.1 uA (73.5 deg at tt). Fix: a divider of three minimum pMOS diodes on
+   TOP gives TOP/3 to that load, and it is off once the clamp opens.
+
+Floating detector stalled the loop bench
+   Once the clamp opened, TOP and the whole detector floated. At ss_cold and 100 uA the loop
+   bench's operating point then failed by Newton, gmin and source stepping, and the transient
+   fallback left the cell unpowered behind the loop-break inductor (clamp_v 1.51 V, no margin).
+   Fix: an nMOS on RELEASE grounds TOP once the clamp opens.
+
 Reference and power-on reset
 ----------------------------
 

@@ -30,17 +30,35 @@ DEVICES = [
     ("MKG", "nmos", "G", "HKOFF", "VSS", "VSS", 0.15, 1, 1, "HKOFF pulls G down: CF leaves it high after a ramp"),
 ]
 
-# Power-up clamp: a pMOS and an nMOS diode in series from VL, the nMOS mirrored 1:10 into MS.
-# In strong inversion the pair sits near its zero temperature coefficient, so with 50 uA in MS
-# the clamp stays within 1.1 to 1.3 V at every corner, which a subthreshold stack does not.
-# HOLD rises with VL through CH and is drained by IB/2, so the clamp holds G from the first
-# edge of VL until a few microseconds after the reference starts, and then leaves G where it is.
+# Power-up clamp, active from the first edge of VL until HOLD falls. A detector keeps the
+# shunt gate low below its trip (0.85 to 1.20 V over the corners), so the tag can start on a
+# weak carrier, and above the trip it switches in the diode pair mirrored 1:10 into MS.
+# HOLD rises with VL through CH and is drained by IB/2 only once VREF is up, because an
+# amplifier released while VREF still rises regulates to 3 VREF and pulls VL down.
+DETECTOR = [
+    ("MTP", "pmos", "SENSE", "SENSE", "TOP", "TOP", 0.15, 2, 1, "long stack: the held clamp draws 91 nA at 0.6 V (tt)"),
+    ("MTN", "nmos", "SENSE", "SENSE", "VSS", "VSS", 0.3, 4, 1, ""),
+    ("MTM", "pmos", "TRIP", "SENSE", "TOP", "TOP", 0.45, 2, 1, "stack current times 3 into TRIP"),
+    ("MTL", "nmos", "TRIP", "TOP", "VSS", "VSS", 0.15, 16, 1, "loads on TOP and TOP/3: their mix sets the trip and narrows its spread over the corners"),
+    ("MTD", "nmos", "TRIP", "THIRD", "VSS", "VSS", 0.15, 2, 1, ""),
+    ("MQ1", "pmos", "Q1", "Q1", "TOP", "TOP", 0.15, 4, 1, "own divider for MTD, TOP/3: a gate on DIV costs the loop 3 deg"),
+    ("MQ2", "pmos", "THIRD", "THIRD", "Q1", "Q1", 0.15, 4, 1, ""),
+    ("MQ3", "pmos", "VSS", "VSS", "THIRD", "THIRD", 0.15, 4, 1, ""),
+    ("MTH", "pmos", "TRIP", "ARM", "TOP", "TOP", 0.15, 2, 1, "hysteresis: snaps TRIP high once ARM falls"),
+    ("MIP", "pmos", "ARM", "TRIP", "TOP", "TOP", 0.15, 4, 1, "long inverter: little crowbar current near the trip"),
+    ("MIN", "nmos", "ARM", "TRIP", "VSS", "VSS", 0.15, 4, 1, ""),
+]
+
 CLAMP = [
     ("MCS", "pmos", "TOP", "RELEASE", "VL", "VL", 0.5, 0.5, 1, "switch: off once HOLD has fallen"),
-    ("MCP", "pmos", "DIODE", "DIODE", "TOP", "TOP", 0.5, 1, 1, "pMOS diode, own well"),
-    ("MCN", "nmos", "DIODE", "DIODE", "VSS", "VSS", 0.3, 0.5, 1, "nMOS diode: MS/MCN = 10, 5 uA here for 50 uA in MS"),
+    ("MCT", "nmos", "TOP", "RELEASE", "VSS", "VSS", 0.15, 0.5, 1, "grounds TOP once released: a floating detector stalls the operating point"),
+    ("MCE", "pmos", "FEED", "ARM", "TOP", "TOP", 2, 0.5, 1, "enable: wide, little drop at 50 uA in MS"),
+    ("MCP", "pmos", "DIODE", "DIODE", "FEED", "FEED", 1, 0.5, 1, "pMOS diode, own well"),
+    ("MCN", "nmos", "DIODE", "DIODE", "VSS", "VSS", 0.3, 0.5, 1, "nMOS diode: MS/MCN = 10"),
+    ("MDL", "nmos", "DIODE", "ARM", "VSS", "VSS", 0.3, 0.5, 1, "holds G low below the trip against CF"),
     ("MCG", "nmos", "G", "CLAMP", "DIODE", "VSS", 0.15, 2, 1, "pass switch: when open, G keeps its level and sees no diode"),
-    ("MHD", "nmos", "HOLD", "IB", "VSS", "VSS", 1, 4, 1, "IB/2 drains CH: release about 7 us after IB starts"),
+    ("MHD", "nmos", "HOLD", "IB", "SINK", "VSS", 1, 4, 1, "IB/2 drains CH"),
+    ("MHV", "nmos", "SINK", "VREF", "VSS", "VSS", 0.15, 2, 1, "weak inversion on VREF: the drain waits for VREF to settle"),
     ("MHK", "nmos", "HOLD", "HKOFF", "VSS", "VSS", 0.3, 0.5, 1, "HKOFF drops HOLD at once"),
     ("MRP", "pmos", "RELEASE", "HOLD", "VL", "VL", 0.15, 2, 1, "inverter, weak pMOS: trips near 0.35 V"),
     ("MRN", "nmos", "RELEASE", "HOLD", "VSS", "VSS", 0.5, 0.5, 1, ""),
@@ -52,7 +70,7 @@ CLAMP = [
 def limiter(directory):
     sheet = Sheet()
     sheet.ports(PORTS)
-    devices = DEVICES + CLAMP
+    devices = DEVICES + DETECTOR + CLAMP
     for index, (name, kind, drain, gate, source, bulk, width, length, fingers, note) in enumerate(devices):
         x, y = 200 + (index % 6) * 300, 200 + (index // 6) * 250
         sheet.mos(kind, name, x, y, drain, gate, source, bulk, width, length, fingers)
