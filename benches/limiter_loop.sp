@@ -33,7 +33,8 @@ Rref vrefsrc vref 3meg
 Iib vx ib dc 20n
 Vhkoff hkoff 0 dc 0
 
-Xdut vldut 0 vref ib hkoff limiter
+* reset released
+Xdut vldut 0 vref ib hkoff vldut limiter
 
 .control
 set num_threads=1

@@ -119,7 +119,7 @@ Clamp released while VREF was still rising
    capacitor, while VREF rose by only 15 mV/us, so V_L was still falling at 5 us. Whether it
    recovers was not shown, because a 20 us run did not finish in time. Fix: HOLD's drain
    runs through an nMOS on VREF in weak inversion, so the clamp opens only once VREF is near its
-   final value.
+   final value. Later changed: the drain waits for RST_N (below).
 
 Hold node stays low on a slow ramp
    On a 2 ms ramp of V_L, CH injects 65 fA into HOLD, less than the leakage there, so HOLD
@@ -131,7 +131,15 @@ Hold node stays low on a slow ramp
    or never let go at ff_hot. A detector on V_L that pulls the gate low drew 0.5 uA or more once
    tripped at 1.2 V. A bleed from the gate on V_L/6 held it at tt but took the amplifier's
    output current in regulation, so the loop bench found no unity-gain crossing at most clamp
-   currents.
+   currents. Fix: a pMOS on RST_N holds the amplifier's pull-up mirror off while reset is
+   asserted, and HOLD's drain waits for RST_N, so the power-up clamp hands over only once the
+   amplifier works. On the 2 ms ramp of the whole circuit the largest draw below 1.1 V is now
+   0.16 uA at tt and 0.29 uA at ff_hot (scratch ramp deck, schematic).
+
+Shunt pulse at the reset release
+   At ss_cold the shunt still draws up to 7.5 uA for about 2 us where RST_N rises (0.87 V) on
+   the 2 ms ramp, 8 pC in all. On a weak carrier that is a dip of V_L of a few hundred mV at
+   most. Open: not yet run under RF.
 
 Detector gate on the clamp divider
    The detector's second load first had its gate on DIV, which cost the regulated loop 2.7 deg

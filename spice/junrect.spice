@@ -10,7 +10,7 @@ xmult RF VL VSS multiplier
 * Housekeeping on VL
 xref VL VSS HKOFF VREF IB_POR IB_LIM reference
 xpor VL VSS VREF IB_POR HKOFF RST_N por
-xlim VL VSS VREF IB_LIM HKOFF limiter
+xlim VL VSS VREF IB_LIM HKOFF RST_N limiter
 
 * Test mode
 xsink VL VSS IREF CODE0 CODE1 CODE2 CODE3 CODE4 sink

@@ -3,7 +3,7 @@
 
 from sheet import Sheet, run, symbol
 
-PORTS = ["VL", "VSS", "VREF", "IB", "HKOFF"]
+PORTS = ["VL", "VSS", "VREF", "IB", "HKOFF", "RST_N"]
 
 # name, kind, drain, gate, source, bulk, w, l, ng, note
 DEVICES = [
@@ -19,6 +19,7 @@ DEVICES = [
     ("M5", "nmos", "NB", "NB", "VSS", "VSS", 1, 4, 1, ""),
     ("M6", "nmos", "PD", "NB", "VSS", "VSS", 1, 4, 1, ""),
     ("M7", "pmos", "PD", "PD", "VL", "VL", 1, 4, 1, ""),
+    ("MAE", "pmos", "PD", "RST_N", "VL", "VL", 0.3, 0.5, 1, "off while RST_N is low: VREF lags VL/3 on a ramp and the amplifier would clamp at 3 VREF"),
     ("M8", "pmos", "G", "PD", "VL", "VL", 1, 4, 1, ""),
     ("MD1", "pmos", "N1", "N1", "VL", "VL", 0.5, 4, 1, "divider: six equal pMOS, own wells, DIV = VL/3"),
     ("MD2", "pmos", "N2", "N2", "N1", "N1", 0.5, 4, 1, ""),
@@ -33,8 +34,9 @@ DEVICES = [
 # Power-up clamp, active from the first edge of VL until HOLD falls. A detector keeps the
 # shunt gate low below its trip (0.85 to 1.20 V over the corners), so the tag can start on a
 # weak carrier, and above the trip it switches in the diode pair mirrored 1:10 into MS.
-# HOLD rises with VL through CH and is drained by IB/2 only once VREF is up, because an
-# amplifier released while VREF still rises regulates to 3 VREF and pulls VL down.
+# HOLD rises with VL through CH and is drained by IB/2 only once RST_N is high, because the
+# amplifier only works from then on, and an amplifier released while VREF still rises
+# regulates to 3 VREF and pulls VL down.
 DETECTOR = [
     ("MTP", "pmos", "SENSE", "SENSE", "TOP", "TOP", 0.15, 2, 1, "long stack: the held clamp draws 91 nA at 0.6 V (tt)"),
     ("MTN", "nmos", "SENSE", "SENSE", "VSS", "VSS", 0.3, 4, 1, ""),
@@ -58,7 +60,7 @@ CLAMP = [
     ("MDL", "nmos", "DIODE", "ARM", "VSS", "VSS", 0.3, 0.5, 1, "holds G low below the trip against CF"),
     ("MCG", "nmos", "G", "CLAMP", "DIODE", "VSS", 0.15, 2, 1, "pass switch: when open, G keeps its level and sees no diode"),
     ("MHD", "nmos", "HOLD", "IB", "SINK", "VSS", 1, 4, 1, "IB/2 drains CH"),
-    ("MHV", "nmos", "SINK", "VREF", "VSS", "VSS", 0.15, 2, 1, "weak inversion on VREF: the drain waits for VREF to settle"),
+    ("MHV", "nmos", "SINK", "RST_N", "VSS", "VSS", 0.15, 2, 1, "the drain waits for RST_N, which waits for VREF"),
     ("MHK", "nmos", "HOLD", "HKOFF", "VSS", "VSS", 0.3, 0.5, 1, "HKOFF drops HOLD at once"),
     ("MRP", "pmos", "RELEASE", "HOLD", "VL", "VL", 0.15, 2, 1, "inverter, weak pMOS: trips near 0.35 V"),
     ("MRN", "nmos", "RELEASE", "HOLD", "VSS", "VSS", 0.5, 0.5, 1, ""),
