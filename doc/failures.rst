@@ -138,8 +138,8 @@ Hold node stays low on a slow ramp
 
 Shunt pulse at the reset release
    At ss_cold the shunt still draws up to 7.5 uA for about 2 us where RST_N rises (0.87 V) on
-   the 2 ms ramp, 8 pC in all. On a weak carrier that is a dip of V_L of a few hundred mV at
-   most. Open: not yet run under RF.
+   the 2 ms ramp, 8 pC in all, which would be 0.4 V on the 20 pF reservoir if the carrier gave
+   nothing meanwhile. Open: not yet run under RF.
 
 Detector gate on the clamp divider
    The detector's second load first had its gate on DIV, which cost the regulated loop 2.7 deg
