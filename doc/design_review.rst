@@ -42,9 +42,9 @@ has its item on ``signoff/pending``.
      - High
      - A power-up clamp holds the shunt gate from the first edge of V_L. A detector keeps the gate
        low below 0.85 to 1.20 V and above that switches in a pMOS and an nMOS diode mirrored 1:10
-       into the shunt, so the held clamp stays under 0.3 uA up to 0.8 V. IB/2 drains a hold node
-       once VREF is up, and the gate then goes to the amplifier. A slow ramp does not charge the
-       hold node, and the shunt gate then floats up at tt and ss_cold (open).
+       into the shunt, so the held clamp stays under 0.3 uA up to 0.8 V. The amplifier's pull-up
+       is held off while RST_N is low, and IB/2 drains a hold node only once RST_N is high, so the
+       gate goes to the amplifier after the reference has settled.
      - rf_0dbm_powerup, own row powerup_peak (1.45 V at every corner)
    * - R5
      - A fixed nA detector with a slow gate pole makes the clamp loop ring or oscillate.
@@ -116,8 +116,8 @@ has its item on ``signoff/pending``.
      - A diode-stack clamp moves from about 1.41 V (ss_cold) to 0.98 V (ff_hot).
      - High
      - The clamp compares V_L/3 (six equal pMOS diodes, each in its own well) with VREF. No diode
-       stack sets it in regulation. The power-up clamp holds the shunt gate only until VREF is
-       up (R4), so its corner spread never sets the clamp.
+       stack sets it in regulation. The power-up clamp holds the shunt gate only until reset is
+       released (R4), so its corner spread never sets the clamp.
      - rf_0dbm and rf_m15dbm at every corner
    * - C2
      - Mux and sink switches driven from V_L lose their gate drive when V_L is 0.35 V.
