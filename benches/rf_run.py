@@ -248,7 +248,7 @@ def last_point(raw_text, kind="voltage"):
     return {name: last[int(index)] for index, name, each in names if each == kind}
 
 
-def housekeeping_state(title, header, netlist, body, preset, folder, name, thevenin=None, extra=0.0):
+def housekeeping_state(title, header, netlist, body, preset, folder, name, thevenin=None, extra=0.0, start=None):
     """Settled voltages of the housekeeping's nodes, V_L, and the current that the state source
     gave. V_L ramps to the preset; with thevenin = (volts, ohms) an operating point with the
     chain's line on V_L follows, so that the limiter settles at its own V_L. The multiplier's
@@ -265,13 +265,18 @@ def housekeeping_state(title, header, netlist, body, preset, folder, name, theve
                  if node.startswith(prefix) and not node.startswith(chain) and "#" not in node}
         return nodes, state["v(vl)"], -currents["i(vstate_vl)"]
 
-    raw = folder / f"{name}.raw"
-    run_ngspice(state_deck(title, header, netlist, body, preset, raw), folder, name)
-    nodes, vl, given = read(raw)
-    if abs(vl - preset) > START_TOLERANCE_V:
-        raise BenchError(f"{name} did not hold V_L at the preset {preset:.4f} V")
-    if not thevenin:
-        return nodes, vl, given
+    # With a line and the last run's state, the operating point starts from that state, so that
+    # it stays with the circuit's own branch and does not fall to a state with reset asserted
+    if thevenin and start:
+        nodes = start
+    else:
+        raw = folder / f"{name}.raw"
+        run_ngspice(state_deck(title, header, netlist, body, preset, raw), folder, name)
+        nodes, vl, given = read(raw)
+        if abs(vl - preset) > START_TOLERANCE_V:
+            raise BenchError(f"{name} did not hold V_L at the preset {preset:.4f} V")
+        if not thevenin:
+            return nodes, vl, given
     raw = folder / f"{name}_line.raw"
     run_ngspice(line_deck(title, header, netlist, body, nodes, thevenin, raw, extra), folder, f"{name}_line", strict=False)
     return read(raw)
@@ -366,7 +371,8 @@ def solve(deck_path, bench, overrides, tag="", start_offset=0.0):
     for step in range(MAX_STEPS):
         name = f"solve{tag}{step}"
         settle = SETTLE_CYCLES if step == 0 else RESETTLE_CYCLES
-        state, state_vl, _ = housekeeping_state(title, header, netlist, quiet_body, vl, folder, f"state{tag}{step}", line, extra)
+        state, state_vl, _ = housekeeping_state(title, header, netlist, quiet_body, vl, folder, f"state{tag}{step}", line, extra,
+                                                runs[-1][2] if runs else None)
         vl = state_vl if line else vl
         deck = build_deck(title, header, netlist, body, vl, ratios, settle + SLOPE_CYCLES, period, [chain_probe], folder / f"{name}.txt", state)
         count, seconds = run_ngspice(deck, folder, name)

@@ -12,9 +12,10 @@ out on an analog pad, so that the rectifier can be characterised without a 915 M
                                        multiplier: 8 DTMOS diodes, 1 pF pump caps
                                                                          |
    VSS --------------------------------------------------------- VL ---+--- C_L 20 pF
-                                                                        +--- limiter: V_L/3 against VREF, 3 um shunt
+                                                                        +--- limiter: V_L/3 against VREF, 3 um shunt,
+                                                                        |    power-up clamp until reset release
                                                                         +--- reference: VREF 0.40 V, 2 x 18 nA
-                                                                        +--- por: RST_N
+                                                                        +--- por: RST_N, 8/17 of V_L against VREF
                                                                         +--- sink: 5 bits x 125 nA  <-- IREF
                                                                         +--- mux: VL, VREF_BUF ----> ATEST
    VDDT (tester 1.2 V) -- scan chain -- testif (pull-downs, HKOFF, VREF follower)
@@ -47,9 +48,10 @@ RESULTS
 You need the tools of this machine's image (xschem, ngspice, Icarus Verilog, the IHP SG13G2 PDK
 under `$PDK_ROOT`) and `signoff`, the project's sign-off command. Only a run whose last line is
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on `signoff/pending`
-with its reason.
+with its reason. The Makefile makes its own Python environment in `build/venv` from
+`requirements.txt` on first use.
 
-Run the main job, the whole circuit at -15 dBm and tt:
+Run the main job, the whole circuit at -15 dBm and tt (about 6 minutes):
 
     make sim-rf_m15dbm
 
@@ -57,7 +59,8 @@ Run the tests (Python tests, then `signoff run` on every configuration in `signo
 
     make test
 
-`.ci/run` installs the Python packages in a fresh environment and runs `make test`.
+`.ci/run` installs what is missing (apt and pip), gives xschem its folder in `HOME`, and runs
+`make test`.
 
 | Target | What it does |
 |---|---|
