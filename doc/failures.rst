@@ -64,6 +64,14 @@ A forced V_L left the limiter at a rail
    through the last two such points. The limiter then settles in the cheap DC run at its own
    V_L and shunt current, and the RF run starts there.
 
+State runs fell to reset asserted (open)
+   The operating point on the chain's line has more than one solution near the reset release.
+   At ss_cold it settled with RST_N low and the power-up clamp holding V_L at 1.17 to 1.19 V, so
+   rf_m15dbm and rf_0dbm printed vl_ready = 0 there, and rf_m15dbm found no balance. A state run
+   in transient from the last state instead of an operating point stopped with "timestep too
+   small" at the match input (attempt on rf_m15dbm at ss_cold, rf_0dbm at ss_cold and rf_m20dbm
+   at tt). Open.
+
 Limiter
 -------
 

@@ -41,7 +41,47 @@ pull-downs, which is field mode, and the test-mode benches drive the bits from t
 
 ## Results
 
-RESULTS
+All figures below are from the CI run of `.ci/run` on a clean clone of commit f3b22f7
+(`signoff run signoff/junrect.toml`, 1523 s for the benches), on schematic netlists with
+estimated wire loads. No layout is drawn yet, so no figure is from an extracted netlist. The
+verdict of that run was SIGNOFF FAIL, because the misses below were not yet on
+`signoff/pending`; they are now, with their reasons.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| V_L with reset released, -15 dBm, 2 uA (main_function_typical, main_function) | >= 1 V | 1.247 V | 0 V (V_L 1.187 V, reset not released) | 1.217 V | tt met; ss_cold missed |
+| V_L at 2 uA, -15 dBm | >= 1 V | 1.247 V | 1.187 V | 1.217 V | met (schematic, not extracted) |
+| Drift over the last 100 cycles, -15 dBm | +-2 mV | 0.004 mV | -0.34 mV | 0.019 mV | met |
+| Residual C_L dV_L/dt, -15 dBm (own row) | +-10 nA | 0.8 nA | -69.5 nA | 3.2 nA | ss_cold missed |
+| Efficiency, -15 dBm, best code (code 31) | >= 10 % | 14.8 % | | | met; 20 % stretch missed |
+| V_L at 0 dBm, unloaded | <= 1.45 V | 1.261 V | 1.174 V | 1.232 V | met |
+| Residual, 0 dBm (own row) | +-10 nA | 1.5 nA | -0.2 nA | 86.8 nA | ff_hot missed |
+| Peak V_L, 0 dBm step from 0 V, 5 us (own row) | <= 1.45 V | 1.109 V | 1.250 V | 1.037 V | met |
+| V_L at 1 uA, -20 dBm (stretch) | >= 1 V | 1.110 V | 0.266 V | 1.207 V | ss_cold missed (stretch) |
+| Limiter phase margin, 0.1 to 300 uA | >= 45 deg | 76 deg min | 81 deg min | 72 deg min, none at 0.1 uA | ff_hot missed |
+| Reset release, 10 samples, three ramps | 0.76 to 0.98 V | 0.88 to 0.92 V | 0.82 to 0.92 V | 0.85 to 0.89 V | met |
+| Reset hysteresis, 10 samples | >= 80 mV | 230 to 250 mV | 448 to 824 mV | 181 to 200 mV | met |
+| Reset held from V_L = 0, 10 samples | 1 | 1 | 1 | 1 | met |
+| Reference starts, step and ramps | 1 | 1 | 1 | 1 | met |
+| Housekeeping at 1.2 V | <= 300 nA | 129 nA | | | met |
+| Housekeeping and shunt below the clamp (own row) | <= 500 nA | | | 309 nA | met |
+| Sink code error, 0.3 to 1.2 V, mismatch | +-10 % | -3.5 to 1.4 % over the corners | | | met |
+| Mux error into 10 Mohm and 10 pF | +-5 mV | -0.35 to -0.05 mV over the corners | | | met |
+| Unknown outputs after reset (Icarus) | 0 | 0 | | | met |
+| Model against transistors, scan bench, scan slack and routing | | | | | not built (pending) |
+
+Each RF run took at most 158,510 time points (limit 300,000), at 230 to 310 points per second,
+so a run takes 5 to 11 minutes. The efficiency bench simulates the model's code and its
+neighbours, then the code that takes the shunt's surplus current, four runs in all.
+
+## How the RF benches run
+
+Each RF bench is a plain deck run by `benches/rf_run.py`. A state run first ramps V_L to the
+model's preset with the carrier off, and its last point sets every housekeeping node. Each RF
+run then measures C_L dV_L/dt and the chain's own current at its mean V_L. From the second run
+on, the chain is replaced in the state run by its line through the last two such points, so that
+the limiter settles at its own V_L and shunt current, and the RF run starts there. The solver
+stops within 5 nA; the last run settles 400 cycles and measures 100.
 
 ## Using the project
 
