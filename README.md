@@ -41,11 +41,15 @@ pull-downs, which is field mode, and the test-mode benches drive the bits from t
 
 ## Results
 
-All figures below are from the CI run of `.ci/run` on a clean clone of commit f3b22f7
-(`signoff run signoff/junrect.toml`, 1523 s for the benches), on schematic netlists with
-estimated wire loads. No layout is drawn yet, so no figure is from an extracted netlist. The
-verdict of that run was SIGNOFF FAIL, because the misses below were not yet on
-`signoff/pending`; they are now, with their reasons.
+All figures below are from `.ci/run` on a clean clone of commit 5c8f67b with an empty HOME
+(`signoff run signoff/junrect.toml`, 1815 s for the benches, 1829 s wall time in all), on
+schematic netlists with estimated wire loads. No layout is drawn yet, so no figure is from an
+extracted netlist. The verdict was SIGNOFF OPEN: every miss below is on `signoff/pending` with
+its reason. An earlier run of f3b22f7 gave the same figures.
+
+`make preset-check` (doc/records/preset_check.txt, tt) started rf_m15dbm 100 mV below and above
+the model's preset. From below it ended at 1.2473 V (within 0.1 mV); from above it ended at
+1.2116 V with reset asserted, 36 mV off against the 15 mV the check allows (pending).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
