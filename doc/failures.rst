@@ -70,7 +70,27 @@ State runs fell to reset asserted (open)
    rf_m15dbm and rf_0dbm printed vl_ready = 0 there, and rf_m15dbm found no balance. A state run
    in transient from the last state instead of an operating point stopped with "timestep too
    small" at the match input (attempt on rf_m15dbm at ss_cold, rf_0dbm at ss_cold and rf_m20dbm
-   at tt). Open.
+   at tt). The operating point at ss_cold gave up on gmin and source stepping and fell back to a
+   pseudo-transient, which drops the hints and ends with reset asserted. A state run that powers
+   the whole circuit up from 0 V through the chain's line, with the RF port tied to ground,
+   avoids the fallback, but it stopped with "timestep too small" at the first stage node where
+   the power-up clamp hands over (scratch runs, not yet in the bench). Open.
+
+Power-up through the chain's line stalls or overshoots (open)
+   Powering the whole circuit up from 0 V through a DC line that stands in for the chain
+   (scratch decks, schematic) showed three faults that the ramp of an ideal V_L source hides.
+   At tt on the -15 dBm line (1.55 V behind 64 kohm) the detector trips near 0.90 V, its
+   hysteresis latches it, and the diode pair pulls V_L down to 0.80 V, below the reset release,
+   so reset stays asserted until leakage drains HOLD. At ff_hot on a 0 dBm-like line (3.0 V
+   behind 25 kohm) HOLD leaks away before reset is released, the clamp opens while the amplifier
+   is still held off, and V_L passes 1.8 V. Where the clamp hands over, the fast rise of V_L
+   couples into the reset node through C9 and into the timer through C6, against pull-downs of
+   a few nA, so RST_N falls again and the clamp and reset relax in a loop of about 10 us. A fix
+   (HOLD held at V_L through two pMOS while reset is asserted, no hysteresis in the detector,
+   MTM 0.41 um so the trip sits about 0.1 V above the release at ff_hot, reset and timer held
+   low by nMOS on RST_N after release) released reset and settled at 1.22 to 1.27 V on both
+   lines at all three corners in the scratch decks, with 1.30 V at most while reset was
+   asserted. It has not been run through the sign-off benches, so it is not in the cells yet.
 
 Limiter
 -------
