@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Efficiency at the best sink code"""
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -11,6 +12,12 @@ import rf_run  # noqa: E402
 
 P_DBM = -15.0
 DECK = ROOT / "benches" / "rf_test.sp"
+
+# Each code is a solve of several RF runs, 5 to 10 minutes: the three side by side, then one
+MAX_CODES = 4
+
+# V_L rises 14 mV from 2 uA at -15 dBm to 48 uA of shunt current at 0 dBm (tt, last CI run)
+CLAMP_RISE_V = 0.02
 
 
 def model_best_code(corner, p_dbm=P_DBM):
@@ -34,6 +41,41 @@ def surplus_code(code, shunt_ua):
     return target if target > code else None
 
 
+def clamped(figures):
+    """The limiter still sinks at least one step of the sink."""
+    return figures["shunt_ua"] * 1e-6 >= design.SINK_LSB_A
+
+
+def bound_pct(code, results, p_dbm=P_DBM):
+    """Highest efficiency a code not yet run can reach, or None where nothing bounds it. V_L falls
+    as the load rises, so V_L at the nearest code run below bounds it; below every run, the
+    highest clamped V_L and the limiter's rise with its current bound it."""
+    below = [run for run in results if run < code]
+    if below:
+        return efficiency_pct(results[max(below)]["vl"], code, p_dbm)
+    clamps = [figures["vl"] for figures in results.values() if clamped(figures)]
+    if clamps:
+        return efficiency_pct(max(clamps) + CLAMP_RISE_V, code, p_dbm)
+    return None
+
+
+def next_code(results):
+    """Code to run next, or None where no code not yet run can beat the best. Where the best
+    leaves current in the shunt, the code that takes it comes first; with no clamped run the code
+    below the lowest run comes next, as the chain is weaker than the model; then the code whose
+    bound is highest above the best."""
+    code, figures = best(results)
+    more = surplus_code(code, figures["shunt_ua"])
+    if more is not None and more not in results:
+        return more
+    bounds = {one: bound_pct(one, results) for one in range(1, 32) if one not in results}
+    unbounded = [one for one, bound in bounds.items() if bound is None]
+    if unbounded:
+        return max(unbounded)
+    above = [one for one, bound in bounds.items() if bound is not None and bound > figures["efficiency_pct"]]
+    return max(above, key=lambda one: (bounds[one], -one)) if above else None
+
+
 def efficiency_pct(vl, code, p_dbm=P_DBM):
     return 100 * vl * code * design.SINK_LSB_A / (1e-3 * 10 ** (p_dbm / 10))
 
@@ -50,24 +92,36 @@ def main():
     pick = model_best_code(corner)
     print(f"rf_efficiency: model picks code {pick}", flush=True)
     results = {}
-    def run(code):
-        figures = rf_run.solve(str(DECK), "rf_efficiency", {"code": str(code)}, tag=f"_code{code}")
+
+    def run(code, start_v=None):
+        figures = rf_run.solve(str(DECK), "rf_efficiency", {"code": str(code)}, tag=f"_code{code}", start_v=start_v)
         figures["efficiency_pct"] = efficiency_pct(figures["vl"], code)
-        print(f"rf_efficiency: code {code} V_L {figures['vl']:.4f} V efficiency {figures['efficiency_pct']:.2f} %", flush=True)
+        print(f"rf_efficiency: code {code} V_L {figures['vl']:.4f} V efficiency {figures['efficiency_pct']:.2f} %, "
+              f"{figures['shunt_ua']:.2f} uA in the shunt", flush=True)
         results[code] = figures
 
-    for code in neighbours(pick):
-        run(code)
+    # The model's code and its neighbours side by side, one ngspice each
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        for done in [pool.submit(run, code) for code in neighbours(pick)]:
+            done.result()
 
-    # Where the best code still leaves current in the shunt, try the code that takes it
-    code, figures = best(results)
-    more = surplus_code(code, figures["shunt_ua"])
-    if more is not None and more not in results:
-        print(f"rf_efficiency: code {code} leaves {figures['shunt_ua']:.2f} uA in the shunt, trying code {more}", flush=True)
-        run(more)
+    # Then codes that can still beat the best, each from the best V_L so far, as the model's
+    # preset is off by up to 0.7 V at the highest codes
+    while len(results) < MAX_CODES:
+        code = next_code(results)
+        if code is None:
+            break
+        run(code, best(results)[1]["vl"])
+    left = next_code(results)
+    if left is not None:
+        bound = bound_pct(left, results)
+        print(f"rf_efficiency: after {MAX_CODES} codes, code {left} could still beat the best "
+              f"(bound {'none' if bound is None else f'{bound:.2f} %'}); the best is of the codes run", flush=True)
     code, figures = best(results)
     print(f"model_code = {pick}")
     print(f"code = {code}")
+    print(f"codes_run = {len(results)}")
+    print(f"codes_left = {0 if left is None else 1}")
     for name in ("efficiency_pct", "vl", "drift_mv", "residual_na", "shunt_ua", "points"):
         print(f"{name} = {figures[name]:.6g}")
 

@@ -345,9 +345,9 @@ def spice_number(text):
     return float(match.group(1)) * scale[match.group(2)]
 
 
-def solve(deck_path, bench, overrides, tag="", start_offset=0.0):
+def solve(deck_path, bench, overrides, tag="", start_offset=0.0, start_v=None):
     """Solve the preset of one RF bench, then measure its last hundred cycles.
-    start_offset moves the solver's first preset away from the model's."""
+    start_offset moves the solver's first preset away from the model's; start_v replaces it."""
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
@@ -365,7 +365,8 @@ def solve(deck_path, bench, overrides, tag="", start_offset=0.0):
     # limiter settle at their own V_L
     load = spice_number(params["tag_load"]) + spice_number(params.get("code", "0")) * design.SINK_LSB_A
     start = presets.start(bench, corner, spice_number(params["pin_dbm"]), load)
-    vl, ratios, line, extra = start + start_offset, [k / (STAGES + 1) for k in range(1, STAGES + 1)], None, 0.0
+    first = start + start_offset if start_v is None else start_v
+    vl, ratios, line, extra = first, [k / (STAGES + 1) for k in range(1, STAGES + 1)], None, 0.0
     trials = []
     runs, points, total_points, total_seconds = [], [], 0, 0.0
     for step in range(MAX_STEPS):

@@ -73,8 +73,10 @@ State runs fell to reset asserted (open)
    at tt). The operating point at ss_cold gave up on gmin and source stepping and fell back to a
    pseudo-transient, which drops the hints and ends with reset asserted. A state run that powers
    the whole circuit up from 0 V through the chain's line, with the RF port tied to ground,
-   avoids the fallback, but it stopped with "timestep too small" at the first stage node where
-   the power-up clamp hands over (scratch runs, not yet in the bench). Open.
+   avoids the fallback, but with these cells it stalls on the power-up clamp (the fault that
+   follows), so it waits for that fix. At 1 us steps it also stopped with "timestep too small"
+   at the first stage node where the clamp hands over; in the attempt below, 0.5 us steps, and
+   0.2 and 0.1 us on a retry, ran through. Open.
 
 Power-up through the chain's line stalls or overshoots (open)
    Powering the whole circuit up from 0 V through a DC line that stands in for the chain
@@ -85,12 +87,31 @@ Power-up through the chain's line stalls or overshoots (open)
    behind 25 kohm) HOLD leaks away before reset is released, the clamp opens while the amplifier
    is still held off, and V_L passes 1.8 V. Where the clamp hands over, the fast rise of V_L
    couples into the reset node through C9 and into the timer through C6, against pull-downs of
-   a few nA, so RST_N falls again and the clamp and reset relax in a loop of about 10 us. A fix
-   (HOLD held at V_L through two pMOS while reset is asserted, no hysteresis in the detector,
-   MTM 0.41 um so the trip sits about 0.1 V above the release at ff_hot, reset and timer held
-   low by nMOS on RST_N after release) released reset and settled at 1.22 to 1.27 V on both
-   lines at all three corners in the scratch decks, with 1.30 V at most while reset was
-   asserted. It has not been run through the sign-off benches, so it is not in the cells yet.
+   a few nA, so RST_N falls again and the clamp and reset relax in a loop of about 10 us.
+
+   Attempt (local branch powerup-clamp-wip, not in the cells): HOLD held at V_L through two
+   pMOS while reset is asserted, no hysteresis in the detector, MTM 0.41 um, the timer held at
+   VSS by M48 after release, and the state runs as power-ups through the chain's line. Through
+   the benches (signoff sim, one corner each) it met main_function at ss_cold (1.254 V, reset
+   released, 1.7 nA residual), the preset check from both sides (1.2473 V), por_ramp at every
+   corner and rf_0dbm_powerup (1.36 V at most). It failed in two ways. An nMOS that latched
+   reset low on RST_N (M62) snapped so hard on the falling ramp of por_ramp that ngspice
+   stopped (tt sample 7; at L = 6 um ff_hot sample 5), and at ss_cold RST_N never fell (10 of
+   10 samples); without M62 reset stayed released. And the detector without hysteresis
+   oscillates while reset is asserted where the chain gives tens of uA: at ss_cold on the
+   0 dBm line V_L swings 1.25 to 1.36 V and G 0.04 to 0.58 V for the 100 us of reset, so each
+   state run of rf_0dbm took 4 minutes and the bench ran past its 30-minute time-out. The clamp
+   needs a detector that neither latches below the release nor relaxes; until then the fault
+   is open.
+
+Efficiency bench ran past its time-out
+   The bench ran the model's code and its two neighbours one after the other, then the code
+   that takes the shunt's surplus, from the model's preset 0.7 V below its balance; each code is
+   a solve of three to ten RF runs. On the CI machine it had not finished after 30 minutes (the
+   signoff run's time-out), so its rows were not measured. Fix: the three codes run side by
+   side, one ngspice each; the next codes start from the best V_L so far and are run only where
+   their bound can beat the best (V_L falls as the load rises, so V_L at the nearest code run
+   below bounds a code), four codes at most.
 
 Limiter
 -------

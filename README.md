@@ -76,7 +76,9 @@ the model's preset. From below it ended at 1.2473 V (within 0.1 mV); from above 
 
 Each RF run took at most 158,510 time points (limit 300,000), at 230 to 310 points per second,
 so a run takes 5 to 11 minutes. The efficiency bench simulates the model's code and its
-neighbours, then the code that takes the shunt's surplus current, four runs in all.
+neighbours side by side (one ngspice each), then the code that takes the shunt's surplus current,
+then only codes that can still beat the best (V_L falls as the load rises, so V_L at the nearest
+code run below bounds a code), four codes at most.
 
 ## How the RF benches run
 
