@@ -41,15 +41,23 @@ pull-downs, which is field mode, and the test-mode benches drive the bits from t
 
 ## Results
 
-All figures below are from `.ci/run` on a clean clone of commit 5c8f67b with an empty HOME
-(`signoff run signoff/junrect.toml`, 1815 s for the benches, 1829 s wall time in all), on
+All figures below are from `.ci/run` on a clean clone of commit cf35812 with an empty HOME
+(`signoff run signoff/junrect.toml`, 2519 s for the benches, 2536 s wall time in all), on
 schematic netlists with estimated wire loads. No layout is drawn yet, so no figure is from an
 extracted netlist. The verdict was SIGNOFF OPEN: every miss below is on `signoff/pending` with
-its reason. An earlier run of f3b22f7 gave the same figures.
+its reason. Earlier runs of 5c8f67b and f3b22f7 gave the same figures but for the efficiency,
+which an older search found at 14.8 %. The three rf_0dbm_powerup runs take about 24 minutes
+each, most of the wall time.
 
 `make preset-check` (doc/records/preset_check.txt, tt) started rf_m15dbm 100 mV below and above
 the model's preset. From below it ended at 1.2473 V (within 0.1 mV); from above it ended at
 1.2116 V with reset asserted, 36 mV off against the 15 mV the check allows (pending).
+
+The power-up clamp has an open fault (`powerup_clamp` on the pending list, doc/failures.rst):
+powered up from 0 V through the chain's DC line in scratch decks (schematic), the tag stalls with
+reset asserted at tt and -15 dBm, and V_L passes 1.8 V at ff_hot on a 0 dBm-like line. An attempt
+that fixes both (schematic, one bench a corner) is kept off the cells, because its detector
+oscillates during reset at 0 dBm.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -57,7 +65,7 @@ the model's preset. From below it ended at 1.2473 V (within 0.1 mV); from above 
 | V_L at 2 uA, -15 dBm | >= 1 V | 1.247 V | 1.187 V | 1.217 V | met (schematic, not extracted) |
 | Drift over the last 100 cycles, -15 dBm | +-2 mV | 0.004 mV | -0.34 mV | 0.019 mV | met |
 | Residual C_L dV_L/dt, -15 dBm (own row) | +-10 nA | 0.8 nA | -69.5 nA | 3.2 nA | ss_cold missed |
-| Efficiency, -15 dBm, best code (code 31) | >= 10 % | 14.8 % | | | met; 20 % stretch missed |
+| Efficiency, -15 dBm, best code (code 31 of 22, 23, 24, 31) | >= 10 % | 15.2 % | | | met; 20 % stretch missed |
 | V_L at 0 dBm, unloaded | <= 1.45 V | 1.261 V | 1.174 V | 1.232 V | met |
 | Residual, 0 dBm (own row) | +-10 nA | 1.5 nA | -0.2 nA | 86.8 nA | ff_hot missed |
 | Peak V_L, 0 dBm step from 0 V, 5 us (own row) | <= 1.45 V | 1.109 V | 1.250 V | 1.037 V | met |
