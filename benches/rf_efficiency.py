@@ -16,7 +16,8 @@ DECK = ROOT / "benches" / "rf_test.sp"
 # Each code is a solve of several RF runs, 5 to 10 minutes: the three side by side, then one
 MAX_CODES = 4
 
-# V_L rises 14 mV from 2 uA at -15 dBm to 48 uA of shunt current at 0 dBm (tt, last CI run)
+# V_L rises 14 mV from rf_m15dbm (1.247 V) to rf_0dbm (1.261 V, 48 uA in the shunt) at tt, on the
+# schematic in the CI runs of 5c8f67b and cf35812
 CLAMP_RISE_V = 0.02
 
 
