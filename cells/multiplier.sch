@@ -54,26 +54,26 @@ C {lab_pin.sym} 1420 30 0 1 {name=l33 lab=VL}
 C {lab_pin.sym} 1380 0 0 0 {name=l34 lab=VL}
 C {lab_pin.sym} 1420 0 0 1 {name=l35 lab=VL}
 C {sg13g2_pr/cap_cmim.sym} 100 300 0 0 {name=CC1 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 100 270 0 0 {name=l36 lab=n1}
-C {lab_pin.sym} 100 330 0 0 {name=l37 lab=RF}
+C {lab_pin.sym} 100 270 0 0 {name=l36 lab=RF}
+C {lab_pin.sym} 100 330 0 0 {name=l37 lab=n1}
 C {sg13g2_pr/cap_cmim.sym} 300 300 0 0 {name=CS2 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 270 0 0 {name=l38 lab=n2}
 C {lab_pin.sym} 300 330 0 0 {name=l39 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 500 300 0 0 {name=CC3 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 500 270 0 0 {name=l40 lab=n3}
-C {lab_pin.sym} 500 330 0 0 {name=l41 lab=RF}
+C {lab_pin.sym} 500 270 0 0 {name=l40 lab=RF}
+C {lab_pin.sym} 500 330 0 0 {name=l41 lab=n3}
 C {sg13g2_pr/cap_cmim.sym} 700 300 0 0 {name=CS4 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 270 0 0 {name=l42 lab=n4}
 C {lab_pin.sym} 700 330 0 0 {name=l43 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 900 300 0 0 {name=CC5 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 900 270 0 0 {name=l44 lab=n5}
-C {lab_pin.sym} 900 330 0 0 {name=l45 lab=RF}
+C {lab_pin.sym} 900 270 0 0 {name=l44 lab=RF}
+C {lab_pin.sym} 900 330 0 0 {name=l45 lab=n5}
 C {sg13g2_pr/cap_cmim.sym} 1100 300 0 0 {name=CS6 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1100 270 0 0 {name=l46 lab=n6}
 C {lab_pin.sym} 1100 330 0 0 {name=l47 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1300 300 0 0 {name=CC7 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1300 270 0 0 {name=l48 lab=n7}
-C {lab_pin.sym} 1300 330 0 0 {name=l49 lab=RF}
+C {lab_pin.sym} 1300 270 0 0 {name=l48 lab=RF}
+C {lab_pin.sym} 1300 330 0 0 {name=l49 lab=n7}
 C {sg13g2_pr/cap_cmim.sym} 1500 300 0 0 {name=CL1 model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 270 0 0 {name=l50 lab=VL}
 C {lab_pin.sym} 1500 330 0 0 {name=l51 lab=VSS}

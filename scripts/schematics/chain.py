@@ -32,10 +32,15 @@ def multiplier(directory):
         cathode = nodes[k]
         sheet.mos("pmos", f"M{k}", (k - 1) * 200, 0, cathode, cathode, nodes[k - 1], cathode, DIODE_W, DIODE_L, DIODE_NG)
 
-    # Odd nodes coupled to RF, even nodes stored to VSS, top plate on the stage node
+    # Odd nodes coupled to RF, even nodes stored to VSS
+    # Coupling caps put the top plate on RF, so the bottom plate's substrate load sits on the
+    # stage node and not on the matched RF node
     for k in range(1, STAGES):
-        name, bottom = (f"CC{k}", "RF") if k % 2 else (f"CS{k}", "VSS")
-        sheet.cap(name, (k - 1) * 200 + 100, 300, f"n{k}", bottom, PUMP_SIDE, PUMP_SIDE)
+        x = (k - 1) * 200 + 100
+        if k % 2:
+            sheet.cap(f"CC{k}", x, 300, "RF", f"n{k}", PUMP_SIDE, PUMP_SIDE)
+        else:
+            sheet.cap(f"CS{k}", x, 300, f"n{k}", "VSS", PUMP_SIDE, PUMP_SIDE)
 
     # Reservoir
     for k in range(1, RESERVOIR_PLATES + 1):
