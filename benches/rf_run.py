@@ -356,7 +356,7 @@ def solve(deck_path, bench, overrides, tag="", start_offset=0.0, start_v=None):
     quiet_body = parse_deck(deck_path, {**overrides, "pin_dbm": "-300"})[1]
     period = 1.0 / spice_number(params["fc"])
     c_l = reservoir_farads(netlist_text, os.environ.get("SIGNOFF_CAP", ""))
-    probe = f"@n.{core_path(body)}.xlim.{shunt_device(netlist_text)}.nsg13_lv_nmos[ids]"
+    probe = f"@n.{core_path(body)}.xhk.xlim.{shunt_device(netlist_text)}.nsg13_lv_nmos[ids]"
     chain_probe = f"@n.{core_path(body)}.xmult.{chain_output_device(netlist_text)}.nsg13_lv_pmos[ids]"
     print(f"rf_run: {bench}{tag} at {corner}, C_L = {c_l * 1e12:.2f} pF", flush=True)
 

@@ -1,13 +1,8 @@
 * junrect top level
 
-* Analog core with the test bits as ports
-.subckt junrect_core RF VL VSS RST_N VDDT SCAN_CLK SCAN_IN SCAN_LOAD SCAN_RST_N IREF ATEST
+* Housekeeping and test cells on VL, without the multiplier
+.subckt junrect_housekeeping VL VSS RST_N VDDT SCAN_CLK SCAN_IN SCAN_LOAD SCAN_RST_N IREF ATEST
 + CODE0 CODE1 CODE2 CODE3 CODE4 MUX_SEL MUX_EN HK_BIT
-
-* Rectifier and reservoir
-xmult RF VL VSS multiplier
-
-* Housekeeping on VL
 xref VL VSS HKOFF VREF IB_POR IB_LIM reference
 xpor VL VSS VREF IB_POR HKOFF RST_N por
 xlim VL VSS VREF IB_LIM HKOFF RST_N limiter
@@ -17,6 +12,14 @@ xsink VL VSS IREF CODE0 CODE1 CODE2 CODE3 CODE4 sink
 xmux VL VDDT VSS VREFBUF ATEST MUX_SEL MUX_EN mux
 xtif VDDT VL VSS SCAN_CLK SCAN_IN SCAN_LOAD SCAN_RST_N CODE0 CODE1 CODE2 CODE3 CODE4
 + MUX_SEL MUX_EN HK_BIT HKOFF HKOFF_N VREF VREFBUF testif
+.ends junrect_housekeeping
+
+* Analog core with the test bits as ports
+.subckt junrect_core RF VL VSS RST_N VDDT SCAN_CLK SCAN_IN SCAN_LOAD SCAN_RST_N IREF ATEST
++ CODE0 CODE1 CODE2 CODE3 CODE4 MUX_SEL MUX_EN HK_BIT
+xmult RF VL VSS multiplier
+xhk VL VSS RST_N VDDT SCAN_CLK SCAN_IN SCAN_LOAD SCAN_RST_N IREF ATEST
++ CODE0 CODE1 CODE2 CODE3 CODE4 MUX_SEL MUX_EN HK_BIT junrect_housekeeping
 .ends junrect_core
 
 * Whole IP, ports as on the pad ring
