@@ -1,126 +1,90 @@
 limiter loop gain over clamp current
 
-* The limiter senses and sinks on its one VL pin, so the loop is broken at that
-* pin. The large L carries the operating point; for AC the cell side is driven
-* through the large C and the reservoir side by a unit test current. The loop
-* gain is the cell admittance times the reservoir impedance, T = Y_cell * Z_ext.
+* The limiter senses and sinks on its one VL pin, so the loop is broken there.
+* Lbreak carries the operating point. For AC the cell side (limiter and
+* reference, which also sees VL) is driven through Cinject, and the reservoir
+* side by a unit test current, so T = Y_cell * Z_ext.
 
 .options method=gear reltol=1e-4
-* nphi_t of the chain, told apart by the corner supply (tt 1.2 V, ss_cold 1.0 V, ff_hot 1.45 V)
-.param nphit = {vdd < 1.1 ? 0.027 : (vdd > 1.3 ? 0.036 : 0.032)}
-.param stages = 8
-.param iload = 2u
-.param iclamp = 1u
-.param rnorton = {stages * nphit / (iclamp + iload)}
-.param inorton = 4u
 
-* chain as its Norton source, reservoir and load
-Inorton 0 vx dc {inorton}
+* Chain as its Norton source: 64 kohm on the -15 dBm line, 25 kohm at 0 dBm
+.param rnorton=64k
+.param iload=2u
+Inorton 0 vx dc 4u
 Rnorton vx 0 {rnorton}
-XCL vx 0 cap_cmim w=142e-6 l=94e-6 m=1
+XCL1 vx 0 cap_cmim w=57.7u l=57.7u m=1
+XCL2 vx 0 cap_cmim w=57.7u l=57.7u m=1
+XCL3 vx 0 cap_cmim w=57.7u l=57.7u m=1
+XCL4 vx 0 cap_cmim w=57.7u l=57.7u m=1
 Iload vx 0 dc {iload}
 Iac 0 vx dc 0 ac 1
 
-* loop break
+* Loop break
 Lbreak vx vlc 1e9
 Cinject vlc inject 1
 Vinject inject 0 dc 0 ac 1
 Vsense vlc vldut dc 0
 
-* reference outputs
-Vref vrefsrc 0 dc 0.4067
-Rref vrefsrc vref 3meg
-Iib vx ib dc 20n
+* Reference and limiter as in the tag
 Vhkoff hkoff 0 dc 0
+Xref vldut 0 hkoff vref ibpor iblim reference
+Vpor ibpor 0 dc 0
+Xdut vldut 0 vref iblim hkoff limiter
 
-* reset released
-Xdut vldut 0 vref ib hkoff vldut limiter
+* Start each operating point on the running reference, whose zero state is a second solution.
+* The hints are the operating points at 0.1 uA of each corner, told apart by the corner supply.
+.param hvgate={vdd < 1.1 ? 0.61 : (vdd > 1.3 ? 0.439 : 0.534)} follow={vdd < 1.1 ? 0.697 : (vdd > 1.3 ? 0.532 : 0.626)} stack={vdd < 1.1 ? 0.832 : (vdd > 1.3 ? 0.486 : 0.673)}
+.param pbias={vdd < 1.1 ? 0.819 : (vdd > 1.3 ? 0.922 : 0.892)} nbias={vdd < 1.1 ? 0.148 : (vdd > 1.3 ? 0.03 : 0.088)} degen={vdd < 1.1 ? 0.037 : (vdd > 1.3 ? 0.062 : 0.042)}
+.param iblim={vdd < 1.1 ? 0.202 : (vdd > 1.3 ? 0.067 : 0.139)} vrefop={vdd < 1.1 ? 0.4027 : (vdd > 1.3 ? 0.3816 : 0.4015)} vlop={vdd < 1.1 ? 1.197 : (vdd > 1.3 ? 1.153 : 1.203)}
+.nodeset v(vx)={vlop} v(vlc)={vlop} v(vldut)={vlop} v(vref)={vrefop} v(iblim)={iblim}
+.nodeset v(xref.hvgate)={hvgate} v(xref.follow)={follow} v(xref.stack)={stack} v(xref.pbias)={pbias}
+.nodeset v(xref.nbias)={nbias} v(xref.degen)={degen} v(xref.started)={vlop} v(xref.kick)=0
+.nodeset v(xref.kick_limit)=0 v(xref.kick_mid)={vlop}
 
 .control
 set num_threads=1
 set noaskquit
-save vx vlc xdut.g xdut.clamp i(vsense)
+save all @n.xdut.xms.nsg13_hv_nmos[ids] @n.xdut.xmsp.nsg13_hv_nmos[ids]
 
-* housekeeping current with the shunt off
-alterparam iclamp = 0.1u
-reset
-let inow = 2.02u + 1.17 / @rnorton[resistance]
-alter @inorton[dc] = inow
-op
-let iquiet = i(vsense)
-let vquiet = v(vx)
-echo "housekeeping into VL at $&vquiet V: $&iquiet A"
-
-* the power-up clamp must be open once IB flows
-let vclamp_gate = v(xdut.clamp)
-echo "power-up clamp switch gate $&vclamp_gate V"
-if vclamp_gate > 0.2
-  echo "power-up clamp still closed at the operating point"
-  echo "phase_margin_deg = -999"
-  quit
-end
-set iquiet = "$&iquiet"
-set worst = 1000
-
-foreach target 0.1u 1u 10u 100u 300u
-  alterparam iclamp = $target
-  reset
-  let rnow = @rnorton[resistance]
-  let inow = $target + $iquiet + 2.02u + 1.22 / rnow
-  set rnow = "$&rnow"
+* Light clamp currents on the -15 dBm line with the tag's load, 0 dBm currents unloaded
+set index = 0
+foreach target 0.1u 0.3u 1u 10u 30u 100u
+  if $target < 5u
+    alter @rnorton[resistance] = 64k
+    alter @iload[dc] = 2u
+  else
+    alter @rnorton[resistance] = 25k
+    alter @iload[dc] = 0
+  end
+  let inow = $target + 2.3u + 1.2 / @rnorton[resistance]
   set inow = "$&inow"
 
-  * solve the Norton current so that the shunt carries the target
-  foreach step 1 2 3 4 5
+  * Step the Norton current until the shunts carry the target
+  foreach step 1 2 3 4 5 6
     alter @inorton[dc] = $inow
     op
-    let ishunt = i(vsense) - $iquiet
-    let inow = $inow + ($target - ishunt)
+    let ishunt = @n.xdut.xms.nsg13_hv_nmos[ids] + @n.xdut.xmsp.nsg13_hv_nmos[ids]
+    let inow = $inow + 0.7 * ($target - ishunt)
     set inow = "$&inow"
   end
   alter @inorton[dc] = $inow
   op
-  let ishunt = i(vsense) - $iquiet
+  let ishunt = @n.xdut.xms.nsg13_hv_nmos[ids] + @n.xdut.xmsp.nsg13_hv_nmos[ids]
   let vclamp = v(vx)
   let vgate = v(xdut.g)
-  echo "shunt current $&ishunt A for $target A, R_N $rnow ohm, shunt gate $&vgate V"
+  let vrefop = v(vref)
+  echo "target $target A: shunts $&ishunt A at V_L $&vclamp V, gate $&vgate V, VREF $&vrefop V"
   echo "clamp_v = $&vclamp"
+  echo "shunt_ua = $&ishunt"
 
-  * loop gain T = Y_cell * Z_ext
+  * Loop gain for the post script
   ac dec 40 1 1g
   let loop = i(vsense) / v(vlc) * v(vx)
-  let mag = abs(loop)
-  let phase = 180 / pi * cph(loop)
-  let npts = length(mag)
-  let pm = 1000
-  let fc = 0
-  let k = 1
-  while k < npts
-    if mag[k-1] >= 1
-      if mag[k] < 1
-        let frac = log(mag[k-1]) / (log(mag[k-1]) - log(mag[k]))
-        let margin = 180 + phase[k-1] + frac * (phase[k] - phase[k-1])
-        if margin < pm
-          let pm = margin
-          let fc = real(frequency[k-1]) * (real(frequency[k]) / real(frequency[k-1]))^frac
-        end
-      end
-    end
-    let k = k + 1
-  end
-
-  * a loop that never crosses unity fails
-  if fc = 0
-    let pm = -999
-  end
-  let dcgain = mag[0]
-  echo "phase_margin_deg = $&pm"
-  echo "ugf_hz = $&fc"
-  echo "dc loop gain $&dcgain"
-  if pm < $worst
-    set worst = "$&pm"
-  end
+  let loopre = real(loop)
+  let loopim = imag(loop)
+  wrdata loop_$index loopre loopim
+  let index = $index + 1
+  set index = "$&index"
 end
-echo "worst phase margin $worst deg"
 .endc
 .end

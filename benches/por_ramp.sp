@@ -81,6 +81,6 @@ let held_from_zero = release_v ge 0.76 and release_mid ge 0.76 and release_fast 
 let hysteresis_mv = (release_v - fall_v)*1000
 let reference_na = iref*1e9
 let por_na = ipor*1e9
-print release_v hysteresis_mv held_from_zero vref_release release_mid vref_mid release_fast vref_fast reference_na por_na
+print release_v fall_v hysteresis_mv held_from_zero vref_release release_mid vref_mid release_fast vref_fast reference_na por_na
 .endc
 .end

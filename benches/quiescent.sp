@@ -17,9 +17,9 @@ catest atest 0 2p
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(vl) v(sup) v(rst_n)
+save v(vl) v(sup) v(rst_n) i(vsup)
 tran 100n 800u 0 200n
-let isup = (v(sup) - v(vl)) / 1k
+let isup = -i(vsup)
 
 * Average over the last 100 us at each level
 meas tran total avg isup from=300u to=400u

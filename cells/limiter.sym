@@ -26,8 +26,5 @@ T {IB} 75 4 0 1 0.12 0.12 {}
 B 5 97.5 27.5 102.5 32.5 {name=HKOFF dir=inout}
 L 4 80 30 100 30 {}
 T {HKOFF} 75 24 0 1 0.12 0.12 {}
-B 5 97.5 47.5 102.5 52.5 {name=RST_N dir=inout}
-L 4 80 50 100 50 {}
-T {RST_N} 75 44 0 1 0.12 0.12 {}
 T {@symname} -40 85 0 0 0.2 0.2 {}
 T {@name} -40 -30 0 0 0.2 0.2 {}

@@ -5,7 +5,7 @@
 + CODE0 CODE1 CODE2 CODE3 CODE4 MUX_SEL MUX_EN HK_BIT
 xref VL VSS HKOFF VREF IB_POR IB_LIM reference
 xpor VL VSS VREF IB_POR HKOFF RST_N por
-xlim VL VSS VREF IB_LIM HKOFF RST_N limiter
+xlim VL VSS VREF IB_LIM HKOFF limiter
 
 * Test mode
 xsink VL VSS IREF CODE0 CODE1 CODE2 CODE3 CODE4 sink
