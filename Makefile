@@ -13,7 +13,7 @@ CONFIG := signoff/junrect.toml
 
 SCHEMATICS := $(patsubst %,build/schematic/%.spice,$(CELLS))
 
-.PHONY: all netlists schematics test sim-% clean venv
+.PHONY: all netlists schematics layout test sim-% clean venv
 
 all: netlists
 
@@ -46,8 +46,18 @@ build/cells/.done: $(GENERATORS) | venv
 	@for script in $(filter-out %/sheet.py,$(GENERATORS)); do $(PYTHON) $$script build/cells || exit 1; done
 	@touch $@
 
+# Draw the multiplier with Magic's own IHP device generators
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/multiplier.gds
+
+build/layout/multiplier.gds: scripts/layout/multiplier.tcl
+	@mkdir -p build/layout && rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/multiplier.log 2>&1
+	@test -s $@ || { cat build/layout/multiplier.log; exit 1; }
+	@tail -1 build/layout/multiplier.log
+
 # Python tests, then the sign-off of every configuration
-test: netlists schematics
+test: netlists schematics layout
 	$(PYTHON) -m pytest -q tests
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
