@@ -87,17 +87,21 @@ def drift_mv(averages):
 
 
 def reservoir_farads(netlist_text, cap_corner):
-    """Capacitance of the multiplier's kit capacitors on VL."""
+    """Capacitance of the multiplier's kit capacitors on VL, from a schematic or an extracted netlist."""
     body = re.search(r"(?ims)^\.subckt multiplier (\S+) (\S+) (\S+).*?^\.ends", netlist_text)
     if not body:
         raise BenchError("no .subckt multiplier in the netlist")
     vl = body.group(2)
     total = 0.0
     for line in body.group(0).splitlines():
-        match = re.match(rf"(?i)x\S+\s+{vl}\s+\S+\s+cap_cmim\s+w=(\S+)\s+l=(\S+)", line.strip())
-        if match:
-            width, length = (float(value) for value in match.groups())
-            total += width * length * 1e12 * CAP_AREA_F_PER_UM2
+        words = line.split()
+        if len(words) < 4 or not words[0].lower().startswith("x") or words[1] != vl or words[3] != "cap_cmim":
+            continue
+        sizes = dict(word.lower().split("=", 1) for word in words[4:] if "=" in word)
+        if "w" not in sizes or "l" not in sizes:
+            raise BenchError(f"cap_cmim without w and l: {line.strip()}")
+        area_um2 = spice_number(sizes["w"]) * spice_number(sizes["l"]) * 1e12
+        total += area_um2 * spice_number(sizes.get("m", "1")) * CAP_AREA_F_PER_UM2
     if total == 0:
         raise BenchError("the multiplier has no capacitor on VL")
     return total * CAP_CORNER[cap_corner]
@@ -122,17 +126,17 @@ def shunt_device(netlist_text):
     return best[1]
 
 
-def chain_output_device(netlist_text):
-    """Name of the multiplier's last diode, the pMOS whose drain is VL."""
+def chain_output_devices(netlist_text):
+    """Fingers of the multiplier's last diode: each pMOS with its gate and one side on VL."""
     body = re.search(r"(?ims)^\.subckt multiplier (.*?)$(.*?)^\.ends", netlist_text)
     if not body:
         raise BenchError("no .subckt multiplier in the netlist")
     vl = body.group(1).split()[1]
-    names = [line.split()[0].lower() for line in body.group(2).splitlines()
-             if len(line.split()) > 5 and line.split()[5] == "sg13_lv_pmos" and line.split()[1] == vl]
-    if len(names) != 1:
-        raise BenchError(f"the multiplier has {len(names)} pMOS with the drain on VL, expected 1")
-    return names[0]
+    fingers = [words[0].lower() for words in map(str.split, body.group(2).splitlines())
+               if len(words) > 5 and words[5] == "sg13_lv_pmos" and words[2] == vl and (words[1] == vl) != (words[3] == vl)]
+    if not fingers:
+        raise BenchError("the multiplier has no pMOS from its last stage to VL")
+    return fingers
 
 
 def core_path(body):
@@ -188,16 +192,28 @@ def run_ngspice(deck_text, folder, name, strict=True):
 
 
 def build_deck(title, header, netlist, body, preset, ratios, cycles, period, probes, data_file, state):
+    """probes are vector names, or (name, [vector, ...]) for a sum written as name."""
     nodes = [f"v({core_path(body)}.xmult.n{k})" for k in range(1, STAGES + 1)]
+    saved, written, sums = [], [], []
+    for probe in probes:
+        if isinstance(probe, str):
+            saved.append(probe)
+            written.append(probe)
+        else:
+            name, terms = probe
+            saved += terms
+            sums.append(f"let {name} = " + " + ".join(terms))
+            written.append(name)
     ic = [f".ic v(vl)={preset:.6f}"] + [f".ic {node}={preset * ratio:.6f}" for node, ratio in zip(nodes, ratios)]
     ic += [f".ic {node}={value:.9g}" for node, value in sorted(state.items()) if node not in nodes]
     step = period / POINTS_PER_CYCLE
     stop = cycles * period + step
     control = [
         ".control", "set num_threads=1", "set filetype=ascii",
-        "save v(vl) v(rst_n) " + " ".join(nodes + probes),
+        "save v(vl) v(rst_n) " + " ".join(nodes + saved),
         f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
-        f"wrdata {data_file} v(vl) v(rst_n) " + " ".join(nodes + probes),
+        *sums,
+        f"wrdata {data_file} v(vl) v(rst_n) " + " ".join(nodes + written),
         ".endc",
     ]
     return "\n".join([title, f".include {header}", f".include {netlist}", *body, *ic, *control, ".end", ""])
@@ -357,7 +373,9 @@ def solve(deck_path, bench, overrides, tag="", start_offset=0.0, start_v=None):
     period = 1.0 / spice_number(params["fc"])
     c_l = reservoir_farads(netlist_text, os.environ.get("SIGNOFF_CAP", ""))
     probe = f"@n.{core_path(body)}.xlim.{shunt_device(netlist_text)}.nsg13_lv_nmos[ids]"
-    chain_probe = f"@n.{core_path(body)}.xmult.{chain_output_device(netlist_text)}.nsg13_lv_pmos[ids]"
+    # An extracted diode is one device a finger, some with drain and source swapped. PSP gives
+    # ids in the direction of the channel current whichever side is named drain, so fingers add.
+    chain_probe = ("chain", [f"@n.{core_path(body)}.xmult.{name}.nsg13_lv_pmos[ids]" for name in chain_output_devices(netlist_text)])
     print(f"rf_run: {bench}{tag} at {corner}, C_L = {c_l * 1e12:.2f} pF", flush=True)
 
     # Solve the preset: each run measures the chain's current at its V_L, and the chain's line

@@ -200,11 +200,24 @@ XM8 VL VL n7 VL sg13_lv_pmos w=24u l=0.13u ng=4 m=1
 XCL1 VL VSS cap_cmim w=57.7e-6 l=57.7e-6 m=1
 .ends
 """
-    assert rf_run.chain_output_device(netlist) == "xm8"
+    assert rf_run.chain_output_devices(netlist) == ["xm8"]
     with pytest.raises(rf_run.BenchError):
-        rf_run.chain_output_device(netlist.replace("XM8 VL", "XM8 n8"))
+        rf_run.chain_output_devices(netlist.replace("XM8 VL VL", "XM8 n8 n8"))
     with pytest.raises(rf_run.BenchError):
-        rf_run.chain_output_device("no subcircuit")
+        rf_run.chain_output_devices("no subcircuit")
+
+
+def test_chain_output_fingers_of_an_extracted_diode():
+    netlist = """.subckt multiplier RF VL VSS
+X0 n1 n1 VSS n1 sg13_lv_pmos ad=2.04p pd=12.68u as=1.14p ps=6.38u w=6u l=0.13u
+X4 n7 VL VL VL sg13_lv_pmos ad=1.14p pd=6.38u as=1.14p ps=6.38u w=6u l=0.13u
+X26 VL VL n7 VL sg13_lv_pmos ad=2.04p pd=12.68u as=1.14p ps=6.38u w=6u l=0.13u
+X9 VL VSS cap_cmim l=57.7u w=57.7u
+.ends
+"""
+    assert rf_run.chain_output_devices(netlist) == ["x4", "x26"]
+    # the reservoir is read with l before w and a unit suffix
+    assert rf_run.reservoir_farads(netlist, "") == pytest.approx(57.7 ** 2 * 1.5e-15)
 
 
 def test_next_extra_first_adds_then_secant():
