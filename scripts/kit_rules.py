@@ -25,7 +25,7 @@ TOPMETAL2 = (134, 0)
 
 LU_B_UM = 20.0
 
-# Wide-line rules: (name, layer, width above, run above, space)
+# Wide-line rules: (rule, layer name, layer, width above, run above, space) in um
 WIDE_RULES = [
     ("M1.e", "Metal1", METAL1, 0.3, 1.0, 0.22),
     ("M1.f", "Metal1", METAL1, 10.0, 10.0, 0.6),
@@ -81,8 +81,9 @@ def load(path, cell_name):
     if not tops:
         raise CannotRun(f"{path}: the layout holds no cell")
     if len(tops) > 1:
-        names = ", ".join(sorted(cell.name for cell in tops))
-        raise CannotRun(f"{path}: several top cells ({names}), name one with --cell")
+        names = sorted(cell.name for cell in tops)
+        shown = ", ".join(names[:4]) + (f" and {len(names) - 4} more" if len(names) > 4 else "")
+        raise CannotRun(f"{path}: {len(names)} top cells ({shown}), name one with --cell")
     return layout, tops[0]
 
 
@@ -210,7 +211,9 @@ def check_latchup(layout, cell):
 
 
 # Turn shielding off, because the wide part lies on its own line's edges and
-# would shield every pair
+# would shield every pair. The kit deck's M1.e, Mn.f and TM2.bR keep shielding
+# on and, with KLayout 0.30, report nothing even on a 0.2 um gap between two
+# wide Metal1 lines.
 def wide_pairs(metal, wide, probe, run):
     return metal.separation_check(wide, probe, min_projection=run, shielded=False)
 

@@ -175,7 +175,7 @@ def test_unknown_cell_fails(tmp_path):
 
 def test_several_top_cells_need_a_name(tmp_path):
     path = build("two_tops", tmp_path)
-    assert_fails(*run(path), "several top cells")
+    assert_fails(*run(path), "2 top cells")
     done, figures = run(path, "--cell", "RIGHT")
     assert done.returncode == 0
     assert figures["lu_b_worst_um"] == pytest.approx(25.0, abs=TOLERANCE)
