@@ -97,6 +97,31 @@ on, the chain is replaced in the state run by its line through the last two such
 the limiter settles at its own V_L and shunt current, and the RF run starts there. The solver
 stops within 5 nA; the last run settles 400 cycles and measures 100.
 
+## Multiplier layout
+
+`scripts/layout/multiplier.tcl` draws the multiplier in Magic with the kit's own device
+generators, and `make layout` writes `build/layout/multiplier.gds`. The eight DTMOS diodes lie
+in a row at a 15 um pitch, each in its own n-well with an n-tap guard ring on its cathode. Each
+coupling capacitor is placed above its diode and each storage capacitor below, so the four RF
+plates are 30 um apart and a TopMetal2 tree feeds them over equal paths. The four reservoir
+plates share one Metal5 sheet at VSS under the storage row. A ring of substrate ties surrounds
+the block, with a second row of ties under the diodes.
+
+![Multiplier layout](doc/multiplier_layout.png)
+
+| Port | Layer |
+|---|---|
+| RF | TopMetal2, top edge |
+| VL | TopMetal1, over the reservoir |
+| VSS | Metal1, substrate-tie ring |
+
+`signoff/multiplier.toml` holds the layout's DRC, LVS and extraction, and one row on the
+extracted multiplier driven alone at 100 MHz and 400 mV. `signoff/multiplier_rules.toml` holds
+the project's own measurement of LU.b and the wide-line spacing rules (`scripts/kit_rules.py`),
+because a configuration of kind analog takes only benches that simulate its cell. Note that the
+extracted chain loads RF with 0.230 pF against the 0.134 pF of the schematic, so the off-core
+match must be chosen again for it (`match_for_extracted_chain` on the pending list).
+
 ## Using the project
 
 You need the tools of this machine's image (xschem, ngspice, Icarus Verilog, the IHP SG13G2 PDK
@@ -119,6 +144,8 @@ Run the tests (Python tests, then `signoff run` on every configuration in `signo
 | Target | What it does |
 |---|---|
 | `make netlists` | xschem netlists of the leaf cells, with estimated wire loads |
+| `make layout` | the multiplier's layout, drawn by Magic |
+| `make layout-image` | `doc/multiplier_layout.png` from the layout |
 | `make sim-BENCH` | one bench at tt |
 | `make test` | Python tests and the whole sign-off |
 | `make model-params` | DTMOS diode fit at each corner into `model/dtmos_params.json` |
