@@ -129,12 +129,12 @@ C {lab_pin.sym} 1120 980 0 1 {name=l91 lab=RAWG}
 C {lab_pin.sym} 1080 950 0 0 {name=l92 lab=N1}
 C {lab_pin.sym} 1120 950 0 1 {name=l93 lab=VL}
 T {bias detector: RAWG high without IB, so MGD holds G low} 1060 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 950 0 0 {name=MGI l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 950 0 0 {name=MGI l=4u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 920 0 1 {name=l94 lab=RAWG}
 C {lab_pin.sym} 1420 980 0 1 {name=l95 lab=VSS}
 C {lab_pin.sym} 1380 950 0 0 {name=l96 lab=IB}
 C {lab_pin.sym} 1420 950 0 1 {name=l97 lab=VSS}
-T {IB/2 pulls RAWG down, so the loop runs whenever its bias does} 1360 1000 0 0 0.2 0.2 {}
+T {4 IB pulls RAWG down, so the loop runs whenever its bias does} 1360 1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 950 0 0 {name=MGD l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 920 0 1 {name=l98 lab=G}
 C {lab_pin.sym} 1720 980 0 1 {name=l99 lab=VSS}
@@ -180,94 +180,104 @@ C {lab_pin.sym} 220 1480 0 1 {name=l127 lab=VSS}
 C {lab_pin.sym} 180 1450 0 0 {name=l128 lab=HKOFF}
 C {lab_pin.sym} 220 1450 0 1 {name=l129 lab=VSS}
 T {HKOFF turns the protection off for the test sweep} 160 1500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 1450 0 0 {name=MIP l=2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 1420 0 1 {name=l130 lab=VL}
-C {lab_pin.sym} 520 1480 0 1 {name=l131 lab=FADEN}
-C {lab_pin.sym} 480 1450 0 0 {name=l132 lab=RAW}
-C {lab_pin.sym} 520 1450 0 1 {name=l133 lab=VL}
-T {long inverter: little crowbar current while RAW moves} 460 1500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1450 0 0 {name=MIN l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 1420 0 1 {name=l134 lab=FADEN}
-C {lab_pin.sym} 820 1480 0 1 {name=l135 lab=VSS}
-C {lab_pin.sym} 780 1450 0 0 {name=l136 lab=RAW}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 1450 0 0 {name=MPA l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 1420 0 1 {name=l130 lab=PD1}
+C {lab_pin.sym} 520 1480 0 1 {name=l131 lab=CS}
+C {lab_pin.sym} 480 1450 0 0 {name=l132 lab=VL}
+C {lab_pin.sym} 520 1450 0 1 {name=l133 lab=VSS}
+T {protection pair: thick-oxide gate on VL against thin-oxide gate on 2/3 VL. The gate voltage difference tracks like VREF, so the clamp holds 1.4 V at 60 uA at every corner} 460 1500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1450 0 0 {name=MPN l=1u w=1.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 1420 0 1 {name=l134 lab=VL}
+C {lab_pin.sym} 820 1480 0 1 {name=l135 lab=CS}
+C {lab_pin.sym} 780 1450 0 0 {name=l136 lab=N2}
 C {lab_pin.sym} 820 1450 0 1 {name=l137 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1450 0 0 {name=MJP l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 1420 0 1 {name=l138 lab=VL}
-C {lab_pin.sym} 1120 1480 0 1 {name=l139 lab=ON}
-C {lab_pin.sym} 1080 1450 0 0 {name=l140 lab=FADEN}
-C {lab_pin.sym} 1120 1450 0 1 {name=l141 lab=VL}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1450 0 0 {name=MJN l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 1420 0 1 {name=l142 lab=ON}
+T {w=1.3u sets the clamp level} 760 1500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1450 0 0 {name=MTL l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 1420 0 1 {name=l138 lab=CS}
+C {lab_pin.sym} 1120 1480 0 1 {name=l139 lab=TS}
+C {lab_pin.sym} 1080 1450 0 0 {name=l140 lab=VL}
+C {lab_pin.sym} 1120 1450 0 1 {name=l141 lab=VSS}
+T {tail from VL itself: works before the reference} 1060 1500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1450 0 0 {name=MTS l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 1420 0 1 {name=l142 lab=TS}
 C {lab_pin.sym} 1420 1480 0 1 {name=l143 lab=VSS}
-C {lab_pin.sym} 1380 1450 0 0 {name=l144 lab=FADEN}
+C {lab_pin.sym} 1380 1450 0 0 {name=l144 lab=RAW}
 C {lab_pin.sym} 1420 1450 0 1 {name=l145 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1700 1450 0 0 {name=MPA l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 1420 0 1 {name=l146 lab=PD1}
-C {lab_pin.sym} 1720 1480 0 1 {name=l147 lab=CS}
-C {lab_pin.sym} 1680 1450 0 0 {name=l148 lab=VL}
-C {lab_pin.sym} 1720 1450 0 1 {name=l149 lab=VSS}
-T {protection pair: thick-oxide gate on VL against thin-oxide gate on 2/3 VL. The gate voltage difference tracks like VREF, so the clamp holds 1.4 V at 60 uA at every corner} 1660 1500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1700 0 0 {name=MPN l=1u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tail fades with RAW: a switched hand-over rang against CFD} 1360 1500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1450 0 0 {name=MPD l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 1420 0 1 {name=l146 lab=VL}
+C {lab_pin.sym} 1720 1480 0 1 {name=l147 lab=PD1}
+C {lab_pin.sym} 1680 1450 0 0 {name=l148 lab=PD1}
+C {lab_pin.sym} 1720 1450 0 1 {name=l149 lab=VL}
+T {a diode at each node keeps the path proportional, so each pole follows the current} 1660 1500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1700 0 0 {name=MPX l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 1670 0 1 {name=l150 lab=VL}
-C {lab_pin.sym} 220 1730 0 1 {name=l151 lab=CS}
-C {lab_pin.sym} 180 1700 0 0 {name=l152 lab=N2}
-C {lab_pin.sym} 220 1700 0 1 {name=l153 lab=VSS}
-T {w=1.4u sets the clamp level} 160 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1700 0 0 {name=MTL l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 1670 0 1 {name=l154 lab=CS}
-C {lab_pin.sym} 520 1730 0 1 {name=l155 lab=TS}
-C {lab_pin.sym} 480 1700 0 0 {name=l156 lab=VL}
+C {lab_pin.sym} 220 1730 0 1 {name=l151 lab=T2}
+C {lab_pin.sym} 180 1700 0 0 {name=l152 lab=PD1}
+C {lab_pin.sym} 220 1700 0 1 {name=l153 lab=VL}
+T {8x into the tail of a second pair: the two pairs multiply, so the clamp current rises a decade in about 130 mV} 160 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1700 0 0 {name=MN2D l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 1670 0 1 {name=l154 lab=T2}
+C {lab_pin.sym} 520 1730 0 1 {name=l155 lab=VSS}
+C {lab_pin.sym} 480 1700 0 0 {name=l156 lab=T2}
 C {lab_pin.sym} 520 1700 0 1 {name=l157 lab=VSS}
-T {tail from VL itself: works before the reference} 460 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1700 0 0 {name=MTS l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 1670 0 1 {name=l158 lab=TS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1700 0 0 {name=MT2 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 1670 0 1 {name=l158 lab=CS2}
 C {lab_pin.sym} 820 1730 0 1 {name=l159 lab=VSS}
-C {lab_pin.sym} 780 1700 0 0 {name=l160 lab=ON}
+C {lab_pin.sym} 780 1700 0 0 {name=l160 lab=T2}
 C {lab_pin.sym} 820 1700 0 1 {name=l161 lab=VSS}
-T {tail switch, off once the loop is in control} 760 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1700 0 0 {name=MPD l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 1670 0 1 {name=l162 lab=VL}
-C {lab_pin.sym} 1120 1730 0 1 {name=l163 lab=PD1}
-C {lab_pin.sym} 1080 1700 0 0 {name=l164 lab=PD1}
-C {lab_pin.sym} 1120 1700 0 1 {name=l165 lab=VL}
-T {mirror 4x, then 50x into MSP: a diode at each node keeps the path proportional, so each pole follows the current} 1060 1750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1700 0 0 {name=MPG l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 1700 0 0 {name=MPA2 l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 1670 0 1 {name=l162 lab=PD2}
+C {lab_pin.sym} 1120 1730 0 1 {name=l163 lab=CS2}
+C {lab_pin.sym} 1080 1700 0 0 {name=l164 lab=VL}
+C {lab_pin.sym} 1120 1700 0 1 {name=l165 lab=VSS}
+T {second pair, sized as the first} 1060 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1700 0 0 {name=MPN2 l=1u w=1.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 1670 0 1 {name=l166 lab=VL}
-C {lab_pin.sym} 1420 1730 0 1 {name=l167 lab=GP}
-C {lab_pin.sym} 1380 1700 0 0 {name=l168 lab=PD1}
-C {lab_pin.sym} 1420 1700 0 1 {name=l169 lab=VL}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1700 1700 0 0 {name=MCN l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 1670 0 1 {name=l170 lab=GP}
-C {lab_pin.sym} 1720 1730 0 1 {name=l171 lab=VSS}
-C {lab_pin.sym} 1680 1700 0 0 {name=l172 lab=GP}
-C {lab_pin.sym} 1720 1700 0 1 {name=l173 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 1950 0 0 {name=MSP l=0.5u w=25u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 1730 0 1 {name=l167 lab=CS2}
+C {lab_pin.sym} 1380 1700 0 0 {name=l168 lab=N2}
+C {lab_pin.sym} 1420 1700 0 1 {name=l169 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1700 0 0 {name=MPD2 l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 1670 0 1 {name=l170 lab=VL}
+C {lab_pin.sym} 1720 1730 0 1 {name=l171 lab=PD2}
+C {lab_pin.sym} 1680 1700 0 0 {name=l172 lab=PD2}
+C {lab_pin.sym} 1720 1700 0 1 {name=l173 lab=VL}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1950 0 0 {name=MPG l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 1920 0 1 {name=l174 lab=VL}
-C {lab_pin.sym} 220 1980 0 1 {name=l175 lab=VSS}
-C {lab_pin.sym} 180 1950 0 0 {name=l176 lab=GP}
-C {lab_pin.sym} 220 1950 0 1 {name=l177 lab=VSS}
-T {protection shunt} 160 2000 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1950 0 0 {name=MFG l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 1980 0 1 {name=l175 lab=GP}
+C {lab_pin.sym} 180 1950 0 0 {name=l176 lab=PD2}
+C {lab_pin.sym} 220 1950 0 1 {name=l177 lab=VL}
+T {8x, then 50x into MSP} 160 2000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 1950 0 0 {name=MCN l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 1920 0 1 {name=l178 lab=GP}
 C {lab_pin.sym} 520 1980 0 1 {name=l179 lab=VSS}
-C {lab_pin.sym} 480 1950 0 0 {name=l180 lab=FADEN}
+C {lab_pin.sym} 480 1950 0 0 {name=l180 lab=GP}
 C {lab_pin.sym} 520 1950 0 1 {name=l181 lab=VSS}
-T {empties GP once the loop is in control} 460 2000 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1950 0 0 {name=MSP l=0.5u w=25u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 1920 0 1 {name=l182 lab=VL}
+C {lab_pin.sym} 820 1980 0 1 {name=l183 lab=VSS}
+C {lab_pin.sym} 780 1950 0 0 {name=l184 lab=GP}
+C {lab_pin.sym} 820 1950 0 1 {name=l185 lab=VSS}
+T {protection shunt} 760 2000 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 2200 0 0 {name=CD1 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 200 2170 0 0 {name=l182 lab=VL}
-C {lab_pin.sym} 200 2230 0 0 {name=l183 lab=N2}
+C {lab_pin.sym} 200 2170 0 0 {name=l186 lab=VL}
+C {lab_pin.sym} 200 2230 0 0 {name=l187 lab=N2}
 T {CD1..CD3 equal: the divider taps follow fast edges of VL} 240 2200 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 500 2200 0 0 {name=CD2 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 500 2170 0 0 {name=l184 lab=N2}
-C {lab_pin.sym} 500 2230 0 0 {name=l185 lab=DIV}
+C {lab_pin.sym} 500 2170 0 0 {name=l188 lab=N2}
+C {lab_pin.sym} 500 2230 0 0 {name=l189 lab=DIV}
 C {sg13g2_pr/cap_cmim.sym} 800 2200 0 0 {name=CD3 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 800 2170 0 0 {name=l186 lab=DIV}
-C {lab_pin.sym} 800 2230 0 0 {name=l187 lab=VSS}
+C {lab_pin.sym} 800 2170 0 0 {name=l190 lab=DIV}
+C {lab_pin.sym} 800 2230 0 0 {name=l191 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1100 2200 0 0 {name=CF model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1100 2170 0 0 {name=l188 lab=VL}
-C {lab_pin.sym} 1100 2230 0 0 {name=l189 lab=G}
+C {lab_pin.sym} 1100 2170 0 0 {name=l192 lab=VL}
+C {lab_pin.sym} 1100 2230 0 0 {name=l193 lab=G}
 T {CF 0.1 pF: proportional path, G follows a carrier step} 1140 2200 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 2200 0 0 {name=CFD model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1400 2170 0 0 {name=l190 lab=VL}
-C {lab_pin.sym} 1400 2230 0 0 {name=l191 lab=RAW}
+C {lab_pin.sym} 1400 2170 0 0 {name=l194 lab=VL}
+C {lab_pin.sym} 1400 2230 0 0 {name=l195 lab=RAW}
 T {RAW follows VL at power-up} 1440 2200 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1700 2200 0 0 {name=CGU model=cap_cmim w=2e-6 l=2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1700 2170 0 0 {name=l196 lab=VL}
+C {lab_pin.sym} 1700 2230 0 0 {name=l197 lab=RAWG}
+T {6 fF: RAWG follows VL at power-up. Small, so a carrier step on a running tag moves RAWG less than MGI holds} 1740 2200 0 0 0.2 0.2 {}
