@@ -77,7 +77,7 @@ clean:
 	rm -rf build
 
 # Recorded runs, too long for CI
-.PHONY: model-params preset-check sizing
+.PHONY: model-params preset-check sizing crossings
 RECORDS := doc/records
 
 # Fit the DTMOS diode at each corner (writes model/dtmos_params.json)
@@ -96,3 +96,8 @@ preset-check: netlists
 	  echo "== start offset $$offset V"; \
 	  RF_START_OFFSET=$$offset signoff sim $(CONFIG) rf_m15dbm --corner tt | grep "^rf_m15dbm tt"; \
 	done | tee $(RECORDS)/preset_check.txt
+
+# Each block's shortest bench at the crossings of the specification's ranges
+crossings: netlists
+	@mkdir -p $(RECORDS)
+	$(PYTHON) scripts/crossings.py 3

@@ -38,12 +38,12 @@ C {lab_pin.sym} 1420 230 0 1 {name=l23 lab=TAIL}
 C {lab_pin.sym} 1380 200 0 0 {name=l24 lab=PB}
 C {lab_pin.sym} 1420 200 0 1 {name=l25 lab=VL}
 T {tail 10 nA} 1360 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 200 0 0 {name=M1 l=2u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 200 0 0 {name=M1 l=2u w=3.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 170 0 1 {name=l26 lab=TAIL}
 C {lab_pin.sym} 1720 230 0 1 {name=l27 lab=NA}
 C {lab_pin.sym} 1680 200 0 0 {name=l28 lab=DIV}
 C {lab_pin.sym} 1720 200 0 1 {name=l29 lab=TAIL}
-T {pMOS pair: VREF at 0.4 V is too low for nMOS. M1 2.5x M2 puts DIV about 30 mV above VREF} 1660 250 0 0 0.2 0.2 {}
+T {pMOS pair: VREF at 0.4 V is too low for nMOS. M1 3.5x M2 puts the clamp above the 1.2 V of the idle-current row} 1660 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 450 0 0 {name=M2 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 420 0 1 {name=l30 lab=TAIL}
 C {lab_pin.sym} 220 480 0 1 {name=l31 lab=NB}
@@ -151,8 +151,8 @@ C {lab_pin.sym} 520 1170 0 1 {name=l106 lab=FTAIL}
 C {lab_pin.sym} 520 1230 0 1 {name=l107 lab=FA}
 C {lab_pin.sym} 480 1200 0 0 {name=l108 lab=DIV}
 C {lab_pin.sym} 520 1200 0 1 {name=l109 lab=FTAIL}
-T {MF2 6x MF1: trips with DIV about 60 mV above VREF, so the protection returns above 1.4 V} 460 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1200 0 0 {name=MF2 l=2u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MF2 4x MF1: trips with DIV about 50 mV above VREF, so the protection returns above about 1.37 V} 460 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1200 0 0 {name=MF2 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 1170 0 1 {name=l110 lab=FTAIL}
 C {lab_pin.sym} 820 1230 0 1 {name=l111 lab=VSS}
 C {lab_pin.sym} 780 1200 0 0 {name=l112 lab=VREF}

@@ -348,3 +348,89 @@ Pull-downs drew gate current from V_L
 Follower offset
    A 1/4 um mirror gave -4.4 to -5.1 mV of offset (DIBL), and a larger tail +50 to +97 mV at
    ff_hot. Fix: a 1/20 um mirror with a tail of twice the unit current.
+
+Power management without state
+------------------------------
+
+These runs are schematic scratch decks of the reference, POR and limiter on a reservoir of 20 pF,
+fed by a Thevenin line (3.0 V behind 25 kohm for 0 dBm, 1.55 V behind 64 kohm for -15 dBm) or by
+2 uA, and the clamp_dc and limiter_loop benches, at tt, ss_cold and ff_hot.
+
+One-pair protection drew the -15 dBm surplus
+   A thick-oxide against thin-oxide pair with its gates on V_L and 2/3 V_L holds its threshold
+   within about 20 mV over the corners, but its current rises only a decade per 260 mV, so a
+   clamp of 60 uA at 1.40 V draws 17 uA at 1.2 V. Fix: the protection fades once the regulated
+   loop is in control, and a second pair in series multiplies the first (about 130 mV a decade).
+
+Divider lag pinned the protection at ss_cold
+   The 0.5/4 um divider carries pA at ss_cold, so on a 0 dBm edge its 2/3 tap lagged and the
+   protection held V_L at 1.06 V for microseconds. Fix: equal cap_cmim across the divider groups.
+
+Fade keyed to IB came too early
+   IB flows early in the reference's start, while VREF is still near 0.1 V. With the protection
+   faded there, the loop regulated to 3 VREF and the 0 dBm power-up overshot to 1.95 V. A gate on
+   VREF alone faded at VREF of 0.08 to 0.22 V, depending on the corner. Fix: a comparator of DIV
+   against VREF with a 6:1 pair, biased from IB, fades the protection only while V_L is below
+   3 VREF plus about 60 mV, and brings it back above that.
+
+Amplifier held off by the protection locked V_L high
+   With the shunt gate held low whenever the protection was on, a 0 dBm power-up stayed at the
+   protection's level of 1.47 to 1.49 V after the reference had started. Fix: the gate hold is
+   keyed to the absence of IB alone (RAWG), so the loop runs whenever its bias does.
+
+Gate hold pulled low by a carrier step
+   A 24 fF capacitor from V_L to RAWG lifted it on a 0 dBm step at ff_hot, the gate hold switched
+   on and V_L reached 1.72 V with reset asserted. Fix: 6 fF, and RAWG is held down by 4 IB.
+
+Output mirrors with a large gate area
+   An 8/4 um output mirror under a 1/4 um diode carried 24 times the diode's current, because its
+   gate tunnelling added to the drain current, and the loop regulated at 1.36 V. Fix: 2/1 um.
+
+Weak feed stalled below the release
+   With a 2 uA feed and no IB yet, the shunt gate floated up through CF, RAWG stayed low, and
+   V_L sat at 0.62 to 0.72 V for 20 us. A switched hand-over (two inverters driving the
+   protection's tail switch) rang against the capacitor on RAW, and samples of clamp_dc at tt and
+   ss_cold stopped with "timestep too small". Fix: the tail switch follows RAW itself, so the
+   hand-over is gradual.
+
+Long pull-up for the gate hold cost the leakage budget
+   A 0.15/80 um pMOS pull-up on RAWG drew 40 to 70 nA while IB flowed, and quiescent_ff_hot rose
+   to 532 nA. Fix: a subthreshold pull-up from the divider (0.3/2 um, gate on N1), which the 6 fF
+   capacitor helps on fast edges.
+
+Output mirror of 4 lowered the regulated level
+   With 1/1 um output mirrors the loop regulated at 1.19 V at tt, so the quiescent bench at 1.2 V
+   read 5.7 uA of shunt current. Fix: 2/1 um (regulation at 1.21 V at tt).
+
+Loop bench operating points (open)
+   The loop bench takes VREF and IB from the reference cell, which has a second solution at zero
+   current. At ss_cold the Newton operating point fails and ngspice falls back to a
+   pseudo-transient that lands in that state (five fallbacks in one run), and nodesets per corner
+   did not cure it. The margin script now fails a run with any fallback. At ff_hot the loop gain
+   with 0.1 uA in the shunt stays below unity. Both are open (limiter_phase_margin).
+
+Multiplier layout
+-----------------
+
+These are runs of the extracted multiplier (signoff extract and signoff sim).
+
+Match detuned by the extracted chain (open)
+   The extracted multiplier loads RF with about 0.230 pF against the schematic's 0.134 pF, mostly
+   its stage nodes' capacitance seen through the coupling plates, so behind the match chosen for
+   the schematic rf_m15dbm at tt found V_L at -0.25 V. A compact layout halved the RF tree's own
+   capacitance to 23.5 fF. Fix: the match is chosen again for the extracted chain.
+
+RF bench could not read the extracted multiplier
+   The extracted netlist gives l= before w= with a unit suffix, and four finger devices, two with
+   drain and source swapped. Fix: sizes are parsed by name and the fingers' currents are summed
+   (PSP reports ids in the direction of the channel current whichever side is named drain).
+
+Kit DRC deck misses wide-line spacing
+   The kit's deck flagged none of a 0.20 um Metal1 gap, a 0.5 um gap between Metal3 lines wider
+   than 10 um, or a 4 um TopMetal2 gap, because its check of each metal against its own wide part
+   is shielded. The project's kit-rule script checks without shielding and catches all three,
+   and the layout fault of coupling plates 0.5 um apart.
+
+Measure window ended at 1 ps
+   In the test-carrier deck, ``meas ... to=1u`` ended the window at 1e-12 s. Fix: exponent
+   notation (``10e-6``).
