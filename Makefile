@@ -77,7 +77,7 @@ clean:
 	rm -rf build
 
 # Recorded runs, too long for CI
-.PHONY: model-params preset-check sizing
+.PHONY: model-params preset-check sizing chain-input
 RECORDS := doc/records
 
 # Fit the DTMOS diode at each corner (writes model/dtmos_params.json)
@@ -88,6 +88,13 @@ model-params: venv
 sizing: venv
 	@mkdir -p $(RECORDS)
 	$(PYTHON) model/sizing.py | tee $(RECORDS)/sizing.txt
+
+# Input capacitance, conductance and coupling of the extracted multiplier at tt
+chain-input: venv
+	@mkdir -p $(RECORDS) build/netlist
+	$(MAKE) build/netlist/multiplier.spice layout
+	signoff extract signoff/multiplier.toml multiplier
+	$(PYTHON) scripts/chain_input.py --amplitudes 0.52 0.53 0.54 0.55 0.56 0.57 0.58 | tee $(RECORDS)/chain_input.txt
 
 # rf_m15dbm from presets 100 mV above and below the model's, at tt
 preset-check: netlists

@@ -10,19 +10,25 @@ CLAMP_V = 1.22
 HOUSEKEEPING_A = 0.2e-6
 SINK_LSB_A = 125e-9
 
-# L-match (spice/lmatch.spice)
-MATCH_L = 153e-9
+# L-match (spice/lmatch.spice), chosen by model/sizing.py
+CMIM_PER_UM2 = 1.5e-15
+MATCH_L = 123.5e-9
 MATCH_Q = 30
-MATCH_C = 1.5e-15 * 6.4 * 6.4
+MATCH_C = CMIM_PER_UM2 * 3.2 * 3.2
 
-# From the first rf_m15dbm transient at tt (schematic): the chain's own input
-# capacitance, and the share of the RF node's swing that reaches each diode
-CHAIN_CAPACITANCE = 135e-15
-COUPLING = 0.89
+# cap_cmim spread of the wcs and bcs corners
+CAP_CORNER = {"tt": 1.0, "ss_cold": 1.1, "ff_hot": 0.9}
 
-# Power the chain takes beyond its diodes' conduction (junctions to the substrate,
-# reverse current, stage-node ripple), as a conductance at RF, from the same run
-CHAIN_LOSS_CONDUCTANCE = 44e-6
+# From make chain-input (extracted multiplier, tt, V_L held at 1.2 V, at the
+# 2.2 uA point): the chain's own input capacitance, and the share of the RF
+# node's swing that reaches each diode
+CHAIN_CAPACITANCE = 228e-15
+COUPLING = 0.921
+
+# Power the chain takes beyond its diodes' conduction, as a conductance at RF,
+# from the same run. The schematic run gave 44 uS; the extracted chain at its
+# operating point shows none within 1 uS.
+CHAIN_LOSS_CONDUCTANCE = 0.0
 
 PARAMS = Path(__file__).with_name("dtmos_params.json")
 

@@ -52,3 +52,22 @@ def solve_chain_voltage(p_available_dbm, inductance, q_inductor, c_match, c_chai
     if high > 2.99:
         return math.inf
     return (low + high) / 2
+
+
+def chain_q(c_match, c_chain, g_chain, frequency=F_CARRIER):
+    """Q of the RF node loaded by the chain alone, omega C R (design review R1 holds it at 20)."""
+    return 2 * math.pi * frequency * (c_match + c_chain) / g_chain
+
+
+def best_match(p_available_dbm, q_inductor, c_chain, conductance_of, shunt_options, inductances):
+    """Series L and shunt C, from the candidates, that give the chain the highest peak RF voltage.
+    Returns (inductance, c_match, v_rf)."""
+    best = None
+    for c_match in shunt_options:
+        for inductance in inductances:
+            v_rf = solve_chain_voltage(p_available_dbm, inductance, q_inductor, c_match, c_chain, conductance_of)
+            if math.isfinite(v_rf) and (best is None or v_rf > best[2]):
+                best = (inductance, c_match, v_rf)
+    if best is None:
+        raise ValueError("no candidate match keeps the chain below 3 V")
+    return best

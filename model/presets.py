@@ -16,6 +16,13 @@ def chain_conductance(v_rf, load, i_s, n_phi_t):
     return power / (v_rf ** 2 / 2) + design.CHAIN_LOSS_CONDUCTANCE
 
 
+def held_conductance(v_rf, v_l, i_s, n_phi_t):
+    """As chain_conductance, with V_L held (by the limiter) and the chain's current free."""
+    x = design.COUPLING * v_rf / n_phi_t
+    load = i_s * (rectifier.bessel_ratio(x, v_l / design.STAGES / n_phi_t) - 1)
+    return chain_conductance(v_rf, max(load, 0.0), i_s, n_phi_t)
+
+
 def unclamped(p_dbm, load, corner):
     """V_L of the chain behind the match, before the limiter."""
     i_s, n_phi_t = design.diode(corner)

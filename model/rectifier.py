@@ -36,6 +36,11 @@ def diode_input_power(v_p, i_l, i_s, n_phi_t):
     return v_p * (i_l + i_s) * i1e(x) / i0e(x)
 
 
+def bessel_ratio(x, y):
+    """B0(x) exp(-y), kept finite at large x."""
+    return i0e(x) * math.exp(x - y)
+
+
 def peak_current(v_p, i_l, n_phi_t):
     """I_P ~ I_L sqrt(2 pi V_P / n phi_t), eq. (9)."""
     return i_l * math.sqrt(2 * math.pi * v_p / n_phi_t)

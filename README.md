@@ -7,7 +7,7 @@ test mode a tester-powered scan chain switches a 125 nA-step current sink onto V
 out on an analog pad, so that the rectifier can be characterised without a 915 MHz source.
 
 ```
- 50 ohm --[ L-match: 153 nH (Q 30) series, 61 fF cap_cmim shunt ]-- RF --+
+ 50 ohm --[ L-match: 123.5 nH (Q 30) series, 15 fF cap_cmim shunt ]-- RF --+
                               (off-core)                                 |
                                        multiplier: 8 DTMOS diodes, 1 pF pump caps
                                                                          |
@@ -118,9 +118,20 @@ the block, with a second row of ties under the diodes.
 `signoff/multiplier.toml` holds the layout's DRC, LVS and extraction, and one row on the
 extracted multiplier driven alone at 100 MHz and 400 mV. `signoff/multiplier_rules.toml` holds
 the project's own measurement of LU.b and the wide-line spacing rules (`scripts/kit_rules.py`),
-because a configuration of kind analog takes only benches that simulate its cell. Note that the
-extracted chain loads RF with 0.230 pF against the 0.134 pF of the schematic, so the off-core
-match must be chosen again for it (`match_for_extracted_chain` on the pending list).
+because a configuration of kind analog takes only benches that simulate its cell.
+
+## Match
+
+The off-core match is chosen for the extracted chain. `make chain-input` drives the extracted
+multiplier at tt with V_L held at 1.2 V and records its input capacitance, conductance and
+coupling in `doc/records/chain_input.txt`. At the 2.2 uA point the chain loads RF with 0.228 pF
+and 17.6 kOhm, and 0.921 of the RF swing reaches each diode (extracted layout). These figures are
+in `model/design.py`, and `make sizing` lets the model pick the series inductor and the shunt
+cap_cmim that give the chain the highest RF voltage at tt (`doc/records/sizing.txt`). The chain
+alone carries more capacitance than a conjugate match wants, so the model resonates it with
+123.5 nH and takes the smallest shunt offered (3.2 by 3.2 um, 15 fF). The values are kept at
+every corner. The model gives a chain-loaded Q at the RF node (omega C R) of 9.8 to 15.0 over
+the corners with V_L held from 1.0 V to the clamp, within the limit of 20.
 
 ## Using the project
 
@@ -149,6 +160,7 @@ Run the tests (Python tests, then `signoff run` on every configuration in `signo
 | `make sim-BENCH` | one bench at tt |
 | `make test` | Python tests and the whole sign-off |
 | `make model-params` | DTMOS diode fit at each corner into `model/dtmos_params.json` |
+| `make chain-input` | input capacitance, conductance and coupling of the extracted multiplier, recorded in `doc/records/` |
 | `make preset-check` | rf_m15dbm from presets 100 mV above and below the model's, recorded in `doc/records/` |
 
 ## Layout of the repository
