@@ -3,7 +3,10 @@ Design review of junrect
 
 The plan was reviewed before design work by reviewers who took no part in it, working concrete
 cases by hand from the kit's model cards. A second reading of the plan added five more cases
-(C1 to C5). Each finding below keeps its failing case, how severe it is, the fix that is now in
+(C1 to C5). A review of the first cut (P1 to P10) and a review of the revised power management
+(Q1 to Q5, by a reviewer who got only the requirements and the plan and worked the power-up at
+each corner, a 0 dBm step on a running tag, a brown-out with a 0 dBm re-entry and the hand-over)
+followed. Each finding below keeps its failing case, how severe it is, the fix that is now in
 the design (or why there is none), and the run that covers it. Rows marked "own row" are the
 project's own limits in ``signoff/junrect.toml``. A finding whose covering run is not built yet
 has its item on ``signoff/pending``.
@@ -146,3 +149,100 @@ has its item on ``signoff/pending``.
      - Not built yet. Both vl_2ua_m15dbm and model_agreement must run on the extracted
        multiplier in the analog configuration, at every corner.
      - analog configuration and model_agreement (pending)
+   * - P1
+     - A -15 dBm power-up deadlocks below the reset release: a latched power-up clamp held V_L at
+       0.82 V and only reset could drain its hold node.
+     - High
+     - The limiter holds no state. The protection is a pair of a thick-oxide gate on V_L against a
+       thin-oxide gate on 2/3 V_L, twice in series, mirrored into its own shunt, biased from V_L
+       itself. It fades only while the loop is in control and never waits for RST_N.
+     - own rows powerup_m15dbm_* at every corner, clamp_dc (own rows clamp_light, clamp_full)
+   * - P2
+     - A 0 dBm carrier on a running tag left V_L at 1.67 V with reset asserted.
+     - High
+     - The amplifier is never held off by reset. Its output mirrors are 8 times the branch
+       current, CF gives the gate a proportional path, and the protection returns above about
+       3 VREF plus 50 mV.
+     - own rows step_peak and step_rst_high on rf_m15dbm, at every corner
+   * - P3
+     - The hand-over from the power-up clamp threw V_L to 1.42 V at ss_cold.
+     - High
+     - Nothing hands over by a switch. The protection's tail fades with RAW, an analog node that a
+       comparator of DIV against VREF pulls down while V_L is below the protection's return.
+     - own rows powerup_0dbm_* at every corner
+   * - P4
+     - Reset re-asserted at 0.41 to 0.46 V at ss_cold, in one sample not at all.
+     - High
+     - See the POR section of the failure notes for the attempts on the falling threshold.
+     - own row por_fall (10 samples, every corner), own rows brownout_*
+   * - P5
+     - The limiter loop is open at light clamp current at ff_hot, and its bench idealised the loop.
+     - High
+     - The shunt is a thick-oxide nMOS, so with 0.1 uA its gate sits near 0.36 V at ff_hot. The
+       loop bench now takes VREF and IB from the reference, runs unloaded at the 0 dBm currents,
+       and computes the margin in a script with a known-answer test. The loop gain at 0.1 uA at
+       ff_hot is still below unity, and the ss_cold operating point falls back to a
+       pseudo-transient (open).
+     - limiter_phase_margin (pending)
+   * - P6
+     - The coupling capacitors hung their bottom plates on RF.
+     - Medium
+     - The coupling capacitors have their top plate on RF. The extracted chain still loads RF with
+       0.23 pF, so the match is chosen again for the extracted multiplier.
+     - vl_2ua_m15dbm and main_function on the extracted multiplier, every corner
+   * - P7
+     - The 0 dBm power-up row ended before V_L stopped rising and set CI's wall time.
+     - Medium
+     - rf_0dbm_powerup is gone. The power-up rows run the housekeeping along the chain's own
+       line, and ``make powerup-rf`` is a recorded whole-circuit power-up under RF.
+     - own rows powerup_*, doc/records/powerup_rf.txt
+   * - P8
+     - The preset solver repeated steps, and the state runs started from operating points with
+       several solutions.
+     - Medium
+     - The state run powers the housekeeping up from 0 V along the chain's line, and the solver
+       stops when a step moves neither the preset nor the imbalance.
+     - own rows rf_*_residual, make preset-check
+   * - P9
+     - The quiescent and efficiency figures were weaker than their rows.
+     - Medium
+     - quiescent reads the supply's current. quiescent_ff_hot is still measured at 1.15 V, below the
+       clamp, because at 1.45 V the limiter regulates (open).
+     - quiescent, quiescent_ff_hot
+   * - P10
+     - Irregular cells were typed out by scripts.
+     - Low
+     - The limiter, the POR and the test interface are xschem sources, edited as schematics.
+       Scripts type out only the chain, the sink and the mux.
+     - rebuilt (the chain, sink and mux only)
+   * - Q1
+     - A one-pair protection rises a decade per 260 mV, so a clamp of 100 uA at 1.40 V draws 17 uA
+       at 1.2 V, 0.1 uA at 0.62 V, and stays on in test mode.
+     - High
+     - A second pair multiplies the first, the protection fades while the loop is in control, and
+       HKOFF turns it off for the test sweep (the test mode's own DC clamp is open).
+     - own rows clamp_light (10 samples), powerup_m20dbm; test_mode_clamp (pending)
+   * - Q2
+     - A protection faded by IB leaves the amplifier alone against a 0 dBm step, and it cannot slew
+       (1.49 to 1.58 V in a scratch run, 1.82 to 1.90 V on a brown-out re-entry).
+     - High
+     - The fade is keyed to a comparator of DIV against VREF, so the protection returns above
+       about 3 VREF plus 50 mV, and the output mirrors are 8 times the branch current.
+     - own rows step_peak, brownout_reentry_peak
+   * - Q3
+     - At ss_cold the divider's pA current puts its tap pole below the loop's crossover, so the
+       loop has a negative margin at 100 uA.
+     - High
+     - 150 fF of cap_cmim across each pair of divider diodes.
+     - limiter_phase_margin (ss_cold pending, see P5)
+   * - Q4
+     - A 6/14 tap puts the release up to 1.01 V with the plan's own budget.
+     - Medium
+     - The tap was not moved to 6/14, see P4.
+     - por_release, 10 samples, every corner
+   * - Q5
+     - At ss_cold the fall sits on the sagging VREF, and the offsets put it below 0.65 V.
+     - High
+     - See P4.
+     - own row por_fall
+
