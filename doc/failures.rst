@@ -414,11 +414,26 @@ Multiplier layout
 
 These are runs of the extracted multiplier (signoff extract and signoff sim).
 
-Match detuned by the extracted chain (open)
-   The extracted multiplier loads RF with about 0.230 pF against the schematic's 0.134 pF, mostly
+Match detuned by the extracted chain
+   The extracted multiplier loads RF with about 0.23 pF against the schematic's 0.134 pF, mostly
    its stage nodes' capacitance seen through the coupling plates, so behind the match chosen for
    the schematic rf_m15dbm at tt found V_L at -0.25 V. A compact layout halved the RF tree's own
-   capacitance to 23.5 fF. Fix: the match is chosen again for the extracted chain.
+   capacitance to 23.5 fF. Fix: the match is chosen again for the extracted chain (123.5 nH and
+   15 fF, doc/records/sizing.txt).
+
+No conjugate match for the extracted chain
+   The extracted chain's 228 fF is above the 144 fF that a series-L, shunt-C conjugate match
+   needs for a 16 to 18 kohm chain, so the model's match search raised an error. Fix: the model
+   resonates the node and picks the inductor and shunt from candidates for the highest RF voltage.
+
+Chain measurement not settled
+   At 0.55 V of drive the chain's output current was 2.085 uA after 400 cycles and 2.303 uA after
+   800. Fix: the chain-input script runs 1000 cycles. The -20 dBm lines still do not settle in
+   1000 cycles from k/8 presets (open).
+
+Loss conductance of the schematic chain
+   The 44 uS of loss taken from a schematic run does not appear on the extracted chain (0 within
+   1 uS). Fix: the model uses the value measured on the extracted chain.
 
 RF bench could not read the extracted multiplier
    The extracted netlist gives l= before w= with a unit suffix, and four finger devices, two with
