@@ -163,4 +163,3 @@ C {lab_pin.sym} 1420 960 0 1 {name=l127 lab=VSS}
 T {bias from VDDT alone: MPB/MNB diodes, about 0.6 uA, tail mirrors 2x} 800 620 0 0 0.2 0.2 {}
 T {pMOS pair in its own well: VREF near 0.4 V sees gates only} 1200 740 0 0 0.2 0.2 {}
 T {1u/20u mirror: Vgs near the 0.4 V output, so offset stays within 4 mV with the meter} 1200 1040 0 0 0.2 0.2 {}
-T {typed out by scripts/schematics/test_cells.py; edit the script, not this file} -400 -500 0 0 0.2 0.2 {}

@@ -319,6 +319,67 @@ Edges still stop ngspice under mismatch
    of tstop/50 (46 us). Fix: a step limit of 0.2 us, which also resolves the release voltage to
    0.3 mV on the 1.2 V/ms ramp. All 30 runs then finish and meet every row.
 
+Reset fell at 0.41 V at ss_cold
+   After release the switches moved the tap to 8/14 of V_L, and at ss_cold VREF sags with V_L
+   below about 0.9 V (0.381 V at 0.8 V, 0.347 V at 0.7 V, 0.314 V at 0.6 V). Reset therefore
+   asserted again only at 0.41 to 0.46 V, and in one sample RST_N followed V_L down. The fall
+   must be at 0.65 V or above at every corner (por_fall). The first four attempts kept the
+   switched divider and changed only its ratios:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Divider
+        - Result
+      * - 18 units, 8/18, then 8/16
+        - tt release 0.935 to 0.972 V, fall 0.78 to 0.81 V. ss_cold release up to 0.981 V
+          (over 0.98 V), fall 0.58 to 0.68 V.
+      * - 34 units, 16/34, then 16/33
+        - ss_cold release 0.825 to 0.875 V, hysteresis 122 to 150 mV, fall 0.687 to 0.746 V.
+          tt hysteresis 78 mV in one sample. Two ff_hot samples stopped with "timestep too
+          small" at the fall.
+      * - 26 units, 12/26, then 12/25, capacitors 13:1:2:2 with the top one across the
+          switched diode
+        - tt and ss_cold met (ss_cold fall 0.72 to 0.82 V, tt fall 0.80 to 0.84 V,
+          hysteresis at least 105 mV). ff_hot hysteresis 76 mV in two samples, and one or two
+          samples stopped with "timestep too small" at the fall. With capacitors that did not
+          span the switched diode the hysteresis was lost, because on the ramps the tap
+          follows the capacitive ratio.
+      * - 22 units, 10/22, then 10/21
+        - tt release up to 0.980 V, ff_hot hysteresis 76 mV in one sample, two ss_cold
+          samples stopped with "timestep too small".
+
+   A ratio alone cannot meet every corner. At ss_cold the fall tap must stay below about 0.49
+   of V_L to cross the sagging VREF above 0.7 V, while at ff_hot it must exceed about 0.52 to
+   leave 80 mV below a release of 0.85 V. The switched tap also closes a regenerative loop at
+   the edge, which is where the runs stopped.
+
+Separate fall comparator at 12/25
+   The switches were removed. A second divider of 25 diodes with its own comparator decides the
+   fall at 12/25 of V_L, and the release comparator is alone before release. On sample 1 the
+   fall was 0.834 V (tt), 0.782 V (ss_cold) and 0.814 V (ff_hot), but the hysteresis was only
+   54, 55 and 39 mV, because the release comparator adds only 40 to 60 mV and the fall
+   comparator takes nothing off. No run stopped.
+
+Fall comparator at 13/24 with a headroom replica
+   The fall tap moved to 13/24 for hysteresis at tt and ff_hot, and a replica of the
+   reference's stack (an hv diode under a 4/1 um lv diode, fed from pbias) asserts reset when
+   its current falls below 0.6 of the pbias current. On sample 1 the fall was 0.728 V (tt),
+   0.715 V (ff_hot) and 0.643 V (ss_cold), where the replica set it below the limit.
+
+Replica with a weaker lv diode stops ngspice at the fall
+   The replica's lv diode became 1/4 um, which raised its trip by about 65 mV. The 22 runs that
+   finished met every row: release 0.890 to 0.911 V, fall 0.713 to 0.737 V, hysteresis 161 to
+   181 mV (tt); release 0.874 to 0.923 V, fall 0.690 to 0.757 V, hysteresis 166 to 232 mV
+   (ss_cold); release 0.852 to 0.889 V, fall 0.697 to 0.733 V, hysteresis 142 to 181 mV (ff_hot).
+   Eight of 30 runs stopped with "timestep too small" at the fall edge (3 at tt, 3 at ss_cold, 2
+   at ff_hot), so the locked rows were not measured. The likely cause is the loop from good
+   through reset back into the good gate, which regenerates once the fall comparator trips.
+   The cell therefore still holds the switched divider (8/17, then 8/14), which meets the
+   locked rows and misses por_fall at ss_cold. The next step is a bounded slew on the state
+   that selects the release comparator, in place of reset.
+
+
 Sink, mux and test interface
 ----------------------------
 

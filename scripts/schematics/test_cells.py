@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Sink, mux and test interface schematics"""
+"""Sink and mux schematics"""
 
 from sheet import Sheet, run, symbol
 
@@ -73,40 +73,6 @@ def mux(directory):
     symbol(f"{directory}/mux.sym", MUX_PORTS)
 
 
-# testif: field detector, pull-downs, housekeeping-off levels, VREF follower
-TESTIF_PORTS = ("VDDT VL VSS SCAN_CLK SCAN_IN SCAN_LOAD SCAN_RST_N CODE0 CODE1 CODE2 CODE3 CODE4 "
-                "MUX_SEL MUX_EN HK_BIT HKOFF HKOFF_N VREF VREFBUF").split()
-PULLED = "VDDT SCAN_CLK SCAN_IN SCAN_LOAD SCAN_RST_N CODE0 CODE1 CODE2 CODE3 CODE4 MUX_SEL MUX_EN HK_BIT VREFBUF".split()
-
-
-def testif(directory):
-    sheet = Sheet()
-    sheet.ports(TESTIF_PORTS)
-    inverter(sheet, "FLD", 0, 0, "VL", "VDDT", "FIELD", 1, 0.5, 0.3, 1, "hv")
-    sheet.text(0, -80, "FIELD = V_L while VDDT is absent. The weak thick-oxide nMOS puts the trip point above V_L/2")
-    for i, net in enumerate(PULLED):
-        sheet.mos("nmos", f"MPD{i + 1}", 300 + 200 * (i % 7), 300 + 160 * (i // 7), net, "FIELD", "VSS", "VSS", 0.3, 4,
-                  flavour="hv")
-    sheet.text(300, 220, "thick-oxide pull-downs 0.3u/4u, on in the field only. Thin gates at V_L would tunnel 20 nA from VL")
-    inverter(sheet, "HK1", 0, 700, "VL", "HK_BIT", "HKOFF_N", 0.5, 0.5, 0.5, 0.45, "hv")
-    inverter(sheet, "HK2", 200, 700, "VL", "HKOFF_N", "HKOFF", 0.5, 0.5, 0.5, 0.5)
-    # follower powered from VDDT
-    sheet.mos("pmos", "MPB", 800, 700, "PB", "PB", "VDDT", "VDDT", 1, 2)
-    sheet.mos("nmos", "MNB", 800, 820, "PB", "PB", "VSS", "VSS", BIAS_WN, BIAS_LN)
-    sheet.mos("pmos", "MPT", 1000, 700, "TAIL", "PB", "VDDT", "VDDT", TAIL_W, 2)
-    sheet.mos("pmos", "MPI1", 1200, 820, "N1", "VREF", "TAIL", "TAIL", 8, 2)
-    sheet.mos("pmos", "MPI2", 1400, 820, "VREFBUF", "VREFBUF", "TAIL", "TAIL", 8, 2)
-    sheet.mos("nmos", "MNL1", 1200, 960, "N1", "N1", "VSS", "VSS", MIRROR_W, MIRROR_L)
-    sheet.mos("nmos", "MNL2", 1400, 960, "VREFBUF", "N1", "VSS", "VSS", MIRROR_W, MIRROR_L)
-    sheet.text(800, 620, "bias from VDDT alone: MPB/MNB diodes, about 0.6 uA, tail mirrors 2x")
-    sheet.text(1200, 740, "pMOS pair in its own well: VREF near 0.4 V sees gates only")
-    sheet.text(1200, 1040, "1u/20u mirror: Vgs near the 0.4 V output, so offset stays within 4 mV with the meter")
-    sheet.write(f"{directory}/testif.sch", "test_cells.py")
-    symbol(f"{directory}/testif.sym", TESTIF_PORTS)
-
-
-BIAS_WN, BIAS_LN = 0.3, 20
-MIRROR_W, MIRROR_L, TAIL_W = 1, 20, 2
 
 if __name__ == "__main__":
-    run(sink, mux, testif)
+    run(sink, mux)
