@@ -376,8 +376,9 @@ Replica with a weaker lv diode stops ngspice at the fall
    at ff_hot), so the locked rows were not measured. The likely cause is the loop from good
    through reset back into the good gate, which regenerates once the fall comparator trips.
    The cell therefore still holds the switched divider (8/17, then 8/14), which meets the
-   locked rows and misses por_fall at ss_cold. The next step is a bounded slew on the state
-   that selects the release comparator, in place of reset.
+   locked rows and misses por_fall at ss_cold (fall 0 to 0.460 V) and in two tt samples
+   (0.647 and 0.649 V). The next step is a bounded slew on the state that selects the release
+   comparator, in place of reset.
 
 
 Sink, mux and test interface

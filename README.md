@@ -15,7 +15,7 @@ out on an analog pad, so that the rectifier can be characterised without a 915 M
                                                                         +--- limiter: V_L/3 against VREF, 3 um shunt,
                                                                         |    power-up clamp until reset release
                                                                         +--- reference: VREF 0.40 V, 2 x 18 nA
-                                                                        +--- por: RST_N, 8/17 of V_L against VREF up, 13/24 down
+                                                                        +--- por: RST_N, 8/17 of V_L against VREF
                                                                         +--- sink: 5 bits x 125 nA  <-- IREF
                                                                         +--- mux: VL, VREF_BUF ----> ATEST
    VDDT (tester 1.2 V) -- scan chain -- testif (pull-downs, HKOFF, VREF follower)
