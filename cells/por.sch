@@ -380,4 +380,3 @@ C {lab_pin.sym} 1100 3480 0 0 {name=l282 lab=vref_low}
 C {sg13g2_pr/cap_cmim.sym} 1400 3450 0 0 {name=C17 model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 3420 0 0 {name=l283 lab=vref_ok}
 C {lab_pin.sym} 1400 3480 0 0 {name=l284 lab=VSS}
-T {typed out by scripts/schematics/reference_por.py; edit the script, not this file} -400 -500 0 0 0.2 0.2 {}
