@@ -63,7 +63,7 @@ clean:
 	rm -rf build
 
 # Recorded runs, too long for CI
-.PHONY: model-params preset-check sizing
+.PHONY: model-params preset-check sizing points-per-cycle powerup-rf
 RECORDS := doc/records
 
 # Fit the DTMOS diode at each corner (writes model/dtmos_params.json)
@@ -80,5 +80,27 @@ preset-check: netlists
 	@mkdir -p $(RECORDS)
 	@for offset in 0.1 -0.1; do \
 	  echo "== start offset $$offset V"; \
-	  RF_START_OFFSET=$$offset signoff sim $(CONFIG) rf_m15dbm --corner tt | grep "^rf_m15dbm tt"; \
+	  RF_START_OFFSET=$$offset signoff sim -j 1 $(CONFIG) rf_m15dbm --corner tt | grep "^rf_m15dbm tt"; \
 	done | tee $(RECORDS)/preset_check.txt
+
+# rf_m15dbm at tt with 20 and with 40 points a cycle, side by side
+points-per-cycle: netlists
+	@mkdir -p $(RECORDS)
+	@for points in 20 40; do \
+	  RF_POINTS_PER_CYCLE=$$points signoff sim -j 1 --out build/signoff/points$$points $(CONFIG) rf_m15dbm --corner tt \
+	    >build/points$$points.log 2>&1 & \
+	done; wait; \
+	{ for points in 20 40; do echo "== $$points points a cycle"; grep "^rf_m15dbm tt\|^rf_run: .*points/s" \
+	    build/points$$points.log build/signoff/points$$points/spec/rf_m15dbm/tt/command.log; done; \
+	  $(PYTHON) scripts/points_per_cycle.py build/signoff/points20/spec/rf_m15dbm/tt/command.log \
+	    build/signoff/points40/spec/rf_m15dbm/tt/command.log; } 2>&1 | tee $(RECORDS)/points_per_cycle.txt
+
+# Whole circuit from 0 V under RF at -15 dBm, one ngspice a corner side by side; fails where V_L
+# peaks in the last 5% of the run
+POWERUP_RF := build/signoff/junrect.sim.powerup_rf/spec/powerup_rf
+powerup-rf: netlists
+	@mkdir -p $(RECORDS)
+	@status=0; signoff sim -j 3 $(CONFIG) powerup_rf --corner tt,ss_cold,ff_hot >build/powerup_rf.log 2>&1 || status=$$?; \
+	{ cat build/powerup_rf.log; for corner in tt ss_cold ff_hot; do echo "== $$corner"; \
+	    cat $(POWERUP_RF)/$$corner/command.log || echo "no log at $$corner"; done; } | tee $(RECORDS)/powerup_rf.txt; \
+	exit $$status

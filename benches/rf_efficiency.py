@@ -8,10 +8,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from model import design, presets  # noqa: E402
+import conditions  # noqa: E402
 import rf_run  # noqa: E402
 
-P_DBM = -15.0
-DECK = ROOT / "benches" / "rf_test.sp"
+P_DBM = conditions.of("rf_efficiency")["pin_dbm"]
 
 # Each code is a solve of several RF runs, 5 to 10 minutes: the three side by side, then one
 MAX_CODES = 4
@@ -95,7 +95,7 @@ def main():
     results = {}
 
     def run(code, start_v=None):
-        figures = rf_run.solve(str(DECK), "rf_efficiency", {"code": str(code)}, tag=f"_code{code}", start_v=start_v)
+        figures = rf_run.solve("rf_efficiency", {"code": str(code)}, tag=f"_code{code}", start_v=start_v)
         figures["efficiency_pct"] = efficiency_pct(figures["vl"], code)
         print(f"rf_efficiency: code {code} V_L {figures['vl']:.4f} V efficiency {figures['efficiency_pct']:.2f} %, "
               f"{figures['shunt_ua']:.2f} uA in the shunt", flush=True)

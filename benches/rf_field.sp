@@ -7,8 +7,15 @@ junrect from RF in field mode
 .param fc=915meg
 .param vsrc={2*sqrt(2*50*1e-3*10**(pin_dbm/10))}
 
+* Carrier step: from step_at the envelope moves to step_dbm over step_edge
+.param step_dbm=-15
+.param step_at=1
+.param step_edge=20n
+.param vstep={2*sqrt(2*50*1e-3*10**(step_dbm/10))}
+
 * 50 ohm source through the match
-vsrc src 0 dc 0 sin(0 {vsrc} {fc})
+vsrc carrier 0 dc 0 sin(0 {vsrc} {fc})
+bstep src carrier v={(vstep-vsrc)*min(1, max(0, (time-step_at)/step_edge))*sin(2*3.14159265358979*fc*time)}
 rsrc src in 50
 xmatch in rf 0 lmatch
 

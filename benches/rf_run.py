@@ -11,42 +11,59 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 from model import design, presets  # noqa: E402
+import conditions  # noqa: E402
 
 STAGES = 7
 CAP_AREA_F_PER_UM2 = 1.5e-15
 CAP_CORNER = {"wcs": 1.1, "bcs": 0.9, "": 1.0, "typ": 1.0}
 
 # Solver and run limits, by count
-# The solver stops at half the 10 nA row, because the longer last run still drifts a little
+# The solver stops at half the 10 nA row, because the longer last run still drifts a little.
+# Every solver run settles and measures as long as the final run, so that its imbalance is the
+# one the final run will show.
 TOLERANCE_NA = 5.0
 MAX_STEPS = 10
 SETTLE_CYCLES = 400
 MEASURE_CYCLES = 100
 
-# Solver runs after the first start from the stage ratios of the run nearest balance, so they
-# settle for half as long and fit the slope over fewer cycles
-RESETTLE_CYCLES = 200
-SLOPE_CYCLES = 60
+# A step that moves the preset by less than this and the imbalance by less than this has stalled
+STALL_V = 0.1e-3
+STALL_NA = 1.0
 
 # The chain's line runs through two points at least this far apart; with one point, or a pair
-# whose current does not fall, its slope is that of a diode chain, (STAGES + 1) n phi_t / I
+# whose current does not fall, it keeps the slope of the chain's own line
 LINE_MIN_SPAN_V = 2e-3
-CHAIN_NPHIT_V = 0.035
 
 # Within this imbalance a run that started from the chain's line adds its imbalance to the
 # state run's extra current
 NEAR_NA = 1000.0
 MAX_EXTRA_A = 2e-6
-POINTS_PER_CYCLE = 40
+POINTS_PER_CYCLE = int(os.environ.get("RF_POINTS_PER_CYCLE", "40"))
 MAX_POINTS = 300_000
 
-# Housekeeping state: V_L ramps to the preset with the carrier off, then holds long enough for
-# the reference, reset and limiter to settle; its last point starts every RF run
-STATE_RAMP_S = 20e-6
-STATE_HOLD_S = 480e-6
-STATE_WINDOW_S = 10e-6
+# Chain's own line: the multiplier behind the match with V_L held at two values
+LINE_HOLD_V = (1.0, 1.4)
+LINE_POINTS_PER_CYCLE = 20
+LINE_SETTLE_CYCLES = 400
+LINE_MEASURE_CYCLES = 100
+
+# Housekeeping state: a power-up from every node at 0 V along the chain's line with the carrier
+# off; its last point starts every RF run. With 0.1 us steps ngspice stopped at the match input
+# with "timestep too small" where the clamp trips.
+STATE_EDGE_S = 100e-9
+STATE_STOP_S = 300e-6
+STATE_STEP_S = 50e-9
+STATE_SETTLED_MV = 2.0
 START_TOLERANCE_V = 2e-3
+
+# Carrier step after the final run: envelope edge and length after the step, in cycles
+STEP_EDGE_CYCLES = 20
+STEP_CYCLES = 4000
+
+# RST_N counts as high once it is this far above V_L / 2
+HIGH_ABOVE_HALF_V = 0.1
 
 
 class BenchError(RuntimeError):
@@ -103,23 +120,25 @@ def reservoir_farads(netlist_text, cap_corner):
     return total * CAP_CORNER[cap_corner]
 
 
-def shunt_device(netlist_text):
-    """Name of the limiter's widest nMOS from VL to VSS."""
+def shunt_devices(netlist_text, min_width=2e-6):
+    """(name, model) of every nMOS of the limiter from VL to VSS at least min_width wide, lv or hv."""
     body = re.search(r"(?ims)^\.subckt limiter (.*?)$(.*?)^\.ends", netlist_text)
     if not body:
         raise BenchError("no .subckt limiter in the netlist")
     ports = body.group(1).split()
-    vl, vss = ports[0], ports[1]
-    best = None
+    vl, vss = ports[0].lower(), ports[1].lower()
+    found = []
     for line in body.group(2).splitlines():
         words = line.split()
-        if len(words) > 5 and words[5] == "sg13_lv_nmos" and words[1] == vl and words[3] == vss:
-            width = float(re.search(r"w=([\d.e+-]+)u", line).group(1))
-            if best is None or width > best[0]:
-                best = (width, words[0].lower())
-    if best is None:
-        raise BenchError("no nMOS from VL to VSS in the limiter")
-    return best[1]
+        if len(words) > 5 and words[5].lower() in ("sg13_lv_nmos", "sg13_hv_nmos") and words[1].lower() == vl and words[3].lower() == vss:
+            width = re.search(r"(?i)\bw=(\S+)", line)
+            if not width:
+                raise BenchError(f"no width on the limiter's {words[0]}")
+            if spice_number(width.group(1)) >= min_width * (1 - 1e-9):
+                found.append((words[0].lower(), words[5].lower()))
+    if not found:
+        raise BenchError(f"no nMOS of {min_width * 1e6:g} um or wider from VL to VSS in the limiter")
+    return found
 
 
 def chain_output_device(netlist_text):
@@ -203,28 +222,75 @@ def build_deck(title, header, netlist, body, preset, ratios, cycles, period, pro
     return "\n".join([title, f".include {header}", f".include {netlist}", *body, *ic, *control, ".end", ""])
 
 
-def state_deck(title, header, netlist, body, preset, raw_file):
-    """Deck that ramps V_L from all nodes at 0 V to the preset with the carrier off, and writes
-    the settled state."""
-    stop = STATE_RAMP_S + STATE_HOLD_S
+def source_peak_v(p_dbm):
+    """Open-circuit peak of the 50 ohm source that gives p_dbm of available power."""
+    return 2 * (2 * 50 * 1e-3 * 10 ** (p_dbm / 10)) ** 0.5
+
+
+def chain_line_deck(header, netlist, p_dbm, frequency, holds, data_file):
+    """The multiplier behind the match and the 50 ohm source, one copy for each held V_L, with the
+    stage nodes preset at k/8 of V_L."""
+    lines = [f"multiplier at {p_dbm:g} dBm with V_L held", f".include {header}", f".include {netlist}",
+             f".include {ROOT / 'spice' / 'lmatch.spice'}"]
+    for index, volts in enumerate(holds):
+        lines += [f"vsrc{index} src{index} 0 dc 0 sin(0 {source_peak_v(p_dbm):.6g} {frequency:.6g})",
+                  f"rsrc{index} src{index} in{index} 50",
+                  f"xmatch{index} in{index} rf{index} 0 lmatch",
+                  f"xmult{index} rf{index} vl{index} 0 multiplier",
+                  f"vhold{index} vl{index} 0 dc {volts:.6f}"]
+        lines += [f".ic v(xmult{index}.n{k})={volts * k / (STAGES + 1):.6f}" for k in range(1, STAGES + 1)]
+    period = 1 / frequency
+    step = period / LINE_POINTS_PER_CYCLE
+    stop = (LINE_SETTLE_CYCLES + LINE_MEASURE_CYCLES) * period + step
+    currents = " ".join(f"i(vhold{index})" for index in range(len(holds)))
+    control = [".options method=gear reltol=1e-4", ".control", "set num_threads=1", "set filetype=ascii",
+               f"save {currents}", f"tran {step:.4e} {stop:.6e} 0 {step:.4e}", f"wrdata {data_file} {currents}", ".endc"]
+    return "\n".join([*lines, *control, ".end", ""])
+
+
+def line_through(first, second):
+    """(volts, ohms) of the line through two (V_L, chain current) points; the current must fall
+    as V_L rises."""
+    (v0, i0), (v1, i1) = first, second
+    if v0 == v1 or (i1 - i0) * (v1 - v0) >= 0:
+        raise BenchError(f"the chain's current does not fall from {v0:.3f} V ({i0 * 1e6:.3f} uA) to {v1:.3f} V ({i1 * 1e6:.3f} uA)")
+    ohms = (v1 - v0) / (i0 - i1)
+    return v0 + i0 * ohms, ohms
+
+
+def chain_line(header, netlist, p_dbm, frequency, folder, name, holds=LINE_HOLD_V):
+    """The chain's own line at p_dbm from a short RF run of the multiplier at each held V_L: the
+    points (V_L, mean output current over the last cycles) and (volts, ohms)."""
+    data = folder / f"{name}.txt"
+    count, seconds = run_ngspice(chain_line_deck(header, netlist, p_dbm, frequency, holds, data), folder, name)
+    t, currents = read_data(data, len(holds))
+    period = 1 / frequency
+    # A DC source's current is positive into its plus node, which is V_L
+    points = [(volts, float(np.mean(cycle_averages(t, amps, period, LINE_SETTLE_CYCLES * period, LINE_MEASURE_CYCLES))))
+              for volts, amps in zip(holds, currents)]
+    line = line_through(*points)
+    for volts, amps in points:
+        print(f"rf_run: chain at {p_dbm:g} dBm gives {amps * 1e6:.4f} uA at {volts:.3f} V", flush=True)
+    print(f"rf_run: chain's line {line[0]:.4f} V behind {line[1]:.5g} ohm ({count} points, {seconds:.1f} s)", flush=True)
+    return points, line
+
+
+def state_deck(title, header, netlist, body, thevenin, extra, raw_file, data_file):
+    """Deck that powers the whole circuit up from every node at 0 V along the chain's line with the
+    carrier off, and writes the last part of the run. extra is a current into V_L for what the RF
+    runs showed beyond the line."""
+    volts, ohms = thevenin
+    source = [f"vstate_vl vstate 0 pwl(0 0 {STATE_EDGE_S:.3e} {volts:.6f})", f"rstate vstate vl {ohms:.6g}",
+              f"istate_extra 0 vl dc {extra:.6g}"]
+    window = STATE_STOP_S * 0.9
     control = [
         ".control", "set num_threads=1", "set filetype=ascii",
-        f"tran 1u {stop:.6e} {stop - STATE_WINDOW_S:.6e} 1u uic",
+        f"tran {STATE_STEP_S:.3e} {STATE_STOP_S:.6e} {window:.6e} {STATE_STEP_S:.3e} uic",
+        f"wrdata {data_file} v(vl) v(rst_n)",
         f"write {raw_file}",
         ".endc",
     ]
-    force = f"vstate_vl vl 0 pwl(0 0 {STATE_RAMP_S:.3e} {preset:.6f})"
-    return "\n".join([title, f".include {header}", f".include {netlist}", *body, force, *control, ".end", ""])
-
-
-def line_deck(title, header, netlist, body, nodeset, thevenin, raw_file, extra=0.0):
-    """Operating point with the chain's line on V_L, started from a settled state. extra is a
-    current into V_L for what the RF runs showed beyond the line."""
-    hints = [f".nodeset {node}={value:.9g}" for node, value in sorted(nodeset.items())]
-    source = [f"vstate_vl vstate 0 dc {thevenin[0]:.6f}", f"rstate vstate vl {thevenin[1]:.6g}",
-              f"istate_extra 0 vl dc {extra:.6g}"]
-    control = [".control", "set num_threads=1", "set filetype=ascii", "op", f"write {raw_file}", ".endc"]
-    return "\n".join([title, f".include {header}", f".include {netlist}", *body, *source, *hints, *control, ".end", ""])
+    return "\n".join([title, f".include {header}", f".include {netlist}", *body, *source, *control, ".end", ""])
 
 
 def last_point(raw_text, kind="voltage"):
@@ -248,38 +314,32 @@ def last_point(raw_text, kind="voltage"):
     return {name: last[int(index)] for index, name, each in names if each == kind}
 
 
-def housekeeping_state(title, header, netlist, body, preset, folder, name, thevenin=None, extra=0.0, start=None):
-    """Settled voltages of the housekeeping's nodes, V_L, and the current that the state source
-    gave. V_L ramps to the preset; with thevenin = (volts, ohms) an operating point with the
-    chain's line on V_L follows, so that the limiter settles at its own V_L. The multiplier's
-    nodes are left out, because its stage nodes start from the preset's ratios, and
-    device-internal nodes (#) take no .ic."""
+def high(v_l, rst_n):
+    """Where RST_N counts as high."""
+    return np.asarray(rst_n, float) - 0.5 * np.asarray(v_l, float) > HIGH_ABOVE_HALF_V
+
+
+def housekeeping_state(title, header, netlist, body, thevenin, folder, name, extra=0.0):
+    """Settled voltages of the housekeeping's nodes after a power-up along the chain's line, V_L,
+    and whether reset was released at the end. The multiplier's nodes are left out, because its
+    stage nodes start from the preset's ratios, and device-internal nodes (#) take no .ic."""
     prefix, chain = f"v({core_path(body).split('.')[0]}.", f"v({core_path(body)}.xmult."
-
-    def read(raw):
-        text = raw.read_text()
-        state, currents = last_point(text), last_point(text, "current")
-        if "v(vl)" not in state or "i(vstate_vl)" not in currents:
-            raise BenchError(f"{raw.name} holds no V_L or no state source current")
-        nodes = {node: value for node, value in state.items()
-                 if node.startswith(prefix) and not node.startswith(chain) and "#" not in node}
-        return nodes, state["v(vl)"], -currents["i(vstate_vl)"]
-
-    # With a line and the last run's state, the operating point starts from that state, so that
-    # it stays with the circuit's own branch and does not fall to a state with reset asserted
-    if thevenin and start:
-        nodes = start
-    else:
-        raw = folder / f"{name}.raw"
-        run_ngspice(state_deck(title, header, netlist, body, preset, raw), folder, name)
-        nodes, vl, given = read(raw)
-        if abs(vl - preset) > START_TOLERANCE_V:
-            raise BenchError(f"{name} did not hold V_L at the preset {preset:.4f} V")
-        if not thevenin:
-            return nodes, vl, given
-    raw = folder / f"{name}_line.raw"
-    run_ngspice(line_deck(title, header, netlist, body, nodes, thevenin, raw, extra), folder, f"{name}_line", strict=False)
-    return read(raw)
+    raw, data = folder / f"{name}.raw", folder / f"{name}.txt"
+    run_ngspice(state_deck(title, header, netlist, body, thevenin, extra, raw, data), folder, name)
+    state = last_point(raw.read_text())
+    if "v(vl)" not in state or "v(rst_n)" not in state:
+        raise BenchError(f"{raw.name} holds no V_L or no RST_N")
+    nodes = {node: value for node, value in state.items()
+             if node.startswith(prefix) and not node.startswith(chain) and "#" not in node}
+    _, (v_l, rst_n) = read_data(data, 2)
+    moved = (v_l[-1] - v_l[0]) * 1e3
+    released = bool(np.all(high(v_l, rst_n)))
+    print(f"rf_run: {name} powered up to {state['v(vl)']:.4f} V along {thevenin[0]:.4f} V behind {thevenin[1]:.5g} ohm"
+          f"{f' and {extra * 1e9:+.1f} nA' if extra else ''}, reset {'released' if released else 'asserted'}, "
+          f"{moved:+.2f} mV over the last tenth", flush=True)
+    if abs(moved) > STATE_SETTLED_MV:
+        print(f"rf_run: {name} has not settled within {STATE_SETTLED_MV} mV", flush=True)
+    return nodes, state["v(vl)"], released
 
 
 def thevenin_line(points):
@@ -299,13 +359,9 @@ def thevenin_line(points):
     return v1 + i1 * ohms, ohms
 
 
-def diode_chain_line(point):
-    """(volts, ohms) of a line through one (V_L, chain current) point with a diode chain's slope."""
-    volts, amps = point
-    if amps <= 0:
-        raise BenchError(f"the chain gives no current at {volts:.4f} V ({amps:.3e} A)")
-    ohms = (STAGES + 1) * CHAIN_NPHIT_V / amps
-    return volts + amps * ohms, ohms
+def shifted_line(line, volts, amps):
+    """The line with its slope moved to pass through (volts, amps)."""
+    return volts + amps * line[1], line[1]
 
 
 def next_extra(trials):
@@ -323,6 +379,15 @@ def next_extra(trials):
     return max(-MAX_EXTRA_A, min(MAX_EXTRA_A, guess))
 
 
+def stalled(history):
+    """The last step moved neither the preset nor the imbalance; history holds (preset, imbalance
+    in nA) of each run."""
+    if len(history) < 2:
+        return False
+    (before, was), (now, imbalance) = history[-2], history[-1]
+    return abs(now - before) < STALL_V and abs(imbalance - was) < STALL_NA
+
+
 def check_start(v_l, preset, name):
     """A run must start at its preset; ngspice drops .ic where its operating point fails."""
     if abs(v_l[0] - preset) > START_TOLERANCE_V:
@@ -330,8 +395,11 @@ def check_start(v_l, preset, name):
 
 
 def read_data(path, columns):
-    data = np.loadtxt(path)
-    if data.ndim != 2 or data.shape[1] != 2 * columns:
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"{path} can't be read: {error}") from None
+    if data.ndim != 2 or data.shape[1] != 2 * columns or data.shape[0] < 2:
         raise BenchError(f"{path} has {data.shape} values, expected {columns} columns of pairs")
     return data[:, 0], [data[:, 2 * k + 1] for k in range(columns)]
 
@@ -345,102 +413,162 @@ def spice_number(text):
     return float(match.group(1)) * scale[match.group(2)]
 
 
-def solve(deck_path, bench, overrides, tag="", start_offset=0.0, start_v=None):
+def window_figures(t, v_l, rst_n, shunt, period, start_time, c_l):
+    """Figures of the measured cycles from start_time."""
+    averages = cycle_averages(t, v_l, period, start_time, MEASURE_CYCLES)
+    inside = (t >= start_time) & (t <= start_time + MEASURE_CYCLES * period)
+    level = float(np.mean(averages))
+    released = bool(np.all(high(v_l[inside], rst_n[inside])))
+    return {
+        "vl": level,
+        "released": released,
+        "drift_mv": drift_mv(averages),
+        "residual_na": imbalance_na(averages, period, c_l),
+        "shunt_ua": float(np.mean(cycle_averages(t, shunt, period, start_time, MEASURE_CYCLES))) * 1e6,
+    }
+
+
+def step_figures(t, v_l, rst_n, period, step_time):
+    """Peak V_L and lowest RST_N from the carrier step on, and where V_L ends."""
+    after = t >= step_time
+    if not np.any(after) or t[-1] < step_time + 2 * MEASURE_CYCLES * period:
+        raise BenchError("the run ends before the carrier step has been followed")
+    peak = int(np.argmax(np.where(after, v_l, -np.inf)))
+    end = cycle_averages(t, v_l, period, t[-1] - MEASURE_CYCLES * period * (1 + 1e-9), MEASURE_CYCLES)
+    return {
+        "step_peak_v": float(v_l[peak]),
+        "step_peak_at_us": (t[peak] - step_time) * 1e6,
+        "step_rst_n_min_v": float(np.min(rst_n[after])),
+        "step_rst_high": int(bool(np.all(high(v_l[after], rst_n[after])))),
+        "step_end_v": float(np.mean(end)),
+        "step_drift_mv": drift_mv(end),
+    }
+
+
+def solve(bench, overrides=None, tag="", start_offset=0.0, start_v=None):
     """Solve the preset of one RF bench, then measure its last hundred cycles.
-    start_offset moves the solver's first preset away from the model's; start_v replaces it."""
+    start_offset moves the first line so that it meets the load at the model's preset plus the
+    offset; start_v puts it there in place of the model's preset."""
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     netlist_text = Path(netlist).read_text()
+    case = conditions.of(bench)
+    overrides = {"pin_dbm": f"{case['pin_dbm']:g}", "tag_load": f"{case['load_a']:g}", **(overrides or {})}
+    deck_path = ROOT / case["deck"]
     title, body, params = parse_deck(deck_path, overrides)
     quiet_body = parse_deck(deck_path, {**overrides, "pin_dbm": "-300"})[1]
     period = 1.0 / spice_number(params["fc"])
     c_l = reservoir_farads(netlist_text, os.environ.get("SIGNOFF_CAP", ""))
-    probe = f"@n.{core_path(body)}.xhk.xlim.{shunt_device(netlist_text)}.nsg13_lv_nmos[ids]"
+    shunts = [f"@n.{core_path(body)}.xhk.xlim.{name}.n{model}[ids]" for name, model in shunt_devices(netlist_text)]
     chain_probe = f"@n.{core_path(body)}.xmult.{chain_output_device(netlist_text)}.nsg13_lv_pmos[ids]"
-    print(f"rf_run: {bench}{tag} at {corner}, C_L = {c_l * 1e12:.2f} pF", flush=True)
+    probes = [chain_probe, *shunts]
+    print(f"rf_run: {bench}{tag} at {corner}, C_L = {c_l * 1e12:.2f} pF, {POINTS_PER_CYCLE} points a cycle", flush=True)
 
-    # Solve the preset: each run measures the chain's current at its V_L, and the chain's line
-    # through the last two points drives the next state run, in which the housekeeping and the
-    # limiter settle at their own V_L
+    # Chain's own line, moved for a start away from it
+    pin_dbm = spice_number(params["pin_dbm"])
     load = spice_number(params["tag_load"]) + spice_number(params.get("code", "0")) * design.SINK_LSB_A
-    start = presets.start(bench, corner, spice_number(params["pin_dbm"]), load)
-    first = start + start_offset if start_v is None else start_v
-    vl, ratios, line, extra = first, [k / (STAGES + 1) for k in range(1, STAGES + 1)], None, 0.0
-    trials = []
-    runs, points, total_points, total_seconds = [], [], 0, 0.0
+    _, own_line = chain_line(header, netlist, pin_dbm, 1 / period, folder, f"line{tag}")
+    start = presets.start(bench, corner, pin_dbm, load)
+    line = own_line
+    if start_v is not None or start_offset:
+        target = start + start_offset if start_v is None else start_v
+        line = shifted_line(own_line, target, load)
+        print(f"rf_run: first line moved to meet {load * 1e6:.3f} uA at {target:.4f} V", flush=True)
+
+    # Solve the preset: each state run powers the housekeeping up along the line, each RF run
+    # measures the imbalance and the chain's current at its V_L, and the chain's line through the
+    # last two points drives the next state run
+    ratios, extra = [k / (STAGES + 1) for k in range(1, STAGES + 1)], 0.0
+    trials, runs, points, history = [], [], [], []
+    total_points, total_seconds = 0, 0.0
+    cycles = SETTLE_CYCLES + MEASURE_CYCLES
     for step in range(MAX_STEPS):
         name = f"solve{tag}{step}"
-        settle = SETTLE_CYCLES if step == 0 else RESETTLE_CYCLES
-        state, state_vl, _ = housekeeping_state(title, header, netlist, quiet_body, vl, folder, f"state{tag}{step}", line, extra,
-                                                runs[-1][2] if runs else None)
-        vl = state_vl if line else vl
-        deck = build_deck(title, header, netlist, body, vl, ratios, settle + SLOPE_CYCLES, period, [chain_probe], folder / f"{name}.txt", state)
+        state, vl, state_released = housekeeping_state(title, header, netlist, quiet_body, line, folder, f"state{tag}{step}", extra)
+        deck = build_deck(title, header, netlist, body, vl, ratios, cycles, period, probes, folder / f"{name}.txt", state)
         count, seconds = run_ngspice(deck, folder, name)
         total_points, total_seconds = total_points + count, total_seconds + seconds
-        t, (v_l, _, *stages, diode) = read_data(folder / f"{name}.txt", 3 + STAGES)
+        t, columns = read_data(folder / f"{name}.txt", 3 + STAGES + len(shunts))
+        v_l, rst_n, stages, diode = columns[0], columns[1], columns[2:2 + STAGES], columns[2 + STAGES]
+        shunt = np.sum(columns[3 + STAGES:], axis=0)
         check_start(v_l, vl, name)
-        window = cycle_averages(t, v_l, period, settle * period, SLOPE_CYCLES)
-        current = imbalance_na(window, period, c_l)
+        figures = window_figures(t, v_l, rst_n, shunt, period, SETTLE_CYCLES * period, c_l)
+        figures["released"] = figures["released"] and state_released
+        current = figures["residual_na"]
         # PSP gives the diode's forward current as a positive ids
-        chain = float(np.mean(cycle_averages(t, diode, period, settle * period, SLOPE_CYCLES)))
-        print(f"rf_run: step {step} preset {vl:.4f} V imbalance {current:+.1f} nA, chain {chain * 1e6:.3f} uA at {np.mean(window):.4f} V ({count} points, {seconds:.1f} s)", flush=True)
+        chain = float(np.mean(cycle_averages(t, diode, period, SETTLE_CYCLES * period, MEASURE_CYCLES)))
+        print(f"rf_run: step {step} preset {vl:.4f} V imbalance {current:+.1f} nA, chain {chain * 1e6:.3f} uA at "
+              f"{figures['vl']:.4f} V, shunt {figures['shunt_ua']:.3f} uA ({count} points, {seconds:.1f} s)", flush=True)
         end = t >= t[-1] - 20 * period
-        runs.append((abs(current), vl, state, [float(np.mean(stage[end]) / np.mean(v_l[end])) for stage in stages]))
-        points.append((float(np.mean(window)), chain))
+        runs.append((abs(current), vl, state, [float(np.mean(stage[end]) / np.mean(v_l[end])) for stage in stages], figures))
+        points.append((figures["vl"], chain))
+        history.append((vl, current))
 
         # Start the next run from the stage ratios of the run nearest balance
         ratios = min(runs, key=lambda run: run[0])[3]
         if abs(current) <= TOLERANCE_NA:
             break
+        if stalled(history):
+            print("rf_run: the last step moved neither the preset nor the imbalance", flush=True)
+            break
         # Near balance the rest is the limiter's response to ripple, which a DC run lacks; the
         # state run's extra current moves by secant steps on (extra, imbalance)
-        if line and abs(current) < NEAR_NA:
+        if step and abs(current) < NEAR_NA:
             trials.append((extra, current * 1e-9))
             extra = next_extra(trials)
-        line = thevenin_line(points) or diode_chain_line(points[-1])
+        line = thevenin_line(points) or shifted_line(own_line, *points[-1])
         print(f"rf_run: chain's line {line[0]:.4f} V behind {line[1]:.4g} ohm", flush=True)
     else:
         print(f"rf_run: no preset within {TOLERANCE_NA} nA after {MAX_STEPS} steps", flush=True)
-    _, vl, state, ratios = min(runs, key=lambda run: run[0])
-    settle = SETTLE_CYCLES
+    _, vl, state, ratios, figures = min(runs, key=lambda run: run[0])
 
-    # Measure the last hundred cycles
-    name = f"final{tag}"
-    deck = build_deck(title, header, netlist, body, vl, ratios, settle + MEASURE_CYCLES, period, [probe], folder / f"{name}.txt", state)
-    count, seconds = run_ngspice(deck, folder, name)
-    total_points, total_seconds = total_points + count, total_seconds + seconds
-    t, (v_l, rst_n, *rest) = read_data(folder / f"{name}.txt", 3 + STAGES)
-    check_start(v_l, vl, name)
-    start_time = settle * period
-    averages = cycle_averages(t, v_l, period, start_time, MEASURE_CYCLES)
-    level = float(np.mean(averages))
-    released = bool(np.min(rst_n[t >= start_time]) > 0.5 * level)
+    # Carrier step: the run nearest balance again, then the step carrier from its last cycle on
+    if "step_dbm" in case:
+        step_time = cycles * period
+        step_params = {**overrides, "step_dbm": f"{case['step_dbm']:g}", "step_at": f"{step_time:.6e}",
+                       "step_edge": f"{STEP_EDGE_CYCLES * period:.6e}"}
+        step_body = parse_deck(deck_path, step_params)[1]
+        name = f"final{tag}"
+        deck = build_deck(title, header, netlist, step_body, vl, ratios, cycles + STEP_CYCLES, period, probes, folder / f"{name}.txt", state)
+        count, seconds = run_ngspice(deck, folder, name)
+        total_points, total_seconds = total_points + count, total_seconds + seconds
+        t, columns = read_data(folder / f"{name}.txt", 3 + STAGES + len(shunts))
+        v_l, rst_n, shunt = columns[0], columns[1], np.sum(columns[3 + STAGES:], axis=0)
+        check_start(v_l, vl, name)
+        again = window_figures(t, v_l, rst_n, shunt, period, SETTLE_CYCLES * period, c_l)
+        again["released"] = again["released"] and figures["released"]
+        print(f"rf_run: {name} repeats the run nearest balance at {again['vl']:.4f} V ({figures['vl']:.4f} V before), "
+              f"then steps to {case['step_dbm']:g} dBm ({count} points, {seconds:.1f} s)", flush=True)
+        figures = {**again, **step_figures(t, v_l, rst_n, period, step_time)}
     print(f"rf_run: {total_points} time points in {total_seconds:.1f} s, {total_points / total_seconds:.0f} points/s", flush=True)
+    released = figures.pop("released")
     return {
-        "vl": level,
-        "vl_ready": level if released else 0.0,
-        "drift_mv": drift_mv(averages),
-        "residual_na": imbalance_na(averages, period, c_l),
-        "shunt_ua": float(np.mean(cycle_averages(t, rest[-1], period, start_time, MEASURE_CYCLES))) * 1e6,
+        "vl": figures["vl"],
+        "vl_ready": figures["vl"] if released else 0.0,
+        **{key: value for key, value in figures.items() if key != "vl"},
         "preset_v": vl,
         "model_start_v": start,
+        "chain_line_v": own_line[0],
+        "chain_line_kohm": own_line[1] / 1e3,
         "points": total_points,
         "points_per_s": total_points / total_seconds,
     }
 
 
-def main(deck_path, bench, overrides):
-    # RF_START_OFFSET moves the first preset for the recorded preset check; sign-off leaves it unset
+def main(bench):
+    # RF_START_OFFSET moves the first line for the recorded preset check; sign-off leaves it unset
     offset = float(os.environ.get("RF_START_OFFSET", "0"))
-    figures = solve(deck_path, bench, overrides, start_offset=offset)
+    figures = solve(bench, start_offset=offset)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":
     try:
-        main(sys.argv[1], sys.argv[2], dict(word.split("=", 1) for word in sys.argv[3:]))
-    except BenchError as error:
+        if len(sys.argv) != 2:
+            raise BenchError("usage: rf_run.py BENCH, with its conditions in benches/conditions.toml")
+        main(sys.argv[1])
+    except (BenchError, KeyError, ValueError) as error:
         print(f"rf_run: {error}", file=sys.stderr)
         sys.exit(1)

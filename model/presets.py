@@ -1,13 +1,17 @@
 """Preset starts for the RF benches"""
+import tomllib
+from pathlib import Path
+
 from . import design, match, rectifier
 
-# Bench conditions: available power (dBm) and load current (A)
-BENCHES = {
-    "rf_m15dbm": (-15.0, 2e-6),
-    "rf_m20dbm": (-20.0, 1e-6),
-    "rf_0dbm": (0.0, 0.0),
-    "rf_0dbm_powerup": (0.0, 0.0),
-}
+CONDITIONS = Path(__file__).resolve().parent.parent / "benches" / "conditions.toml"
+
+
+def bench_conditions(bench):
+    """Available power (dBm) and load current (A) of a bench, from the bench conditions."""
+    with open(CONDITIONS, "rb") as handle:
+        entry = tomllib.load(handle)[bench]
+    return float(entry["pin_dbm"]), float(entry["load_a"])
 
 
 def chain_conductance(v_rf, load, i_s, n_phi_t):
@@ -30,5 +34,5 @@ def unclamped(p_dbm, load, corner):
 def start(bench, corner, p_dbm=None, load=None):
     """The model's V_L for a bench, held between 0.3 V and the clamp."""
     if p_dbm is None:
-        p_dbm, load = BENCHES[bench]
+        p_dbm, load = bench_conditions(bench)
     return max(0.3, min(unclamped(p_dbm, load, corner), design.CLAMP_V))

@@ -63,19 +63,22 @@ def test_reservoir_read_from_netlist():
         rf_run.reservoir_farads("* empty", "")
 
 
-def test_shunt_is_widest_nmos_on_vl():
+def test_shunt_devices_are_every_wide_nmos_on_vl():
     netlist = "\n".join([
         ".subckt limiter VL VSS VREF IB HKOFF",
-        "XMA VL G VSS VSS sg13_lv_nmos w=3u l=0.5u ng=2 m=1",
-        "XMB VL G2 VSS VSS sg13_lv_nmos w=20u l=0.5u ng=2 m=1",
+        "XMA VL G VSS VSS sg13_lv_nmos w=1.5u l=0.5u ng=2 m=1",
+        "XMS VL G2 VSS VSS sg13_hv_nmos w=20u l=0.5u ng=2 m=1",
+        "XMSP VL G3 VSS VSS sg13_lv_nmos w=2e-6 l=0.5u ng=1 m=1",
         "XMC G G VSS VSS sg13_lv_nmos w=50u l=0.5u ng=2 m=1",
+        "XMP VL G VSS VL sg13_lv_pmos w=50u l=0.5u ng=2 m=1",
         ".ends",
     ])
-    assert rf_run.shunt_device(netlist) == "xmb"
-    swapped = netlist.replace("w=3u", "w=40u")
-    assert rf_run.shunt_device(swapped) == "xma"
+    assert rf_run.shunt_devices(netlist) == [("xms", "sg13_hv_nmos"), ("xmsp", "sg13_lv_nmos")]
+    assert rf_run.shunt_devices(netlist.replace("w=1.5u", "w=3u"))[0] == ("xma", "sg13_lv_nmos")
     with pytest.raises(rf_run.BenchError):
-        rf_run.shunt_device(".subckt limiter VL VSS VREF IB HKOFF\n.ends")
+        rf_run.shunt_devices(".subckt limiter VL VSS VREF IB HKOFF\nXMA VL G VSS VSS sg13_lv_nmos w=1u l=1u\n.ends")
+    with pytest.raises(rf_run.BenchError):
+        rf_run.shunt_devices("no subcircuit")
 
 
 def test_spice_numbers_and_garbage():
@@ -143,24 +146,83 @@ def test_run_must_start_at_its_preset():
             rf_run.check_start(np.array([start, 1.22]), 1.22, "run")
 
 
-def test_state_deck_ramps_vl_to_preset():
-    deck = rf_run.state_deck("title", "h.spice", "n.spice", ["xdut a b junrect"], 1.234, "s.raw")
-    assert "vstate_vl vl 0 pwl(0 0 2.000e-05 1.234000)" in deck
-    assert "write s.raw" in deck
+def test_state_deck_powers_up_along_the_line():
+    deck = rf_run.state_deck("title", "h.spice", "n.spice", ["xdut a b junrect"], (6.4, 1.14e6), 20e-9, "s.raw", "s.txt")
+    assert "vstate_vl vstate 0 pwl(0 0 1.000e-07 6.400000)" in deck
+    assert "rstate vstate vl 1.14e+06" in deck
+    assert "istate_extra 0 vl dc 2e-08" in deck
+    assert " uic" in deck and "write s.raw" in deck and "\nop\n" not in deck and ".ic" not in deck
 
 
-def test_line_deck_holds_the_line_and_hints():
-    deck = rf_run.line_deck("title", "h.spice", "n.spice", ["xdut a b junrect"], {"v(xdut.a)": 0.4}, (2.0, 1e4), "s.raw")
-    assert "vstate_vl vstate 0 dc 2.000000" in deck
-    assert "rstate vstate vl 10000" in deck
-    assert ".nodeset v(xdut.a)=0.4" in deck
-    assert "\nop\n" in deck
+def test_chain_line_deck_holds_v_l_and_presets_the_stages():
+    deck = rf_run.chain_line_deck("h.spice", "n.spice", -15, 915e6, (1.0, 1.4), "d.txt")
+    assert "vhold0 vl0 0 dc 1.000000" in deck and "vhold1 vl1 0 dc 1.400000" in deck
+    # stage k at k/8 of V_L
+    assert ".ic v(xmult1.n1)=0.175000" in deck and ".ic v(xmult0.n7)=0.875000" in deck
+    # -15 dBm into 50 ohm: 112.5 mV open-circuit peak
+    assert "sin(0 0.112468 9.15e+08)" in deck
+    assert "xmatch0 in0 rf0 0 lmatch" in deck and "set num_threads=1" in deck
+
+
+def test_line_through_two_points_in_both_orders():
+    # 4.73 uA at 1.0 V and 4.38 uA at 1.4 V: 1.1429 Mohm behind 6.4057 V
+    for points in ([(1.0, 4.73e-6), (1.4, 4.38e-6)], [(1.4, 4.38e-6), (1.0, 4.73e-6)]):
+        volts, ohms = rf_run.line_through(*points)
+        assert ohms == pytest.approx(0.4 / 0.35e-6, rel=1e-9)
+        assert volts == pytest.approx(1.0 + 4.73e-6 * 0.4 / 0.35e-6, rel=1e-9)
+    for points in ([(1.0, 4.0e-6), (1.4, 4.2e-6)], [(1.0, 4.0e-6), (1.0, 3.0e-6)]):
+        with pytest.raises(rf_run.BenchError):
+            rf_run.line_through(*points)
+
+
+def test_shifted_line_keeps_its_slope():
+    assert rf_run.shifted_line((6.4, 1e6), 1.1, 2e-6) == (pytest.approx(3.1), 1e6)
+
+
+def test_stall_needs_both_preset_and_imbalance_still():
+    assert not rf_run.stalled([(1.2, 10.0)])
+    assert rf_run.stalled([(1.2, 10.0), (1.20005, 10.5)])
+    assert not rf_run.stalled([(1.2, 10.0), (1.2002, 10.5)])
+    assert not rf_run.stalled([(1.2, 10.0), (1.20005, 12.0)])
+    assert not rf_run.stalled([(1.2, 12.0), (1.20005, 10.0)])
+
+
+PERIOD_STEP = 1 / 915e6
+
+
+def stepped(peak=0.1, rst_dip=None, cycles=800, step_at=500):
+    t = np.linspace(0, cycles * PERIOD_STEP, cycles * 40 + 1)
+    after = np.maximum(t - step_at * PERIOD_STEP, 0)
+    v_l = 1.2 + 0.01 * np.sin(2 * math.pi * t / PERIOD_STEP) + peak * np.exp(-after / (50 * PERIOD_STEP)) * (1 - np.exp(-after / (5 * PERIOD_STEP)))
+    rst_n = v_l.copy()
+    if rst_dip is not None:
+        rst_n[(t > (step_at + 10) * PERIOD_STEP) & (t < (step_at + 20) * PERIOD_STEP)] = rst_dip
+    return t, v_l, rst_n
+
+
+def test_step_figures_peak_and_reset():
+    t, v_l, rst_n = stepped()
+    figures = rf_run.step_figures(t, v_l, rst_n, PERIOD_STEP, 500 * PERIOD_STEP)
+    # 0.1 V times the peak of exp(-x/50)(1-exp(-x/5)), 0.7513 at x = 5 ln 11, plus ripple
+    assert figures["step_peak_v"] == pytest.approx(1.2 + 0.07513, abs=0.011)
+    assert figures["step_peak_at_us"] == pytest.approx(5 * math.log(11) * PERIOD_STEP * 1e6, abs=2 * PERIOD_STEP * 1e6)
+    assert figures["step_rst_high"] == 1 and figures["step_end_v"] == pytest.approx(1.2, abs=1e-3)
+    dipped = rf_run.step_figures(*stepped(rst_dip=0.3)[:3], PERIOD_STEP, 500 * PERIOD_STEP)
+    assert dipped["step_rst_high"] == 0 and dipped["step_rst_n_min_v"] == pytest.approx(0.3)
+    with pytest.raises(rf_run.BenchError):
+        rf_run.step_figures(t, v_l, rst_n, PERIOD_STEP, 700 * PERIOD_STEP)
+
+
+def test_window_figures_see_reset_in_the_window():
+    t, v_l, rst_n = stepped(peak=0.0, rst_dip=0.0, step_at=420)
+    shunt = np.full_like(t, 2e-6)
+    figures = rf_run.window_figures(t, v_l, rst_n, shunt, PERIOD_STEP, 400 * PERIOD_STEP, 20e-12)
+    assert not figures["released"] and figures["shunt_ua"] == pytest.approx(2.0)
+    assert rf_run.window_figures(t, v_l, v_l, shunt, PERIOD_STEP, 400 * PERIOD_STEP, 20e-12)["released"]
 
 
 def test_last_point_takes_currents_on_request():
     assert rf_run.last_point(RAW, "current") == {"i(vstate_vl)": -3e-6}
-
-
 
 
 def test_thevenin_line_known_answer_and_sign():
@@ -181,16 +243,6 @@ def test_thevenin_line_needs_a_falling_chain():
     assert rf_run.thevenin_line([(1.18, 78e-6), (1.20, 80e-6)]) is None
     with pytest.raises(rf_run.BenchError):
         rf_run.thevenin_line([])
-
-
-def test_diode_chain_line_known_answer():
-    # 8 diodes of 35 mV at 4.4 uA: 63.6 kohm
-    volts, ohms = rf_run.diode_chain_line((1.2, 4.4e-6))
-    assert ohms == pytest.approx(8 * 0.035 / 4.4e-6, rel=1e-9)
-    assert volts == pytest.approx(1.2 + 8 * 0.035, rel=1e-9)
-    for amps in (0.0, -1e-6):
-        with pytest.raises(rf_run.BenchError):
-            rf_run.diode_chain_line((1.2, amps))
 
 
 def test_chain_output_is_the_diode_on_vl():

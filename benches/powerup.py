@@ -1,0 +1,204 @@
+#!/usr/bin/env python3
+"""Housekeeping power-up along the chain's line"""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import conditions  # noqa: E402
+import rf_run  # noqa: E402
+from rf_run import BenchError  # noqa: E402
+
+FREQUENCY = 915e6
+
+# Power-up length and largest step, so at least 6,000 time points. With 0.1 us steps ngspice
+# stopped with "timestep too small" where the clamp trips near 10 us.
+STOP_S = 300e-6
+STEP_S = 50e-9
+LINE_EDGE_S = 100e-9
+DRIFT_SHARE = 0.1
+
+# Brown-out: the -15 dBm power-up, the carrier off for at most FALL_S, and the re-entering line
+# once V_L is REENTRY_BELOW_V under the fall of reset
+FALL_S = 15e-6
+REENTRY_BELOW_V = 0.1
+AFTER_REENTRY_S = 200e-6
+
+# Reservoir of the kit's MIM capacitor, four plates as in the multiplier, 20 pF
+RESERVOIR = ["xcl{0} vl 0 cap_cmim w=57.7e-6 l=57.7e-6 m=1".format(index) for index in range(1, 5)]
+HOUSEKEEPING = [
+    "xhk vl 0 rst_n vddt sclk sdata sload srstn iref atest code0 code1 code2 code3 code4 mux_sel mux_en hk_bit junrect_housekeeping",
+    "crst rst_n 0 10f",
+    "catest atest 0 2p",
+]
+
+
+def crossings(t, v_l, rst_n):
+    """(time, 'rise' or 'fall', V_L) at every change of RST_N between low and high, interpolated
+    on RST_N - V_L / 2."""
+    t, v_l, rst_n = (np.asarray(array, float) for array in (t, v_l, rst_n))
+    if t.size < 2 or t.size != v_l.size or t.size != rst_n.size or not np.all(np.isfinite(v_l)) or not np.all(np.isfinite(rst_n)):
+        raise BenchError("the waveform is too short, uneven or not finite")
+    margin = rst_n - 0.5 * v_l - rf_run.HIGH_ABOVE_HALF_V
+    found = []
+    for index in np.nonzero((margin[:-1] > 0) != (margin[1:] > 0))[0]:
+        share = margin[index] / (margin[index] - margin[index + 1])
+        when = t[index] + share * (t[index + 1] - t[index])
+        found.append((float(when), "rise" if margin[index + 1] > 0 else "fall", float(np.interp(when, t, v_l))))
+    return found
+
+
+def release(t, v_l, rst_n, after=0.0):
+    """(released, V_L at release, time of release): RST_N rose after the given time and did not
+    fall again to the end of the run."""
+    edges = [edge for edge in crossings(t, v_l, rst_n) if edge[0] >= after]
+    rises = [edge for edge in edges if edge[1] == "rise"]
+    if not rises:
+        return False, None, None
+    first = rises[0]
+    fell = any(edge[1] == "fall" and edge[0] > first[0] for edge in edges)
+    return not fell, first[2], first[0]
+
+
+def first_fall(t, v_l, rst_n, after=0.0):
+    """(time, V_L) where RST_N first falls after the given time, or None."""
+    for when, kind, volts in crossings(t, v_l, rst_n):
+        if kind == "fall" and when >= after:
+            return when, volts
+    return None
+
+
+def drift_mv(t, v_l, share=DRIFT_SHARE):
+    """V_L at the end less V_L where the last share of the run begins, in mV."""
+    t, v_l = np.asarray(t, float), np.asarray(v_l, float)
+    if t.size < 2 or not 0 < share < 1:
+        raise BenchError("no run to take a drift from")
+    start = t[-1] - share * (t[-1] - t[0])
+    return float((v_l[-1] - np.interp(start, t, v_l)) * 1e3)
+
+
+def peak_in_tail(values, share=0.05):
+    """The highest value lies in the last share of the series, so the series may still rise."""
+    values = np.asarray(values, float)
+    if values.size < 2 or not np.all(np.isfinite(values)):
+        raise BenchError("no series to find a peak in")
+    return bool(np.argmax(values) >= (1 - share) * values.size)
+
+
+def powerup_deck(header, netlist, line, load, data_file, stop=STOP_S):
+    volts, ohms = line
+    body = [
+        "housekeeping power-up along the chain's line",
+        f".include {header}", f".include {netlist}", f".include {ROOT / 'spice' / 'junrect.spice'}",
+        f"vline line 0 pwl(0 0 {LINE_EDGE_S:.3e} {volts:.6f})",
+        f"rline line vl {ohms:.6g}",
+        *RESERVOIR,
+        f"iload vl 0 dc {load:.6g}",
+        *HOUSEKEEPING,
+    ]
+    return "\n".join([*body, *control(stop, data_file), ".end", ""])
+
+
+def brownout_deck(header, netlist, first, second, load, off_at, back_at, data_file, stop):
+    """The carrier's envelope scales each line's current, because a resistor would drain V_L once
+    its source falls, where the chain's diodes block."""
+    edge = f"{LINE_EDGE_S:.3e}"
+    on = f"min(1, max(0, time/{edge})) - min(1, max(0, (time-{off_at:.6e})/{edge}))"
+    back = f"min(1, max(0, (time-{back_at:.6e})/{edge}))"
+    body = [
+        "housekeeping brown-out along the chain's lines",
+        f".include {header}", f".include {netlist}", f".include {ROOT / 'spice' / 'junrect.spice'}",
+        f"bfirst 0 vl i={{({on})*({first[0]:.6f}-v(vl))/{first[1]:.6g}}}",
+        f"bsecond 0 vl i={{({back})*({second[0]:.6f}-v(vl))/{second[1]:.6g}}}",
+        *RESERVOIR,
+        f"iload vl 0 dc {load:.6g}",
+        *HOUSEKEEPING,
+    ]
+    return "\n".join([*body, *control(stop, data_file), ".end", ""])
+
+
+def control(stop, data_file):
+    return [".options method=gear reltol=1e-4", ".control", "set num_threads=1", "set filetype=ascii", "save v(vl) v(rst_n)",
+            f"tran {STEP_S:.3e} {stop:.6e} 0 {STEP_S:.3e} uic", f"wrdata {data_file} v(vl) v(rst_n)", ".endc"]
+
+
+def simulate(deck, folder, name):
+    points, seconds = rf_run.run_ngspice(deck, folder, name, strict=False)
+    t, (v_l, rst_n) = rf_run.read_data(folder / f"{name}.txt", 2)
+    print(f"powerup: {name} ran {t[-1] * 1e6:.0f} us in {points} points, {seconds:.1f} s", flush=True)
+    return t, v_l, rst_n
+
+
+def powerup(case, header, netlist, folder):
+    line = rf_run.chain_line(header, netlist, case["pin_dbm"], FREQUENCY, folder, "line")[1]
+    t, v_l, rst_n = simulate(powerup_deck(header, netlist, line, case["load_a"], folder / "powerup.txt"), folder, "powerup")
+    released, release_v, when = release(t, v_l, rst_n)
+    figures = {"released": int(released)}
+    if release_v is None:
+        print("powerup: reset never released", flush=True)
+    else:
+        print(f"powerup: reset {'released' if released else 'rose, then fell again'} at {when * 1e6:.2f} us", flush=True)
+        figures["release_v"] = release_v
+    figures |= {"vl_peak": float(np.max(v_l)), "vl_end": float(v_l[-1]), "drift_mv": drift_mv(t, v_l),
+                "line_v": line[0], "line_kohm": line[1] / 1e3}
+    return figures
+
+
+def brownout(case, header, netlist, folder):
+    first = rf_run.chain_line(header, netlist, case["pin_dbm"], FREQUENCY, folder, "line")[1]
+    second = rf_run.chain_line(header, netlist, case["reentry_dbm"], FREQUENCY, folder, "line_reentry")[1]
+    load = case["load_a"]
+
+    # Power up, then the carrier off until V_L has fallen past reset
+    stop = STOP_S + FALL_S
+    t, v_l, rst_n = simulate(brownout_deck(header, netlist, first, second, load, STOP_S, 1.0, folder / "fall.txt", stop), folder, "fall")
+    before = t <= STOP_S
+    released, _, _ = release(t[before], v_l[before], rst_n[before])
+    figures = {"released_before": int(released), "vl_before": float(np.interp(STOP_S, t, v_l))}
+    fall = first_fall(t, v_l, rst_n, STOP_S)
+    if not released or fall is None:
+        print(f"powerup: {'reset never released before the carrier went off' if not released else 'reset did not fall'}; "
+              f"V_L reached {np.min(v_l[~before]):.3f} V", flush=True)
+        return figures | {"fall_v": 0.0, "released_after": 0}
+    figures["fall_v"] = fall[1]
+    target = fall[1] - REENTRY_BELOW_V
+    below = np.nonzero((t > fall[0]) & (v_l <= target))[0]
+    if below.size == 0:
+        raise BenchError(f"V_L did not fall to {target:.3f} V within {FALL_S * 1e6:.0f} us of the carrier going off")
+    back_at = float(t[below[0]])
+    print(f"powerup: reset fell at {fall[1]:.3f} V, {(fall[0] - STOP_S) * 1e6:.2f} us after the carrier went off; "
+          f"the {case['reentry_dbm']:g} dBm line returns at {target:.3f} V", flush=True)
+
+    # Again, with the re-entering line
+    stop = back_at + AFTER_REENTRY_S
+    t, v_l, rst_n = simulate(brownout_deck(header, netlist, first, second, load, STOP_S, back_at, folder / "reentry.txt", stop), folder, "reentry")
+    after = t >= back_at
+    again, release_v, _ = release(t, v_l, rst_n, back_at)
+    figures |= {"reentry_peak_v": float(np.max(v_l[after])), "released_after": int(again), "vl_end": float(v_l[-1]),
+                "drift_mv": drift_mv(t[after], v_l[after])}
+    if release_v is not None:
+        figures["release_after_v"] = release_v
+    return figures
+
+
+def main(bench):
+    case = conditions.of(bench)
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    print(f"powerup: {bench} at {os.environ.get('SIGNOFF_CORNER', 'tt')}, {case['pin_dbm']:g} dBm, {case['load_a'] * 1e6:g} uA", flush=True)
+    figures = brownout(case, header, netlist, folder) if "reentry_dbm" in case else powerup(case, header, netlist, folder)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        if len(sys.argv) != 2:
+            raise BenchError("usage: powerup.py BENCH, with its conditions in benches/conditions.toml")
+        main(sys.argv[1])
+    except (BenchError, KeyError, ValueError) as error:
+        print(f"powerup: {error}", file=sys.stderr)
+        sys.exit(1)

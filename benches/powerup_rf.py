@@ -1,0 +1,89 @@
+#!/usr/bin/env python3
+"""Whole-circuit power-up under RF"""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import conditions  # noqa: E402
+import powerup  # noqa: E402
+import rf_run  # noqa: E402
+from rf_run import BenchError  # noqa: E402
+
+# Length by count: 80 us at 20 points a cycle is about 1.5 million time points. This recorded run
+# is the one RF run allowed past 300,000 points, because reset releases tens of microseconds in.
+POINTS_PER_CYCLE = 20
+CYCLES = 73_200
+MAX_POINTS = 2_000_000
+EDGE_CYCLES = 20
+TAIL_SHARE = 0.05
+DRIFT_CYCLES = 100
+
+
+def deck(title, header, netlist, body, period, data_file):
+    step = period / POINTS_PER_CYCLE
+    stop = CYCLES * period + step
+    control = [".control", "set num_threads=1", "set filetype=ascii", "save v(vl) v(rst_n)",
+               f"tran {step:.4e} {stop:.6e} 0 {step:.4e} uic", f"wrdata {data_file} v(vl) v(rst_n)", ".endc"]
+    return "\n".join([title, f".include {header}", f".include {netlist}", *body, *control, ".end", ""])
+
+
+def figures(t, v_l, rst_n, period):
+    """Figures of a power-up from the cycle means of V_L: peak, where it lies, release and end."""
+    cycles = int((t[-1] - t[0]) / period * (1 + 1e-9))
+    if cycles < 2 * DRIFT_CYCLES:
+        raise BenchError(f"the run holds only {cycles} cycles")
+    means = rf_run.cycle_averages(t, v_l, period, t[0], cycles)
+    peak = int(np.argmax(means))
+    released, release_v, when = powerup.release(t, v_l, rst_n)
+    result = {
+        "vl_peak": float(means[peak]),
+        "peak_at_us": (peak + 0.5) * period * 1e6,
+        "peak_in_tail": int(powerup.peak_in_tail(means, TAIL_SHARE)),
+        "released": int(released),
+        "vl_end": float(np.mean(means[-DRIFT_CYCLES:])),
+        "drift_mv": rf_run.drift_mv(means[-DRIFT_CYCLES:]),
+        "cycles": cycles,
+    }
+    if release_v is not None:
+        result |= {"release_v": release_v, "release_at_us": when * 1e6}
+    return result
+
+
+def main(bench):
+    case = conditions.of(bench)
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    period = 1 / 915e6
+    # The carrier's envelope rises from nothing to the case's power over EDGE_CYCLES from t = 0
+    overrides = {"pin_dbm": "-300", "tag_load": f"{case['load_a']:g}", "step_dbm": f"{case['pin_dbm']:g}",
+                 "step_at": "0", "step_edge": f"{EDGE_CYCLES * period:.6e}"}
+    title, body, params = rf_run.parse_deck(ROOT / case["deck"], overrides)
+    if abs(1 / rf_run.spice_number(params["fc"]) - period) > 1e-15:
+        raise BenchError(f"the deck's carrier is {params['fc']}, not 915 MHz")
+    print(f"powerup_rf: {bench} at {corner}, {case['pin_dbm']:g} dBm, {case['load_a'] * 1e6:g} uA, "
+          f"{CYCLES} cycles at {POINTS_PER_CYCLE} points", flush=True)
+    rf_run.MAX_POINTS = MAX_POINTS
+    data = folder / "powerup_rf.txt"
+    count, seconds = rf_run.run_ngspice(deck(title, header, netlist, body, period, data), folder, "powerup_rf", strict=False)
+    t, (v_l, rst_n) = rf_run.read_data(data, 2)
+    print(f"powerup_rf: {count} time points in {seconds:.0f} s", flush=True)
+    result = figures(t, v_l, rst_n, period)
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    if result["peak_in_tail"]:
+        raise BenchError(f"V_L peaks in the last {TAIL_SHARE:.0%} of the run, so it may still be rising")
+
+
+if __name__ == "__main__":
+    try:
+        if len(sys.argv) != 2:
+            raise BenchError("usage: powerup_rf.py BENCH, with its conditions in benches/conditions.toml")
+        main(sys.argv[1])
+    except (BenchError, KeyError, ValueError) as error:
+        print(f"powerup_rf: {error}", file=sys.stderr)
+        sys.exit(1)

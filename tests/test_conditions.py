@@ -1,0 +1,29 @@
+"""Bench conditions"""
+import pytest
+
+import conditions
+from conftest import ROOT
+from model import presets
+
+CASES = ROOT / "tests" / "cases"
+
+
+def test_each_bench_reads_its_own_entry():
+    assert conditions.of("strong", CASES / "conditions.toml") == {"pin_dbm": 0, "load_a": 0}
+    weak = conditions.of("weak", CASES / "conditions.toml")
+    assert (weak["pin_dbm"], weak["load_a"], weak["step_dbm"]) == (-20, 1e-6, 0)
+
+
+def test_missing_or_garbled_entries_fail():
+    with pytest.raises(ValueError):
+        conditions.of("broken", CASES / "conditions_broken.toml")
+    with pytest.raises(ValueError):
+        conditions.of("rf_m15dbm", CASES / "conditions_missing.toml")
+    with pytest.raises(KeyError):
+        conditions.of("rf_m30dbm")
+
+
+def test_the_project_table_holds_the_benches():
+    assert conditions.of("rf_m15dbm")["load_a"] == pytest.approx(2e-6)
+    assert conditions.of("brownout")["reentry_dbm"] == 0
+    assert presets.bench_conditions("rf_m20dbm") == (-20.0, 1e-6)

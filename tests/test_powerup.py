@@ -1,0 +1,135 @@
+"""Power-up measurements"""
+import numpy as np
+import pytest
+
+import powerup
+import powerup_rf
+import rf_run
+from conftest import ROOT
+
+CASES = ROOT / "tests" / "cases"
+
+
+def waveform(rises=(), falls=(), level=1.2, stop=100e-6, points=2001):
+    """V_L at a flat level after a 10 us ramp; RST_N follows V_L while high."""
+    t = np.linspace(0, stop, points)
+    v_l = np.minimum(level, t / 10e-6 * level)
+    high = np.zeros_like(t, dtype=bool)
+    for when in sorted([(when, True) for when in rises] + [(when, False) for when in falls]):
+        high[t >= when[0]] = when[1]
+    return t, v_l, np.where(high, v_l, 0.0)
+
+
+def test_release_from_a_recorded_case():
+    t, (v_l, rst_n) = rf_run.read_data(CASES / "powerup_release.txt", 2)
+    released, volts, when = powerup.release(t, v_l, rst_n)
+    assert released
+    assert volts == pytest.approx(1.2, abs=1e-3)
+    assert when == pytest.approx(40e-6, abs=0.15e-6)
+
+
+def test_release_voltage_on_the_ramp():
+    # 5 us into a 10 us ramp to 1.2 V: 0.6 V
+    released, volts, when = powerup.release(*waveform(rises=[5e-6]))
+    assert released and volts == pytest.approx(0.6, abs=0.02) and when == pytest.approx(5e-6, abs=0.1e-6)
+
+
+def test_release_that_falls_again_is_no_release():
+    released, volts, _ = powerup.release(*waveform(rises=[20e-6], falls=[60e-6]))
+    assert not released and volts == pytest.approx(1.2, abs=1e-3)
+    # a second rise after the fall still counts as no clean release
+    released, _, _ = powerup.release(*waveform(rises=[20e-6, 80e-6], falls=[60e-6]))
+    assert not released
+
+
+def test_no_rise_is_no_release():
+    assert powerup.release(*waveform()) == (False, None, None)
+
+
+def test_release_after_a_given_time():
+    t, v_l, rst_n = waveform(rises=[20e-6, 80e-6], falls=[60e-6])
+    released, volts, when = powerup.release(t, v_l, rst_n, after=70e-6)
+    assert released and when == pytest.approx(80e-6, abs=0.1e-6)
+
+
+def test_fall_voltage_on_a_falling_rail():
+    t = np.linspace(0, 20e-6, 2001)
+    v_l = np.clip(1.2 - 0.1e6 * np.maximum(t - 5e-6, 0), 0, None)
+    # reset falls where V_L passes 0.7 V, 10 us after the fall begins at 5 us
+    rst_n = np.where(v_l > 0.7, v_l, 0.0)
+    when, volts = powerup.first_fall(t, v_l, rst_n)
+    assert volts == pytest.approx(0.7, abs=0.01)
+    assert when == pytest.approx(10e-6, abs=0.1e-6)
+    assert powerup.first_fall(t, v_l, rst_n, after=15e-6) is None
+
+
+def test_rst_n_must_clear_half_of_v_l():
+    # RST_N at 0.65 of V_L is 0.1 V above half at 1.0 V, and short of it at 0.5 V
+    t = np.linspace(0, 1, 3)
+    assert powerup.crossings(t, [1.0, 1.0, 1.0], [0.0, 0.61, 0.61])[0][1] == "rise"
+    assert powerup.crossings(t, [0.5, 0.5, 0.5], [0.0, 0.32, 0.32]) == []
+
+
+def test_drift_takes_the_last_tenth_with_its_sign():
+    t = np.linspace(0, 100e-6, 1001)
+    rising = 1.2 + 0.01 * t / 100e-6
+    assert powerup.drift_mv(t, rising) == pytest.approx(1.0, rel=1e-6)
+    assert powerup.drift_mv(t, rising[::-1]) == pytest.approx(-1.0, rel=1e-6)
+    assert powerup.drift_mv(t, 1.2 + 0.02 * t / 100e-6) == pytest.approx(2.0, rel=1e-6)
+
+
+def test_peak_in_the_last_five_percent():
+    rising = np.linspace(0, 1, 100)
+    assert powerup.peak_in_tail(rising)
+    assert not powerup.peak_in_tail(rising[::-1])
+    overshoot = np.concatenate([np.linspace(0, 1.3, 50), np.full(50, 1.2)])
+    assert not powerup.peak_in_tail(overshoot)
+    # the peak at index 95 of 100 lies in the last 5%, at 94 it does not
+    for index, expected in ((95, True), (94, False)):
+        series = np.zeros(100)
+        series[index] = 1
+        assert powerup.peak_in_tail(series) is expected
+
+
+def test_garbled_or_short_waveforms_fail():
+    with pytest.raises(rf_run.BenchError):
+        rf_run.read_data(CASES / "powerup_garbled.txt", 2)
+    with pytest.raises(rf_run.BenchError):
+        rf_run.read_data(CASES / "missing.txt", 2)
+    with pytest.raises(rf_run.BenchError):
+        powerup.crossings([0.0], [1.0], [1.0])
+    with pytest.raises(rf_run.BenchError):
+        powerup.crossings([0.0, 1.0], [1.0, float("nan")], [0.0, 1.0])
+    with pytest.raises(rf_run.BenchError):
+        powerup.peak_in_tail([1.0])
+
+
+def test_powerup_deck_feeds_the_line_through_its_resistor(tmp_path):
+    deck = powerup.powerup_deck("h.spice", "n.spice", (6.4, 1.14e6), 2e-6, tmp_path / "d.txt")
+    assert "vline line 0 pwl(0 0 1.000e-07 6.400000)" in deck
+    assert "rline line vl 1.14e+06" in deck
+    assert "iload vl 0 dc 2e-06" in deck
+    assert deck.count("cap_cmim w=57.7e-6 l=57.7e-6") == 4
+    assert "junrect_housekeeping" in deck and " uic" in deck and "set num_threads=1" in deck
+
+
+def test_brownout_deck_switches_the_lines_by_their_envelopes(tmp_path):
+    deck = powerup.brownout_deck("h.spice", "n.spice", (6.4, 1.14e6), (33.0, 7e5), 2e-6, 300e-6, 305e-6, tmp_path / "d.txt", 500e-6)
+    assert "(time-3.000000e-04)" in deck and "(time-3.050000e-04)" in deck
+    assert "(6.400000-v(vl))/1.14e+06" in deck and "(33.000000-v(vl))/700000" in deck
+
+
+def test_rf_powerup_figures_find_the_peak_and_release():
+    period = 1 / 915e6
+    cycles = 400
+    t = np.linspace(0, cycles * period, cycles * 20 + 1)
+    v_l = 1.2 * (1 - np.exp(-t / (40 * period))) + 0.2 * np.exp(-((t - 100 * period) / (20 * period)) ** 2)
+    rst_n = np.where(t > 150 * period, v_l, 0.0)
+    result = powerup_rf.figures(t, v_l, rst_n, period)
+    assert result["peak_at_us"] == pytest.approx(100.5 * period * 1e6, abs=3 * period * 1e6)
+    assert result["peak_in_tail"] == 0 and result["released"] == 1
+    assert result["release_at_us"] == pytest.approx(150 * period * 1e6, abs=period * 1e6)
+    still = powerup_rf.figures(t, 1.2 * t / t[-1], rst_n, period)
+    assert still["peak_in_tail"] == 1 and still["vl_peak"] == pytest.approx(1.2 * (cycles - 0.5) / cycles, rel=1e-3)
+    with pytest.raises(rf_run.BenchError):
+        powerup_rf.figures(t[:2001], v_l[:2001], rst_n[:2001], period)
