@@ -20,12 +20,13 @@ def waveform(rises=(), falls=(), level=1.2, stop=100e-6, points=2001):
     return t, v_l, np.where(high, v_l, 0.0)
 
 
-def test_release_from_a_recorded_case():
+def test_release_from_a_written_case():
     t, (v_l, rst_n) = rf_run.read_data(CASES / "powerup_release.txt", 2)
     released, volts, when = powerup.release(t, v_l, rst_n)
+    # RST_N - V_L/2 - 0.1 V goes from -0.7 V at 39 us to +0.5 V at 41 us
     assert released
-    assert volts == pytest.approx(1.2, abs=1e-3)
-    assert when == pytest.approx(40e-6, abs=0.15e-6)
+    assert volts == pytest.approx(1.2, abs=1e-9)
+    assert when == pytest.approx(39e-6 + 2e-6 * 0.7 / 1.2, abs=1e-12)
 
 
 def test_release_voltage_on_the_ramp():
