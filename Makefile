@@ -75,13 +75,16 @@ sizing: venv
 	@mkdir -p $(RECORDS)
 	$(PYTHON) model/sizing.py | tee $(RECORDS)/sizing.txt
 
-# rf_m15dbm from presets 100 mV above and below the model's, at tt
+# rf_m15dbm at tt with its first line moved to meet the load 100 mV above and below the model's
+# preset, side by side
 preset-check: netlists
 	@mkdir -p $(RECORDS)
 	@for offset in 0.1 -0.1; do \
-	  echo "== start offset $$offset V"; \
-	  RF_START_OFFSET=$$offset signoff sim -j 1 $(CONFIG) rf_m15dbm --corner tt | grep "^rf_m15dbm tt"; \
-	done | tee $(RECORDS)/preset_check.txt
+	  RF_START_OFFSET=$$offset signoff sim -j 1 --out build/signoff/offset$$offset $(CONFIG) rf_m15dbm --corner tt \
+	    >build/offset$$offset.log 2>&1 & \
+	done; wait; \
+	for offset in 0.1 -0.1; do echo "== start offset $$offset V"; grep "^rf_m15dbm tt\|first line moved\|^rf_run: step" \
+	  build/offset$$offset.log build/signoff/offset$$offset/spec/rf_m15dbm/tt/command.log; done | tee $(RECORDS)/preset_check.txt
 
 # rf_m15dbm at tt with 20 and with 40 points a cycle, side by side
 points-per-cycle: netlists

@@ -2,7 +2,8 @@ junrect from RF in field mode
 .include $ROOT/spice/junrect.spice
 .include $ROOT/spice/lmatch.spice
 
-* Available power and carrier
+* Available power and carrier; the bench scripts set pin_dbm and tag_load from
+* benches/conditions.toml
 .param pin_dbm=-15
 .param fc=915meg
 .param vsrc={2*sqrt(2*50*1e-3*10**(pin_dbm/10))}

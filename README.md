@@ -90,12 +90,50 @@ code run below bounds a code), four codes at most.
 
 ## How the RF benches run
 
-Each RF bench is a plain deck run by `benches/rf_run.py`. A state run first ramps V_L to the
-model's preset with the carrier off, and its last point sets every housekeeping node. Each RF
-run then measures C_L dV_L/dt and the chain's own current at its mean V_L. From the second run
-on, the chain is replaced in the state run by its line through the last two such points, so that
-the limiter settles at its own V_L and shunt current, and the RF run starts there. The solver
-stops within 5 nA; the last run settles 400 cycles and measures 100.
+Each RF bench is a plain deck run by `benches/rf_run.py BENCH`, which reads the bench's deck,
+available power and load from `benches/conditions.toml`. The power-up benches, the efficiency
+bench and the model's presets read the same table, so a condition is changed there alone.
+
+The bench first takes the chain's own line at its corner. The multiplier behind the match and the
+50 ohm source is run with V_L held at 1.0 and 1.4 V, its stage nodes preset at k/8 of V_L, for
+400 cycles at 20 points a cycle. The mean output current over the last 100 cycles at each value
+gives a line (volts behind ohms). A state run then powers the whole circuit up from every node at
+0 V along that line with the carrier off, so that RST_N and every latch come from the circuit's
+own start-up. Its last point starts the RF run, which settles 400 cycles and measures C_L dV_L/dt
+and the chain's current over the next 100. From the second run on, the line through the last two
+such points drives the next state run. The solver stops within 5 nA, or when a step moves neither
+the preset nor the imbalance, and the run nearest balance gives the figures. vl_ready is V_L only
+where reset was released in the state run and stays released over the measured cycles.
+
+rf_m15dbm then repeats the run nearest balance and switches the carrier to 0 dBm over 20 cycles
+at its end, for 4,000 cycles more (step_peak_v, step_rst_n_min_v, step_rst_high). The -15 dBm
+figures are taken from the same 100 cycles before the step.
+
+## Power-up benches
+
+`benches/powerup.py BENCH` takes the chain's line at the bench's power as above and powers
+`junrect_housekeeping` up from every node at 0 V through that line, with 20 pF of cap_cmim on VL,
+the bench's load, and VDDT and the scan pins open on their pull-downs. The run is 300 us long at
+steps of at most 50 ns. RST_N counts as high while it is more than 0.1 V above V_L/2.
+
+| Bench | Line | Load | Figures |
+|---|---|---|---|
+| powerup_m15dbm | -15 dBm | 2 uA | released, release_v, vl_end, drift_mv (last 10 % of the run) |
+| powerup_0dbm | 0 dBm | none | vl_peak, released, drift_mv |
+| powerup_m20dbm | -20 dBm | 1 uA | released (stretch) |
+| brownout | -15 dBm, then 0 dBm | 2 uA | fall_v, reentry_peak_v, released_after |
+
+released is 1 where RST_N rose and did not fall again before the end. The brownout bench powers up
+along the -15 dBm line for 300 us, then turns the carrier off, so V_L falls under the load. A first
+run finds V_L where RST_N falls, and a second run brings the 0 dBm line back where V_L is 0.1 V
+below that. Both lines are current sources set by the carrier's envelope times (volts - V_L)/ohms,
+because a resistor would drain V_L once its source falls, where the chain's diodes block.
+
+`make powerup-rf` runs the whole circuit from 0 V under the 915 MHz source at -15 dBm with 2 uA at
+tt, ss_cold and ff_hot side by side (bench powerup_rf, which no row asks for). Each run is
+73,200 cycles at 20 points a cycle, about 1.5 million time points, so it is kept out of the
+sign-off. It fails where the highest cycle mean of V_L lies in the last 5 % of the run, and its
+output is recorded in `doc/records/powerup_rf.txt`.
 
 ## Using the project
 
@@ -122,7 +160,9 @@ Run the tests (Python tests, then `signoff run` on every configuration in `signo
 | `make sim-BENCH` | one bench at tt |
 | `make test` | Python tests and the whole sign-off |
 | `make model-params` | DTMOS diode fit at each corner into `model/dtmos_params.json` |
-| `make preset-check` | rf_m15dbm from presets 100 mV above and below the model's, recorded in `doc/records/` |
+| `make preset-check` | rf_m15dbm from a first line moved to meet the load 100 mV above and below the model's preset, recorded in `doc/records/` |
+| `make points-per-cycle` | rf_m15dbm at tt with 20 and 40 points a cycle, compared in `doc/records/points_per_cycle.txt` |
+| `make powerup-rf` | whole circuit from 0 V at -15 dBm at three corners, recorded in `doc/records/powerup_rf.txt` |
 
 ## Layout of the repository
 
