@@ -27,6 +27,10 @@ FALL_S = 15e-6
 REENTRY_BELOW_V = 0.1
 AFTER_REENTRY_S = 200e-6
 
+# The tag's load fades out below LOAD_KNEE_V, as its logic draws nothing without a supply; a
+# constant current would pull V_L below ground before the line is up and after it goes
+LOAD_KNEE_V = 0.1
+
 # Reservoir of the kit's MIM capacitor, four plates as in the multiplier, 20 pF
 RESERVOIR = ["xcl{0} vl 0 cap_cmim w=57.7e-6 l=57.7e-6 m=1".format(index) for index in range(1, 5)]
 HOUSEKEEPING = [
@@ -96,10 +100,14 @@ def powerup_deck(header, netlist, line, load, data_file, stop=STOP_S):
         f"vline line 0 pwl(0 0 {LINE_EDGE_S:.3e} {volts:.6f})",
         f"rline line vl {ohms:.6g}",
         *RESERVOIR,
-        f"iload vl 0 dc {load:.6g}",
+        load_line(load),
         *HOUSEKEEPING,
     ]
     return "\n".join([*body, *control(stop, data_file), ".end", ""])
+
+
+def load_line(load):
+    return f"bload vl 0 i={{{load:.6g}*max(0, min(1, v(vl)/{LOAD_KNEE_V:g}))}}"
 
 
 def brownout_deck(header, netlist, first, second, load, off_at, back_at, data_file, stop):
@@ -114,7 +122,7 @@ def brownout_deck(header, netlist, first, second, load, off_at, back_at, data_fi
         f"bfirst 0 vl i={{({on})*({first[0]:.6f}-v(vl))/{first[1]:.6g}}}",
         f"bsecond 0 vl i={{({back})*({second[0]:.6f}-v(vl))/{second[1]:.6g}}}",
         *RESERVOIR,
-        f"iload vl 0 dc {load:.6g}",
+        load_line(load),
         *HOUSEKEEPING,
     ]
     return "\n".join([*body, *control(stop, data_file), ".end", ""])

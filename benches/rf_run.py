@@ -379,6 +379,13 @@ def next_extra(trials):
     return max(-MAX_EXTRA_A, min(MAX_EXTRA_A, guess))
 
 
+def nearest_balance(runs):
+    """The run whose imbalance, its first entry, is smallest in magnitude; the first of equals."""
+    if not runs:
+        raise BenchError("no run to choose from")
+    return min(runs, key=lambda run: abs(run[0]))
+
+
 def stalled(history):
     """The last step moved neither the preset nor the imbalance; history holds (preset, imbalance
     in nA) of each run."""
@@ -506,7 +513,7 @@ def solve(bench, overrides=None, tag="", start_offset=0.0, start_v=None):
         history.append((vl, current))
 
         # Start the next run from the stage ratios of the run nearest balance
-        ratios = min(runs, key=lambda run: run[0])[3]
+        ratios = nearest_balance(runs)[3]
         if abs(current) <= TOLERANCE_NA:
             break
         if stalled(history):
@@ -521,7 +528,7 @@ def solve(bench, overrides=None, tag="", start_offset=0.0, start_v=None):
         print(f"rf_run: chain's line {line[0]:.4f} V behind {line[1]:.4g} ohm", flush=True)
     else:
         print(f"rf_run: no preset within {TOLERANCE_NA} nA after {MAX_STEPS} steps", flush=True)
-    _, vl, state, ratios, figures = min(runs, key=lambda run: run[0])
+    _, vl, state, ratios, figures = nearest_balance(runs)
 
     # Carrier step: the run nearest balance again, then the step carrier from its last cycle on
     if "step_dbm" in case:

@@ -109,7 +109,7 @@ def test_powerup_deck_feeds_the_line_through_its_resistor(tmp_path):
     deck = powerup.powerup_deck("h.spice", "n.spice", (6.4, 1.14e6), 2e-6, tmp_path / "d.txt")
     assert "vline line 0 pwl(0 0 1.000e-07 6.400000)" in deck
     assert "rline line vl 1.14e+06" in deck
-    assert "iload vl 0 dc 2e-06" in deck
+    assert "bload vl 0 i={2e-06*max(0, min(1, v(vl)/0.1))}" in deck
     assert deck.count("cap_cmim w=57.7e-6 l=57.7e-6") == 4
     assert "junrect_housekeeping" in deck and " uic" in deck and "set num_threads=1" in deck
 

@@ -179,6 +179,15 @@ def test_shifted_line_keeps_its_slope():
     assert rf_run.shifted_line((6.4, 1e6), 1.1, 2e-6) == (pytest.approx(3.1), 1e6)
 
 
+def test_nearest_balance_in_both_orders():
+    low, high = (-3.0, 1.20, "a"), (7.0, 1.25, "b")
+    assert rf_run.nearest_balance([low, high]) is low
+    assert rf_run.nearest_balance([high, low]) is low
+    assert rf_run.nearest_balance([(-9.0, 1.1), (8.0, 1.2)])[1] == 1.2
+    with pytest.raises(rf_run.BenchError):
+        rf_run.nearest_balance([])
+
+
 def test_stall_needs_both_preset_and_imbalance_still():
     assert not rf_run.stalled([(1.2, 10.0)])
     assert rf_run.stalled([(1.2, 10.0), (1.20005, 10.5)])
