@@ -14,10 +14,11 @@ from rf_run import BenchError  # noqa: E402
 
 FREQUENCY = 915e6
 
-# Power-up length and largest step, so at least 6,000 time points. With 0.1 us steps ngspice
-# stopped with "timestep too small" where the clamp trips near 10 us.
+# Power-up length and largest steps, so at least 6,000 time points. Where ngspice stops with
+# "timestep too small", as it did where the limiter's clamp trips near 10 us, the run is repeated
+# with the next smaller step.
 STOP_S = 300e-6
-STEP_S = 50e-9
+STEPS_S = (50e-9, 20e-9)
 LINE_EDGE_S = 100e-9
 DRIFT_SHARE = 0.1
 
@@ -92,7 +93,7 @@ def peak_in_tail(values, share=0.05):
     return bool(np.argmax(values) >= (1 - share) * values.size)
 
 
-def powerup_deck(header, netlist, line, load, data_file, stop=STOP_S):
+def powerup_deck(header, netlist, line, load, data_file, stop=STOP_S, step=STEPS_S[0]):
     volts, ohms = line
     body = [
         "housekeeping power-up along the chain's line",
@@ -103,14 +104,14 @@ def powerup_deck(header, netlist, line, load, data_file, stop=STOP_S):
         load_line(load),
         *HOUSEKEEPING,
     ]
-    return "\n".join([*body, *control(stop, data_file), ".end", ""])
+    return "\n".join([*body, *control(stop, step, data_file), ".end", ""])
 
 
 def load_line(load):
     return f"bload vl 0 i={{{load:.6g}*max(0, min(1, v(vl)/{LOAD_KNEE_V:g}))}}"
 
 
-def brownout_deck(header, netlist, first, second, load, off_at, back_at, data_file, stop):
+def brownout_deck(header, netlist, first, second, load, off_at, back_at, data_file, stop, step=STEPS_S[0]):
     """The carrier's envelope scales each line's current, because a resistor would drain V_L once
     its source falls, where the chain's diodes block."""
     edge = f"{LINE_EDGE_S:.3e}"
@@ -125,16 +126,16 @@ def brownout_deck(header, netlist, first, second, load, off_at, back_at, data_fi
         load_line(load),
         *HOUSEKEEPING,
     ]
-    return "\n".join([*body, *control(stop, data_file), ".end", ""])
+    return "\n".join([*body, *control(stop, step, data_file), ".end", ""])
 
 
-def control(stop, data_file):
+def control(stop, step, data_file):
     return [".options method=gear reltol=1e-4", ".control", "set num_threads=1", "set filetype=ascii", "save v(vl) v(rst_n)",
-            f"tran {STEP_S:.3e} {stop:.6e} 0 {STEP_S:.3e} uic", f"wrdata {data_file} v(vl) v(rst_n)", ".endc"]
+            f"tran {step:.3e} {stop:.6e} 0 {step:.3e} uic", f"wrdata {data_file} v(vl) v(rst_n)", ".endc"]
 
 
-def simulate(deck, folder, name):
-    points, seconds = rf_run.run_ngspice(deck, folder, name, strict=False)
+def simulate(deck_for, folder, name):
+    points, seconds = rf_run.run_smaller(deck_for, STEPS_S, folder, name, strict=False)
     t, (v_l, rst_n) = rf_run.read_data(folder / f"{name}.txt", 2)
     print(f"powerup: {name} ran {t[-1] * 1e6:.0f} us in {points} points, {seconds:.1f} s", flush=True)
     return t, v_l, rst_n
@@ -142,7 +143,7 @@ def simulate(deck, folder, name):
 
 def powerup(case, header, netlist, folder):
     line = rf_run.chain_line(header, netlist, case["pin_dbm"], FREQUENCY, folder, "line")[1]
-    t, v_l, rst_n = simulate(powerup_deck(header, netlist, line, case["load_a"], folder / "powerup.txt"), folder, "powerup")
+    t, v_l, rst_n = simulate(lambda step: powerup_deck(header, netlist, line, case["load_a"], folder / "powerup.txt", step=step), folder, "powerup")
     released, release_v, when = release(t, v_l, rst_n)
     figures = {"released": int(released)}
     if release_v is None:
@@ -162,7 +163,7 @@ def brownout(case, header, netlist, folder):
 
     # Power up, then the carrier off until V_L has fallen past reset
     stop = STOP_S + FALL_S
-    t, v_l, rst_n = simulate(brownout_deck(header, netlist, first, second, load, STOP_S, 1.0, folder / "fall.txt", stop), folder, "fall")
+    t, v_l, rst_n = simulate(lambda step: brownout_deck(header, netlist, first, second, load, STOP_S, 1.0, folder / "fall.txt", stop, step), folder, "fall")
     before = t <= STOP_S
     released, _, _ = release(t[before], v_l[before], rst_n[before])
     figures = {"released_before": int(released), "vl_before": float(np.interp(STOP_S, t, v_l))}
@@ -182,7 +183,8 @@ def brownout(case, header, netlist, folder):
 
     # Again, with the re-entering line
     stop = back_at + AFTER_REENTRY_S
-    t, v_l, rst_n = simulate(brownout_deck(header, netlist, first, second, load, STOP_S, back_at, folder / "reentry.txt", stop), folder, "reentry")
+    t, v_l, rst_n = simulate(lambda step: brownout_deck(header, netlist, first, second, load, STOP_S, back_at, folder / "reentry.txt", stop, step),
+                             folder, "reentry")
     after = t >= back_at
     again, release_v, _ = release(t, v_l, rst_n, back_at)
     figures |= {"reentry_peak_v": float(np.max(v_l[after])), "released_after": int(again), "vl_end": float(v_l[-1]),

@@ -50,11 +50,11 @@ LINE_SETTLE_CYCLES = 400
 LINE_MEASURE_CYCLES = 100
 
 # Housekeeping state: a power-up from every node at 0 V along the chain's line with the carrier
-# off; its last point starts every RF run. With 0.1 us steps ngspice stopped at the match input
-# with "timestep too small" where the clamp trips.
+# off; its last point starts every RF run. Where ngspice stops with "timestep too small", as it
+# did where the limiter's clamp trips near 10 us, the run is repeated with the next smaller step.
 STATE_EDGE_S = 100e-9
 STATE_STOP_S = 300e-6
-STATE_STEP_S = 50e-9
+STATE_STEPS_S = (50e-9, 20e-9)
 STATE_SETTLED_MV = 2.0
 START_TOLERANCE_V = 2e-3
 
@@ -67,6 +67,10 @@ HIGH_ABOVE_HALF_V = 0.1
 
 
 class BenchError(RuntimeError):
+    pass
+
+
+class StepTooSmall(BenchError):
     pass
 
 
@@ -193,7 +197,9 @@ def run_ngspice(deck_text, folder, name, strict=True):
     done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=folder)
     seconds = time.monotonic() - started
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?mi)^(error|.*simulation interrupted|.*timestep too small)", done.stdout + done.stderr):
+    if re.search(r"(?mi)timestep too small", done.stdout + done.stderr):
+        raise StepTooSmall(f"ngspice stopped with timestep too small in {name}; see {folder / (name + '.log')}")
+    if done.returncode != 0 or re.search(r"(?mi)^(error|.*simulation interrupted)", done.stdout + done.stderr):
         raise BenchError(f"ngspice failed in {name}; see {folder / (name + '.log')}")
     if strict and "Transient op started" in done.stdout + done.stderr:
         raise BenchError(f"the operating point of {name} did not converge, so its initial state was not applied")
@@ -204,6 +210,17 @@ def run_ngspice(deck_text, folder, name, strict=True):
     if points > MAX_POINTS:
         raise BenchError(f"{name} took {points} time points, over the {MAX_POINTS} limit")
     return points, seconds
+
+
+def run_smaller(deck_for, steps, folder, name, strict=True):
+    """Run the deck that deck_for makes at each largest time step in turn, until one does not stop
+    with timestep too small."""
+    for step in steps:
+        try:
+            return run_ngspice(deck_for(step), folder, name, strict)
+        except StepTooSmall as error:
+            print(f"rf_run: {error}, at steps of {step * 1e9:g} ns", flush=True)
+    raise BenchError(f"{name} stopped with timestep too small at every step down to {steps[-1] * 1e9:g} ns")
 
 
 def build_deck(title, header, netlist, body, preset, ratios, cycles, period, probes, data_file, state):
@@ -275,7 +292,7 @@ def chain_line(header, netlist, p_dbm, frequency, folder, name, holds=LINE_HOLD_
     return points, line
 
 
-def state_deck(title, header, netlist, body, thevenin, extra, raw_file, data_file):
+def state_deck(title, header, netlist, body, thevenin, extra, raw_file, data_file, step=STATE_STEPS_S[0]):
     """Deck that powers the whole circuit up from every node at 0 V along the chain's line with the
     carrier off, and writes the last part of the run. extra is a current into V_L for what the RF
     runs showed beyond the line."""
@@ -285,7 +302,7 @@ def state_deck(title, header, netlist, body, thevenin, extra, raw_file, data_fil
     window = STATE_STOP_S * 0.9
     control = [
         ".control", "set num_threads=1", "set filetype=ascii",
-        f"tran {STATE_STEP_S:.3e} {STATE_STOP_S:.6e} {window:.6e} {STATE_STEP_S:.3e} uic",
+        f"tran {step:.3e} {STATE_STOP_S:.6e} {window:.6e} {step:.3e} uic",
         f"wrdata {data_file} v(vl) v(rst_n)",
         f"write {raw_file}",
         ".endc",
@@ -325,7 +342,7 @@ def housekeeping_state(title, header, netlist, body, thevenin, folder, name, ext
     stage nodes start from the preset's ratios, and device-internal nodes (#) take no .ic."""
     prefix, chain = f"v({core_path(body).split('.')[0]}.", f"v({core_path(body)}.xmult."
     raw, data = folder / f"{name}.raw", folder / f"{name}.txt"
-    run_ngspice(state_deck(title, header, netlist, body, thevenin, extra, raw, data), folder, name)
+    run_smaller(lambda step: state_deck(title, header, netlist, body, thevenin, extra, raw, data, step), STATE_STEPS_S, folder, name, strict=False)
     state = last_point(raw.read_text())
     if "v(vl)" not in state or "v(rst_n)" not in state:
         raise BenchError(f"{raw.name} holds no V_L or no RST_N")

@@ -278,3 +278,19 @@ def test_next_extra_first_adds_then_secant():
     assert rf_run.next_extra([(0.0, 1e-9), (1e-9, 1.0001e-9)]) == pytest.approx(-2e-6)
     with pytest.raises(rf_run.BenchError):
         rf_run.next_extra([])
+
+
+def test_smaller_step_after_timestep_too_small(monkeypatch, tmp_path):
+    tried = []
+
+    def fake_run(deck, folder, name, strict=True):
+        tried.append(deck)
+        if deck == "50":
+            raise rf_run.StepTooSmall("stopped")
+        return 10, 1.0
+
+    monkeypatch.setattr(rf_run, "run_ngspice", fake_run)
+    assert rf_run.run_smaller(lambda step: f"{step * 1e9:.0f}", (50e-9, 20e-9), tmp_path, "run") == (10, 1.0)
+    assert tried == ["50", "20"]
+    with pytest.raises(rf_run.BenchError):
+        rf_run.run_smaller(lambda step: "50", (50e-9, 20e-9), tmp_path, "run")
