@@ -13,11 +13,12 @@ import powerup  # noqa: E402
 import rf_run  # noqa: E402
 from rf_run import BenchError  # noqa: E402
 
-# Length by count: 80 us at 20 points a cycle is about 1.5 million time points. This recorded run
-# is the one RF run allowed past 300,000 points, because reset releases tens of microseconds in.
+# Length by count: 80 us at 20 points a cycle took about 33 points a cycle in a short trial at tt,
+# so about 2.4 million time points and 3 to 4 hours. This recorded run is the one RF run allowed
+# past 300,000 points, because reset releases tens of microseconds in.
 POINTS_PER_CYCLE = 20
 CYCLES = 73_200
-MAX_POINTS = 2_000_000
+MAX_POINTS = 3_000_000
 EDGE_CYCLES = 20
 TAIL_SHARE = 0.05
 DRIFT_CYCLES = 100

@@ -131,8 +131,8 @@ because a resistor would drain V_L once its source falls, where the chain's diod
 
 `make powerup-rf` runs the whole circuit from 0 V under the 915 MHz source at -15 dBm with 2 uA at
 tt, ss_cold and ff_hot side by side (bench powerup_rf, which no row asks for). Each run is
-73,200 cycles at 20 points a cycle, about 1.5 million time points, so it is kept out of the
-sign-off. It fails where the highest cycle mean of V_L lies in the last 5 % of the run, and its
+73,200 cycles (80 us) at 20 points a cycle, about 2.4 million time points and 3 to 4 hours, so it
+is kept out of the sign-off. It fails where the highest cycle mean of V_L lies in the last 5 % of the run, and its
 output is recorded in `doc/records/powerup_rf.txt`.
 
 ## Using the project
