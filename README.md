@@ -114,7 +114,9 @@ figures are taken from the same 100 cycles before the step.
 `benches/powerup.py BENCH` takes the chain's line at the bench's power as above and powers
 `junrect_housekeeping` up from every node at 0 V through that line, with 20 pF of cap_cmim on VL,
 the bench's load, and VDDT and the scan pins open on their pull-downs. The run is 300 us long at
-steps of at most 50 ns. RST_N counts as high while it is more than 0.1 V above V_L/2.
+steps of at most 50 ns, repeated at 20 ns where ngspice stops with timestep too small. The
+load fades out below 0.1 V, as the tag's logic draws nothing without a supply. RST_N counts as
+high while it is more than 0.1 V above V_L/2.
 
 | Bench | Line | Load | Figures |
 |---|---|---|---|
