@@ -58,9 +58,10 @@ STATE_STEPS_S = (50e-9, 20e-9)
 STATE_SETTLED_MV = 2.0
 START_TOLERANCE_V = 2e-3
 
-# Carrier step after the final run: envelope edge and length after the step, in cycles
+# Carrier step after the final run: envelope edge and length after the step, in cycles. The
+# peak comes 0.13 to 0.23 us after the edge, so 2000 cycles (2.2 us) hold it ten times over
 STEP_EDGE_CYCLES = 20
-STEP_CYCLES = 4000
+STEP_CYCLES = 2000
 
 # RST_N counts as high once it is this far above V_L / 2
 HIGH_ABOVE_HALF_V = 0.1

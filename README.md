@@ -2,7 +2,7 @@
 
 junrect is the RF-to-DC front end of a passive 915 MHz sensor tag in IHP SG13G2. An 8-diode
 Dickson chain of DTMOS-connected sg13_lv pMOS diodes charges a 20 pF reservoir to V_L, a shunt
-limiter holds V_L near 1.22 V, and a power-on reset tells the tag's logic when V_L is usable. In
+limiter holds V_L near 1.24 V, and a power-on reset tells the tag's logic when V_L is usable. In
 test mode a tester-powered scan chain switches a 125 nA-step current sink onto V_L and brings V_L
 out on an analog pad, so that the rectifier can be characterised without a 915 MHz source.
 
@@ -12,8 +12,8 @@ out on an analog pad, so that the rectifier can be characterised without a 915 M
                                        multiplier: 8 DTMOS diodes, 1 pF pump caps
                                                                          |
    VSS --------------------------------------------------------- VL ---+--- C_L 20 pF
-                                                                        +--- limiter: V_L/3 against VREF, 3 um shunt,
-                                                                        |    power-up clamp until reset release
+                                                                        +--- limiter: V_L/3 against VREF into a thick-oxide
+                                                                        |    shunt, and a protection that needs no reference
                                                                         +--- reference: VREF 0.40 V, 2 x 18 nA
                                                                         +--- por: RST_N, 8/17 of V_L against VREF
                                                                         +--- sink: 5 bits x 125 nA  <-- IREF
@@ -38,6 +38,32 @@ out on an analog pad, so that the rectifier can be characterised without a 915 M
 The scan chain (`rtl/scan_chain.sv`) holds sink_code[4:0], mux_sel, mux_en and hk_off. It is not
 in the SPICE netlist yet: `junrect` holds its output nets low through the test interface's
 pull-downs, which is field mode, and the test-mode benches drive the bits from the bench.
+
+## Power management
+
+Nothing that limits V_L holds state or waits for RST_N. The limiter has two paths into two
+shunts, and the power-on reset only reports.
+
+| Path | Works | Sets |
+|---|---|---|
+| Regulated loop | whenever the reference's IB flows | V_L/3 against VREF, 1.19 to 1.24 V over the corners |
+| Protection | from the first edge of V_L, and again above about 3 VREF plus 50 mV | about 1.4 V at the 0 dBm current |
+| Gate hold | while IB is absent | holds the regulated shunt's gate low |
+
+The regulated loop is a pMOS pair biased from IB, with output mirrors of 8 times the branch current
+into the gate of a thick-oxide shunt (10/0.5 um). A 0.1 pF cap_cmim from V_L to the gate gives the
+loop a proportional path for a carrier step. The protection needs no reference. Each of its two
+stages is a pair of a thick-oxide gate on V_L against a thin-oxide gate on 2/3 V_L, whose
+threshold tracks like VREF over process and temperature, and the second stage's tail is the first
+stage's output. Its tail current comes from V_L itself and fades while a comparator of V_L/3
+against VREF finds V_L below the protection's return, so the protection steps back gradually once
+the loop holds V_L. HKOFF turns the protection off for the test sweep.
+
+The power-on reset compares 8/17 of V_L with VREF, and after release 8/14, so it releases at 0.82
+to 0.92 V with at least 180 mV of hysteresis. Release waits for VREF above 4/17 of V_L and for a
+timer of about 20 us. Because the reference sags below a V_L of about 0.9 V at ss_cold, reset falls
+again only at 0.41 to 0.46 V there, which misses the 0.65 V row (pending, with the attempts in
+doc/failures.rst).
 
 ## Results
 
@@ -106,7 +132,7 @@ the preset nor the imbalance, and the run nearest balance gives the figures. vl_
 where reset was released in the state run and stays released over the measured cycles.
 
 rf_m15dbm then repeats the run nearest balance and switches the carrier to 0 dBm over 20 cycles
-at its end, for 4,000 cycles more (step_peak_v, step_rst_n_min_v, step_rst_high). The -15 dBm
+at its end, for 2,000 cycles more (step_peak_v, step_rst_n_min_v, step_rst_high). The -15 dBm
 figures are taken from the same 100 cycles before the step.
 
 ## Power-up benches
