@@ -67,52 +67,44 @@ doc/failures.rst).
 
 ## Results
 
-All figures below are from `.ci/run` on a clean clone of commit cf35812 with an empty HOME
-(`signoff run signoff/junrect.toml`, 2519 s for the benches, 2536 s wall time in all), on
-schematic netlists with estimated wire loads. No layout is drawn yet, so no figure is from an
-extracted netlist. The verdict was SIGNOFF OPEN: every miss below is on `signoff/pending` with
-its reason. Earlier runs of 5c8f67b and f3b22f7 gave the same figures but for the efficiency,
-which an older search found at 14.8 %. The three rf_0dbm_powerup runs take about 24 minutes
-each, most of the wall time.
-
-`make preset-check` (doc/records/preset_check.txt, tt) started rf_m15dbm 100 mV below and above
-the model's preset. From below it ended at 1.2473 V (within 0.1 mV); from above it ended at
-1.2116 V with reset asserted, 36 mV off against the 15 mV the check allows (pending).
-
-The power-up clamp has an open fault (`powerup_clamp` on the pending list, doc/failures.rst):
-powered up from 0 V through the chain's DC line in scratch decks (schematic), the tag stalls with
-reset asserted at tt and -15 dBm, and V_L passes 1.8 V at ff_hot on a 0 dBm-like line. An attempt
-that fixes both (schematic, one bench a corner) is kept off the cells, because its detector
-oscillates during reset at 0 dBm.
+The figures below are from `signoff run signoff/junrect.toml` (RUNREF). The multiplier is the
+extracted layout in every bench that holds it (rf_*, powerup_*, brownout), although signoff labels
+the rows "on the schematic". Every other cell is a schematic netlist with estimated wire loads.
+The verdict was SIGNOFF OPEN, and every miss is on `signoff/pending` with its reason.
+`signoff/multiplier.toml` (DRC, LVS, extraction) gave SIGNOFF OPEN with its test-carrier row
+missed at ss_cold, and `signoff/multiplier_rules.toml` gave SIGNOFF PASS.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| V_L with reset released, -15 dBm, 2 uA (main_function_typical, main_function) | >= 1 V | 1.247 V | 0 V (V_L 1.187 V, reset not released) | 1.217 V | tt met; ss_cold missed |
-| V_L at 2 uA, -15 dBm | >= 1 V | 1.247 V | 1.187 V | 1.217 V | met (schematic, not extracted) |
-| Drift over the last 100 cycles, -15 dBm | +-2 mV | 0.004 mV | -0.34 mV | 0.019 mV | met |
-| Residual C_L dV_L/dt, -15 dBm (own row) | +-10 nA | 0.8 nA | -69.5 nA | 3.2 nA | ss_cold missed |
-| Efficiency, -15 dBm, best code (code 31 of 22, 23, 24, 31) | >= 10 % | 15.2 % | | | met; 20 % stretch missed |
-| V_L at 0 dBm, unloaded | <= 1.45 V | 1.261 V | 1.174 V | 1.232 V | met |
-| Residual, 0 dBm (own row) | +-10 nA | 1.5 nA | -0.2 nA | 86.8 nA | ff_hot missed |
-| Peak V_L, 0 dBm step from 0 V, 5 us (own row) | <= 1.45 V | 1.109 V | 1.250 V | 1.037 V | met |
-| V_L at 1 uA, -20 dBm (stretch) | >= 1 V | 1.110 V | 0.266 V | 1.207 V | ss_cold missed (stretch) |
-| Limiter phase margin, 0.1 to 300 uA | >= 45 deg | 76 deg min | 81 deg min | 72 deg min, none at 0.1 uA | ff_hot missed |
-| Reset release, 10 samples, three ramps | 0.76 to 0.98 V | 0.88 to 0.92 V | 0.82 to 0.92 V | 0.85 to 0.89 V | met |
-| Reset hysteresis, 10 samples | >= 80 mV | 230 to 250 mV | 448 to 824 mV | 181 to 200 mV | met |
-| Reset held from V_L = 0, 10 samples | 1 | 1 | 1 | 1 | met |
-| Reference starts, step and ramps | 1 | 1 | 1 | 1 | met |
-| Housekeeping at 1.2 V | <= 300 nA | 129 nA | | | met |
-| Housekeeping and shunt below the clamp (own row) | <= 500 nA | | | 309 nA | met |
-| Sink code error, 0.3 to 1.2 V, mismatch | +-10 % | -3.5 to 1.4 % over the corners | | | met |
+| V_L with reset released, -15 dBm, 2 uA (main_function, extracted multiplier) | >= 1 V | 1.240 V | 1.208 V | 1.202 V | met |
+| Drift over the last 100 cycles, -15 dBm | +-2 mV | 0.024 mV | | | met at every corner |
+| Residual C_L dV_L/dt, -15 / -20 / 0 dBm (own rows) | +-10 nA | up to 8.4 nA | | | met at every corner |
+| Efficiency, -15 dBm, best code | >= 10 % | 15.2 % | | | met; 20 % stretch missed |
+| V_L at 0 dBm, unloaded | <= 1.45 V | 1.255 V | | 1.22 V | met at every corner |
+| 0 dBm carrier step onto the settled tag, peak (own row) | <= 1.45 V | 1.446 V | | 1.395 V least | met at every corner |
+| RST_N high through the step (own row) | 1 | 1 | 1 | 0 | ff_hot missed |
+| Power-up along the -15 dBm line, 2 uA: released, V_L at the end (own rows) | 1, >= 1 V | 1, 1.241 V | 1 | 1, 1.200 V | met at every corner |
+| Power-up along the 0 dBm line: peak, released (own rows) | <= 1.45 V, 1 | | 1.305 V | | met at every corner |
+| Power-up along the -20 dBm line, 1 uA, released (stretch) | 1 | 0 | | | missed at tt (stretch) |
+| Brown-out: reset fall, re-entry peak, release after (own rows) | >= 0.65 V, <= 1.45 V, 1 | 0 V | 0.451 V | | missed (reset fall) |
+| Reset release, 10 samples, three ramps | 0.76 to 0.98 V | | 0.824 to 0.921 V over the corners | | met |
+| Reset hysteresis, 10 samples | >= 80 mV | | 181 mV least | | met |
+| Reset fall, 10 samples (own row) | >= 0.65 V | 0.647 V least | 0 to 0.46 V | 0.665 V least | missed |
+| Clamp at 0.1 uA in the shunts, 10 samples (own row) | >= 1.10 V | | | 1.111 V least | met at every corner |
+| Clamp up to 100 uA, 10 samples (own row) | <= 1.45 V | 1.297 V most | | | met at every corner |
+| Limiter phase margin, 0.1 to 100 uA | >= 45 deg | 49.4 deg | not measured | no crossing at 0.1 uA | tt met only |
+| Reference starts | 1 | 1 | 1 | 1 | met |
+| Housekeeping at 1.2 V | <= 300 nA | 163 nA | | | met |
+| Housekeeping and shunts at 1.15 V (own row) | <= 500 nA | | | 402 nA | met |
+| Sink code error, 10 samples | +-10 % | -3.5 to 1.4 % over the corners | | | met |
 | Mux error into 10 Mohm and 10 pF | +-5 mV | -0.35 to -0.05 mV over the corners | | | met |
+| V_L at 1 uA, -20 dBm (stretch) | >= 1 V | | 0.186 V | 1.187 V most | ss_cold missed (stretch) |
 | Unknown outputs after reset (Icarus) | 0 | 0 | | | met |
 | Model against transistors, scan bench, scan slack and routing | | | | | not built (pending) |
 
-Each RF run took at most 158,510 time points (limit 300,000), at 230 to 310 points per second,
-so a run takes 5 to 11 minutes. The efficiency bench simulates the model's code and its
-neighbours side by side (one ngspice each), then the code that takes the shunt's surplus current,
-then only codes that can still beat the best (V_L falls as the load rises, so V_L at the nearest
-code run below bounds a code), four codes at most.
+`make crossings` (doc/records/crossings.txt, schematic) ran each block's shortest bench at four
+crossings. The POR releases too early at ff, 0 C and 1.0 V, and the limiter's margin falls to 39
+and 43.6 deg at two of them. These misses are listed on the pending list.
 
 ## How the RF benches run
 
