@@ -471,6 +471,27 @@ Loop bench operating points (open)
    did not cure it. The margin script now fails a run with any fallback. At ff_hot the loop gain
    with 0.1 uA in the shunt stays below unity. Both are open (limiter_phase_margin).
 
+Power-up benches
+----------------
+
+These are signoff sim runs of the power-up benches and rf_m15dbm on the cells before the present
+limiter, at tt.
+
+Power-up stopped where the clamp tripped
+   The state run at the match input and the power-up deck at VL stopped with "timestep too
+   small" at about 9 to 10 us, where the old clamp tripped, at steps of 0.1 us. Fix: steps of
+   50 ns, and a rerun at 20 ns wherever ngspice stops this way.
+
+Constant load pulled V_L below ground
+   A constant current load drove V_L to -0.29 V in the brown-out and to -0.11 V at -20 dBm and
+   ss_cold. Fix: in the power-up decks the load fades out below 0.1 V, as the tag's logic draws
+   nothing without a supply.
+
+Line turned off behind a resistor drained V_L
+   A chain's line modelled as a source behind a resistor discharged V_L once its source fell,
+   where the chain's diodes block. Fix: in the brown-out each line is a current source scaled by
+   the carrier's envelope.
+
 Multiplier layout
 -----------------
 

@@ -44,6 +44,10 @@ pull-downs, which is field mode, and the test-mode benches drive the bits from t
 Nothing that limits V_L holds state or waits for RST_N. The limiter has two paths into two
 shunts, and the power-on reset only reports.
 
+The levels in this table come from schematic scratch runs of the reference, POR and limiter on
+20 pF along a -15 dBm line at tt, ss_cold and ff_hot, and the reset figures below from the por rows
+of the CI run in the Results.
+
 | Path | Works | Sets |
 |---|---|---|
 | Regulated loop | whenever the reference's IB flows | V_L/3 against VREF, 1.19 to 1.24 V over the corners |
