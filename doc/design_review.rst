@@ -77,10 +77,10 @@ has its item on ``signoff/pending``.
    * - R9
      - The shunt's leakage at ff_hot eats the load budget.
      - High
-     - The shunt is a 3 um nMOS at L = 0.5 um, gated by an amplifier whose output reaches VSS.
-       Because the clamp is at 1.25 to 1.29 V, the leakage is measured with V_L held below it
-       (1.15 V); at 1.45 V the limiter is regulating. The clamp is also kept above 1.2 V at tt, so
-       that the idle current at 1.2 V is not clamp current.
+     - The regulated shunt is a thick-oxide nMOS (10 um, L = 0.5 um), gated by an amplifier whose
+       output reaches VSS. The budget is held where it costs load current, with V_L just below the
+       clamp (1.15 V). The clamp is also kept above 1.2 V at tt, so that the idle current at 1.2 V
+       is not clamp current.
      - quiescent, own row quiescent_ff_hot (500 nA)
    * - R10
      - At 2 uA the whole circuit sits at the clamp, so V_L there measures the limiter.
@@ -206,8 +206,12 @@ has its item on ``signoff/pending``.
    * - P9
      - The quiescent and efficiency figures were weaker than their rows.
      - Medium
-     - quiescent reads the supply's current. quiescent_ff_hot is still measured at 1.15 V, below the
-       clamp, because at 1.45 V the limiter regulates (open).
+     - quiescent reads the supply's current. The bench also holds V_L at 1.45 V from a stiff supply
+       and prints the supply current less the shunts' channel current (housekeeping_top_na). There
+       both clamps conduct 0.7 to 1.0 mA and their drive stages draw 9.3 uA at tt and ff_hot (0.14 uA
+       at ss_cold), all of it clamp current. The tag reaches 1.45 V only with power to spare, so
+       quiescent_ff_hot stays where V_L is unclamped (1.15 V), and the 1.45 V figure is printed
+       beside it.
      - quiescent, quiescent_ff_hot
    * - P10
      - Irregular cells were typed out by scripts.
