@@ -79,6 +79,7 @@ clean:
 # Recorded runs, too long for CI
 .PHONY: model-params preset-check sizing crossings chain-input points-per-cycle powerup-rf
 RECORDS := doc/records
+RECORD_HEAD = echo "Written by make $@ (Makefile) on commit $$(git rev-parse --short HEAD)"
 
 # Fit the DTMOS diode at each corner (writes model/dtmos_params.json)
 model-params: venv
@@ -109,8 +110,8 @@ preset-check: netlists
 	  RF_START_OFFSET=$$offset signoff sim -j 1 --out build/signoff/offset$$offset $(CONFIG) rf_m15dbm --corner tt \
 	    >build/offset$$offset.log 2>&1 & \
 	done; wait; \
-	for offset in 0.1 -0.1; do echo "== start offset $$offset V"; grep "^rf_m15dbm tt\|first line moved\|^rf_run: step" \
-	  build/offset$$offset.log build/signoff/offset$$offset/spec/rf_m15dbm/tt/command.log; done | tee $(RECORDS)/preset_check.txt
+	{ $(RECORD_HEAD); for offset in 0.1 -0.1; do echo "== start offset $$offset V"; grep "^rf_m15dbm tt\|first line moved\|^rf_run: step" \
+	  build/offset$$offset.log build/signoff/offset$$offset/spec/rf_m15dbm/tt/command.log; done; } | tee $(RECORDS)/preset_check.txt
 
 # rf_m15dbm at tt with 20 and with 40 points a cycle, side by side
 points-per-cycle: netlists
@@ -119,7 +120,7 @@ points-per-cycle: netlists
 	  RF_POINTS_PER_CYCLE=$$points signoff sim -j 1 --out build/signoff/points$$points $(CONFIG) rf_m15dbm --corner tt \
 	    >build/points$$points.log 2>&1 & \
 	done; wait; \
-	{ for points in 20 40; do echo "== $$points points a cycle"; grep "^rf_m15dbm tt\|^rf_run: .*points/s" \
+	{ $(RECORD_HEAD); for points in 20 40; do echo "== $$points points a cycle"; grep "^rf_m15dbm tt\|^rf_run: .*points/s" \
 	    build/points$$points.log build/signoff/points$$points/spec/rf_m15dbm/tt/command.log; done; \
 	  $(PYTHON) scripts/points_per_cycle.py build/signoff/points20/spec/rf_m15dbm/tt/command.log \
 	    build/signoff/points40/spec/rf_m15dbm/tt/command.log; } 2>&1 | tee $(RECORDS)/points_per_cycle.txt
@@ -130,6 +131,6 @@ POWERUP_RF := build/signoff/junrect.sim.powerup_rf/spec/powerup_rf
 powerup-rf: netlists
 	@mkdir -p $(RECORDS)
 	@status=0; signoff sim -j 3 $(CONFIG) powerup_rf --corner tt,ss_cold,ff_hot >build/powerup_rf.log 2>&1 || status=$$?; \
-	{ cat build/powerup_rf.log; for corner in tt ss_cold ff_hot; do echo "== $$corner"; \
+	{ $(RECORD_HEAD); cat build/powerup_rf.log; for corner in tt ss_cold ff_hot; do echo "== $$corner"; \
 	    cat $(POWERUP_RF)/$$corner/command.log || echo "no log at $$corner"; done; } | tee $(RECORDS)/powerup_rf.txt; \
 	exit $$status
