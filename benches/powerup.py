@@ -93,18 +93,23 @@ def peak_in_tail(values, share=0.05):
     return bool(np.argmax(values) >= (1 - share) * values.size)
 
 
-def powerup_deck(header, netlist, line, load, data_file, stop=STOP_S, step=STEPS_S[0]):
-    volts, ohms = line
+def housekeeping_deck(title, header, netlist, feed, load, data_file, stop, step):
+    """The housekeeping on the reservoir and the tag's load, fed by the given source lines."""
     body = [
-        "housekeeping power-up along the chain's line",
+        title,
         f".include {header}", f".include {netlist}", f".include {ROOT / 'spice' / 'junrect.spice'}",
-        f"vline line 0 pwl(0 0 {LINE_EDGE_S:.3e} {volts:.6f})",
-        f"rline line vl {ohms:.6g}",
+        *feed,
         *RESERVOIR,
         load_line(load),
         *HOUSEKEEPING,
     ]
     return "\n".join([*body, *control(stop, step, data_file), ".end", ""])
+
+
+def powerup_deck(header, netlist, line, load, data_file, stop=STOP_S, step=STEPS_S[0]):
+    volts, ohms = line
+    feed = [f"vline line 0 pwl(0 0 {LINE_EDGE_S:.3e} {volts:.6f})", f"rline line vl {ohms:.6g}"]
+    return housekeeping_deck("housekeeping power-up along the chain's line", header, netlist, feed, load, data_file, stop, step)
 
 
 def load_line(load):
@@ -117,16 +122,9 @@ def brownout_deck(header, netlist, first, second, load, off_at, back_at, data_fi
     edge = f"{LINE_EDGE_S:.3e}"
     on = f"min(1, max(0, time/{edge})) - min(1, max(0, (time-{off_at:.6e})/{edge}))"
     back = f"min(1, max(0, (time-{back_at:.6e})/{edge}))"
-    body = [
-        "housekeeping brown-out along the chain's lines",
-        f".include {header}", f".include {netlist}", f".include {ROOT / 'spice' / 'junrect.spice'}",
-        f"bfirst 0 vl i={{({on})*({first[0]:.6f}-v(vl))/{first[1]:.6g}}}",
-        f"bsecond 0 vl i={{({back})*({second[0]:.6f}-v(vl))/{second[1]:.6g}}}",
-        *RESERVOIR,
-        load_line(load),
-        *HOUSEKEEPING,
-    ]
-    return "\n".join([*body, *control(stop, step, data_file), ".end", ""])
+    feed = [f"bfirst 0 vl i={{({on})*({first[0]:.6f}-v(vl))/{first[1]:.6g}}}",
+            f"bsecond 0 vl i={{({back})*({second[0]:.6f}-v(vl))/{second[1]:.6g}}}"]
+    return housekeeping_deck("housekeeping brown-out along the chain's lines", header, netlist, feed, load, data_file, stop, step)
 
 
 def control(stop, step, data_file):
@@ -200,15 +198,8 @@ def main(bench):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     print(f"powerup: {bench} at {os.environ.get('SIGNOFF_CORNER', 'tt')}, {case['pin_dbm']:g} dBm, {case['load_a'] * 1e6:g} uA", flush=True)
     figures = brownout(case, header, netlist, folder) if "reentry_dbm" in case else powerup(case, header, netlist, folder)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    rf_run.print_figures(figures)
 
 
 if __name__ == "__main__":
-    try:
-        if len(sys.argv) != 2:
-            raise BenchError("usage: powerup.py BENCH, with its conditions in benches/conditions.toml")
-        main(sys.argv[1])
-    except (BenchError, KeyError, ValueError) as error:
-        print(f"powerup: {error}", file=sys.stderr)
-        sys.exit(1)
+    rf_run.command("powerup", main)

@@ -74,17 +74,10 @@ def main(bench):
     t, (v_l, rst_n) = rf_run.read_data(data, 2)
     print(f"powerup_rf: {count} time points in {seconds:.0f} s", flush=True)
     result = figures(t, v_l, rst_n, period)
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    rf_run.print_figures(result)
     if result["peak_in_tail"]:
         raise BenchError(f"V_L peaks in the last {TAIL_SHARE:.0%} of the run, so it may still be rising")
 
 
 if __name__ == "__main__":
-    try:
-        if len(sys.argv) != 2:
-            raise BenchError("usage: powerup_rf.py BENCH, with its conditions in benches/conditions.toml")
-        main(sys.argv[1])
-    except (BenchError, KeyError, ValueError) as error:
-        print(f"powerup_rf: {error}", file=sys.stderr)
-        sys.exit(1)
+    rf_run.command("powerup_rf", main)

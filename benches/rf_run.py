@@ -599,19 +599,27 @@ def solve(bench, overrides=None, tag="", start_offset=0.0, start_v=None):
     }
 
 
-def main(bench):
-    # RF_START_OFFSET moves the first line for the recorded preset check; sign-off leaves it unset
-    offset = float(os.environ.get("RF_START_OFFSET", "0"))
-    figures = solve(bench, start_offset=offset)
+def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
 
-if __name__ == "__main__":
+def command(tool, main):
+    """Run main on the bench named on the command line; a bench error ends the run with its message."""
     try:
         if len(sys.argv) != 2:
-            raise BenchError("usage: rf_run.py BENCH, with its conditions in benches/conditions.toml")
+            raise BenchError(f"usage: {tool}.py BENCH, with its conditions in benches/conditions.toml")
         main(sys.argv[1])
     except (BenchError, KeyError, ValueError) as error:
-        print(f"rf_run: {error}", file=sys.stderr)
+        print(f"{tool}: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+def main(bench):
+    # RF_START_OFFSET moves the first line for the recorded preset check; sign-off leaves it unset
+    offset = float(os.environ.get("RF_START_OFFSET", "0"))
+    print_figures(solve(bench, start_offset=offset))
+
+
+if __name__ == "__main__":
+    command("rf_run", main)

@@ -73,13 +73,6 @@ def test_latchup_known_answers(tmp_path, case, violations, worst):
     assert figures["lu_b_worst_um"] == pytest.approx(worst, abs=TOLERANCE)
 
 
-@pytest.mark.parametrize("case", ["lu_two_regions", "lu_excluded"])
-def test_latchup_worst_is_independent_of_order(tmp_path, case):
-    _, forward = measure(case, tmp_path)
-    _, backward = measure(case, tmp_path, reverse=True)
-    assert forward == backward
-
-
 def test_latchup_without_n_plus_has_nothing_to_judge(tmp_path):
     done, figures = measure("lu_no_n_plus", tmp_path)
     assert "nothing to judge" in done.stdout
@@ -114,8 +107,8 @@ def test_wide_spacing_known_answers(tmp_path, case, violations, margin):
     assert figures["wide_space_worst_margin_um"] == pytest.approx(margin, abs=0.001)
 
 
-@pytest.mark.parametrize("case", ["m1_two_gaps", "m3_wide_pair"])
-def test_wide_spacing_worst_is_independent_of_order(tmp_path, case):
+@pytest.mark.parametrize("case", ["lu_two_regions", "lu_excluded", "m1_two_gaps", "m3_wide_pair"])
+def test_worst_is_independent_of_order(tmp_path, case):
     _, forward = measure(case, tmp_path)
     _, backward = measure(case, tmp_path, reverse=True)
     assert forward == backward
