@@ -7,6 +7,13 @@ limiter loop gain over clamp current
 
 .options method=gear reltol=1e-4
 
+* With hints on the reference alone, Newton went to NaN in its first iterations at ss_cold,
+* and gmin stepping then failed in its last step, which takes the diagonal gmin away, so
+* ngspice fell back to a pseudo-transient that ends in the reference's zero state. Hints on
+* the amplifier's nodes let the ops on the -15 dBm line converge by Newton, and a higher
+* iteration limit lets gmin stepping finish on the 0 dBm line.
+.options itl1=500
+
 * Chain as its Norton source: 64 kohm on the -15 dBm line, 25 kohm at 0 dBm
 .param rnorton=64k
 .param iload=2u
@@ -40,6 +47,13 @@ Xdut vldut 0 vref iblim hkoff limiter
 .nodeset v(xref.hvgate)={hvgate} v(xref.follow)={follow} v(xref.stack)={stack} v(xref.pbias)={pbias}
 .nodeset v(xref.nbias)={nbias} v(xref.degen)={degen} v(xref.started)={vlop} v(xref.kick)=0
 .nodeset v(xref.kick_limit)=0 v(xref.kick_mid)={vlop}
+* Amplifier hints, at 0.1 uA as well
+.param hint_pb={vdd < 1.1 ? 0.875 : (vdd > 1.3 ? 0.960 : 0.930)} hint_tail={vdd < 1.1 ? 0.716 : (vdd > 1.3 ? 0.560 : 0.653)}
+.param hint_na={vdd < 1.1 ? 0.197 : (vdd > 1.3 ? 0.075 : 0.141)} hint_nb={vdd < 1.1 ? 0.170 : (vdd > 1.3 ? 0.053 : 0.112)}
+.param hint_pd={vdd < 1.1 ? 0.881 : (vdd > 1.3 ? 0.955 : 0.935)} hint_gate={vdd < 1.1 ? 0.58 : (vdd > 1.3 ? 0.36 : 0.48)}
+.param hint_ftail={vdd < 1.1 ? 0.710 : (vdd > 1.3 ? 0.550 : 0.647)} hint_fa={vdd < 1.1 ? 0.158 : (vdd > 1.3 ? 0.037 : 0.100)}
+.nodeset v(xdut.pb)={hint_pb} v(xdut.tail)={hint_tail} v(xdut.na)={hint_na} v(xdut.nb)={hint_nb} v(xdut.pd)={hint_pd}
+.nodeset v(xdut.g)={hint_gate} v(xdut.ftail)={hint_ftail} v(xdut.fa)={hint_fa}
 
 .control
 set num_threads=1
