@@ -70,7 +70,8 @@ foreach target 0.1u 0.3u 1u 10u 30u 100u
     alter @rnorton[resistance] = 25k
     alter @iload[dc] = 0
   end
-  let inow = $target + 2.3u + 1.2 / @rnorton[resistance]
+  * Start above the clamp, from where the steps converge fastest
+  let inow = $target + 2.3u + 1.3 / @rnorton[resistance]
   set inow = "$&inow"
 
   * Step the Norton current until the shunts carry the target
@@ -78,7 +79,7 @@ foreach target 0.1u 0.3u 1u 10u 30u 100u
     alter @inorton[dc] = $inow
     op
     let ishunt = @n.xdut.xms.nsg13_hv_nmos[ids] + @n.xdut.xmsp.nsg13_hv_nmos[ids]
-    let inow = $inow + 0.7 * ($target - ishunt)
+    let inow = $inow + $target - ishunt
     set inow = "$&inow"
   end
   alter @inorton[dc] = $inow
