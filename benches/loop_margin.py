@@ -30,6 +30,8 @@ def phase_margin(frequency, loop):
     A loop whose gain never falls through unity has no margin and fails."""
     magnitude = np.abs(loop)
     phase = np.degrees(np.unwrap(np.angle(loop)))
+    if magnitude[-1] >= 1:
+        raise MarginError(f"the loop gain is {magnitude[-1]:.3g} at {frequency[-1]:.3g} Hz, so the AC solution is not the circuit's")
     crossings = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
     if crossings.size == 0:
         raise MarginError("the loop gain never falls through unity")

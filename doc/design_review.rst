@@ -180,9 +180,10 @@ has its item on ``signoff/pending``.
      - High
      - The shunt is a thick-oxide nMOS, so with 0.1 uA its gate sits near 0.36 V at ff_hot. The
        loop bench now takes VREF and IB from the reference, runs unloaded at the 0 dBm currents,
-       and computes the margin in a script with a known-answer test. The loop gain at 0.1 uA at
-       ff_hot is still below unity, and the ss_cold operating point falls back to a
-       pseudo-transient (open).
+       and computes the margin in a script with a known-answer test. Hints on the amplifier's
+       nodes keep its operating points at ss_cold from falling back to a pseudo-transient (60.4
+       deg). The loop gain at 0.1 uA at ff_hot is still below unity. A thick-oxide pull-down
+       mirror lifted it to 1.6, but the -15 dBm run at ff_hot then drifted (open).
      - limiter_phase_margin (pending)
    * - P6
      - The coupling capacitors hung their bottom plates on RF.
@@ -238,7 +239,7 @@ has its item on ``signoff/pending``.
        loop has a negative margin at 100 uA.
      - High
      - 150 fF of cap_cmim across each pair of divider diodes.
-     - limiter_phase_margin (ss_cold pending, see P5)
+     - limiter_phase_margin (60.4 deg at ss_cold)
    * - Q4
      - A 6/14 tap puts the release up to 1.01 V with the plan's own budget.
      - Medium

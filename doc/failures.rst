@@ -464,12 +464,65 @@ Output mirror of 4 lowered the regulated level
    With 1/1 um output mirrors the loop regulated at 1.19 V at tt, so the quiescent bench at 1.2 V
    read 5.7 uA of shunt current. Fix: 2/1 um (regulation at 1.21 V at tt).
 
-Loop bench operating points (open)
+Loop bench operating points
    The loop bench takes VREF and IB from the reference cell, which has a second solution at zero
-   current. At ss_cold the Newton operating point fails and ngspice falls back to a
-   pseudo-transient that lands in that state (five fallbacks in one run), and nodesets per corner
-   did not cure it. The margin script now fails a run with any fallback. At ff_hot the loop gain
-   with 0.1 uA in the shunt stays below unity. Both are open (limiter_phase_margin).
+   current. With hints on the reference alone, Newton went to NaN within its first two iterations
+   at ss_cold, because the amplifier's nodes started far from their solution, and dynamic gmin
+   stepping then failed in its last step, where the diagonal gmin is taken away. ngspice fell back
+   to a pseudo-transient that landed in the zero state (nine fallbacks in one run). A higher
+   iteration limit alone (200, 300, 500) left zero to two fallbacks with no trend, and so did
+   gshunt or a lower abstol. Fix: hints on the amplifier's eight nodes at 0.1 uA of each corner,
+   so nearly every op on the -15 dBm line converges by Newton, and 500 iterations for the gmin
+   steps of the 0 dBm line. limiter_loop at ss_cold then runs without a fallback and gives
+   60.4 deg (tt 49.4 deg). At the crossing of ss with bcs passives, which takes the tt hints,
+   two ops at 30 uA still fell back on the cell of attempt 1 below, so that crossing was not
+   measured.
+
+Loop bench hints near the 0 dBm ops
+   Re-reading the deck with each op's solution as the next op's hints (alterparam and reset)
+   made every op converge by Newton, and so did a fixed hint on G midway between its 0.1 and
+   100 uA values. In both, the AC analysis that followed gave loop gains of about 1e10 at 1 GHz
+   at 10 to 100 uA, and 81 instead of 86 deg at 0.1 uA at ss_cold, although a dump of every node
+   showed the same op (scratch decks). Fix: the hint on G stays at its 0.1 uA value, where the
+   margins equal those of runs that reach every op by gmin stepping, and the margin script
+   fails a loop gain that is not below unity at the top frequency. The Norton steps now start
+   above the clamp and take the whole shunt error, because from below at 0.7 of it the 0.1 uA
+   point at tt ended at 80 nA.
+
+Loop open at 0.1 uA at ff_hot (open, attempt 1)
+   With 0.1 uA in the shunts the loop gain at ff_hot stays at 0.68 (limiter_loop, ff_hot,
+   schematic). G sits at 0.34 V, where the thin-oxide M4 (2/1 um) has 63 nS of output
+   conductance, 35 times that of M8, so the amplifier gives only 8 from V_L to G, and the faded
+   protection shunt carries 76 nA of the 0.1 uA. Attempt 1 made M3 and M4 thick oxide, M4 3.5/1 um
+   to keep the clamp level, with CF at 0.2 pF. The loop gain at 0.1 uA was then 1.6 at ff_hot, and
+   the worst margin 59.0 deg at ff_hot, 71.6 deg at ss_cold and 61.6 deg at tt. clamp_dc,
+   quiescent, the power-up benches and brownout held (1.111 V at least at 0.1 uA, 1.308 V at most,
+   163 and 403 nA, 0 dBm peak 1.191 to 1.300 V).
+
+   rf_m15dbm at ff_hot (schematic cells, extracted multiplier) on that limiter gave V_L of
+   1.189 V with reset released and a carrier-step peak of 1.382 V, but a residual of 17.9 nA
+   against 10 nA, a row met before. Its solver run at the same V_L had measured -0.8 nA. In both
+   runs V_L rose 4 mV from the DC preset over the first 400 cycles, as the shunt gate took up the
+   carrier's ripple through CF, and still moved by about 0.1 mV over the measured 100 cycles. The
+   cell therefore keeps the thin-oxide mirror and the 0.1 pF CF, and the margin at ff_hot stays
+   open. The next step is a loop whose gate does not rectify the carrier's ripple, or a state run
+   that carries it.
+
+Thin-oxide M4 made longer
+   While attempt 1 was designed, in scratch runs of limiter_loop (schematic, ff_hot), M4 at
+   2.45/2 um and 3.2/4 um kept the clamp level within 10 mV but reached a loop gain of only 0.97 and 1.15 at 0.1 uA, because the
+   thin-oxide device still had 38 nS at 4 um. Not used.
+
+Cascode on M4 from the divider
+   An nMOS cascode on M4 with its gate on N5 (V_L/6) gave a loop gain of 5.4 at 0.1 uA at ff_hot,
+   but at ss_cold it left M4 in triode, V_L fell by 60 mV at 30 uA, and 35 of the bench's 42 ops
+   fell back to the pseudo-transient (scratch runs, schematic). Not used.
+
+Thick-oxide M4 with the 0.1 pF CF
+   Without the larger CF, the thick-oxide mirror gave 41.0 deg at 1 uA at ff_hot and 40.6 deg at
+   tt, because the higher gain puts the gate pole further below the crossing (scratch runs,
+   schematic). With 0.2 pF the zero that CF makes with the amplifier's transconductance lies at
+   half the frequency, which restores the phase at the 1 uA crossing.
 
 Power-up benches
 ----------------

@@ -51,6 +51,13 @@ def test_no_crossing_fails():
         loop_margin.phase_margin(frequency, loop)
 
 
+def test_gain_rising_at_the_top_fails():
+    frequency, loop = two_pole(100, 1e3, 1e6)
+    broken = loop + 1e-8 * frequency**2
+    with pytest.raises(loop_margin.MarginError, match="AC solution"):
+        loop_margin.phase_margin(frequency, broken)
+
+
 def test_worst_is_every_run_in_both_orders(tmp_path, capsys):
     (tmp_path / "run.log").write_text("ngspice ran\n")
     for order in ([(1000, 1e3, 1e6), (100, 10e3, 200e3)], [(100, 10e3, 200e3), (1000, 1e3, 1e6)]):
