@@ -221,11 +221,12 @@ C {lab_pin.sym} 1420 1670 0 1 {name=l167 lab=good_top}
 C {lab_pin.sym} 1420 1730 0 1 {name=l168 lab=good}
 C {lab_pin.sym} 1380 1700 0 0 {name=l169 lab=low}
 C {lab_pin.sym} 1420 1700 0 1 {name=l170 lab=VL}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1700 0 0 {name=M42 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1700 0 0 {name=M42 l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 1670 0 1 {name=l171 lab=good}
 C {lab_pin.sym} 1720 1730 0 1 {name=l172 lab=VSS}
 C {lab_pin.sym} 1680 1700 0 0 {name=l173 lab=low}
 C {lab_pin.sym} 1720 1700 0 1 {name=l174 lab=VSS}
+T {L=2u: C8 lifts low by about 0.2 V in a carrier step} 1660 1750 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 1950 0 0 {name=M43 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 1920 0 1 {name=l175 lab=VL}
 C {lab_pin.sym} 220 1980 0 1 {name=l176 lab=ok_top}
@@ -279,11 +280,12 @@ C {lab_pin.sym} 1120 2170 0 1 {name=l211 lab=timer_done}
 C {lab_pin.sym} 1120 2230 0 1 {name=l212 lab=VSS}
 C {lab_pin.sym} 1080 2200 0 0 {name=l213 lab=timer}
 C {lab_pin.sym} 1120 2200 0 1 {name=l214 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 2200 0 0 {name=M53 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 2200 0 0 {name=M53 l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 2170 0 1 {name=l215 lab=VL}
 C {lab_pin.sym} 1420 2230 0 1 {name=l216 lab=reset}
 C {lab_pin.sym} 1380 2200 0 0 {name=l217 lab=good}
 C {lab_pin.sym} 1420 2200 0 1 {name=l218 lab=VL}
+T {L=2u: good lags a carrier step by up to 0.3 V at ff_hot} 1360 2250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 2200 0 0 {name=M54 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 2170 0 1 {name=l219 lab=VL}
 C {lab_pin.sym} 1720 2230 0 1 {name=l220 lab=reset}
@@ -315,11 +317,12 @@ C {lab_pin.sym} 1420 2420 0 1 {name=l239 lab=out_top}
 C {lab_pin.sym} 1420 2480 0 1 {name=l240 lab=RST_N}
 C {lab_pin.sym} 1380 2450 0 0 {name=l241 lab=reset}
 C {lab_pin.sym} 1420 2450 0 1 {name=l242 lab=VL}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 2450 0 0 {name=M60 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 2450 0 0 {name=M60 l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 2420 0 1 {name=l243 lab=RST_N}
 C {lab_pin.sym} 1720 2480 0 1 {name=l244 lab=VSS}
 C {lab_pin.sym} 1680 2450 0 0 {name=l245 lab=reset}
 C {lab_pin.sym} 1720 2450 0 1 {name=l246 lab=VSS}
+T {L=2u: C9 lifts reset by about 0.2 V in a carrier step} 1660 2500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 2700 0 0 {name=M61 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 2670 0 1 {name=l247 lab=RST_N}
 C {lab_pin.sym} 220 2730 0 1 {name=l248 lab=VSS}
@@ -343,9 +346,9 @@ C {lab_pin.sym} 1400 2920 0 0 {name=l259 lab=VL}
 C {lab_pin.sym} 1400 2980 0 0 {name=l260 lab=div8}
 T {balances the gate load of the comparator on div8} 1360 3000 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1700 2950 0 0 {name=C6 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1700 2920 0 0 {name=l261 lab=VL}
+C {lab_pin.sym} 1700 2920 0 0 {name=l261 lab=VSS}
 C {lab_pin.sym} 1700 2980 0 0 {name=l262 lab=timer}
-T {timer follows V_L up on a fast ramp, about 20 us at IB/3} 1660 3000 0 0 0.2 0.2 {}
+T {on VSS, so a carrier step cannot lift the timer. M46 charges it while good is low. About 20 us at IB/3} 1660 3000 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 3200 0 0 {name=C7 model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 3170 0 0 {name=l263 lab=VL}
 C {lab_pin.sym} 200 3230 0 0 {name=l264 lab=mirror}

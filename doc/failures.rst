@@ -380,6 +380,35 @@ Replica with a weaker lv diode stops ngspice at the fall
    (0.647 and 0.649 V). The next step is a bounded slew on the state that selects the release
    comparator, in place of reset.
 
+Reset fell in a carrier step at ff_hot
+   rf_m15dbm at ff_hot (extracted multiplier) showed RST_N falling when the 0 dBm carrier was
+   switched onto the settled tag. A scratch deck of junrect_housekeeping on 20 pF, switched in
+   22 ns from the -15 dBm line (1.55 V behind 64 kohm, 2 uA) to the 0 dBm line (3.0 V behind
+   25 kohm), repeated it at ff_hot (schematic). V_L rose from 1.20 to 1.41 V in 0.11 us, C6 lifted
+   the timer to 0.19 V against its IB/3 sink, timer_done fell to 0.74 V and M54 pulled reset high,
+   so RST_N was low from 0.11 to 6.3 us after the edge. Reset did not stay asserted, because M47
+   kept the timer's sink on once RST_N fell.
+
+Timer on VSS alone
+   With C6 on VSS the timer stayed below 25 mV, but RST_N still fell to 0.75 V at the peak of V_L
+   (same deck, ff_hot), below V_L/2 + 0.1 V. C9 lifted reset by 0.17 V and C8 lifted low by 0.14 V,
+   while good, pulled up only through pbias, fell to 1.11 V as V_L reached 1.41 V.
+
+Capacitor on pbias held RST_N up after V_L collapsed
+   96 fF from pbias to VSS made the limited pull-ups follow a fast rise. With C6 on VSS and M60
+   2 um long, RST_N stayed at 1.19 V through the step (same deck, ff_hot) and above V_L/2 + 0.1 V
+   up to a line of 3.5 V behind 20 kohm. On the falling ramp of por_ramp at ss_cold, though, it
+   held pbias at 0 V where it had gone to -0.07 V, so in sample 5, where reset never asserts
+   (por_fall), RST_N kept 0.12 V after V_L reached 0 and the fall measure found nothing, which left
+   every por row unmeasured. Fix: no capacitor on pbias. C6 is on VSS, where M46 charges the timer
+   while good is low, and the plain devices whose gates a step moves are 2 um long (M42 on low, M53
+   on good, M60 on reset). RST_N then stays at 1.148 V or above through the step in rf_m15dbm at
+   ff_hot. In the scratch deck on that bench's own lines it stays high up to a 0 dBm line of 24.3 V
+   behind 250 kohm (peak V_L 1.449 V). With only M60 lengthened it failed already at 300 kohm. The
+   slower assertion moves the fall in por_ramp (10 samples, schematic) by -1.0 to -1.4 mV at tt and
+   ff_hot and by up to +2.2 mV at ss_cold, and the fall in brownout at ff_hot from 0.451 to
+   0.436 V.
+
 
 Sink, mux and test interface
 ----------------------------

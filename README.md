@@ -65,9 +65,11 @@ the loop holds V_L. HKOFF turns the protection off for the test sweep.
 
 The power-on reset compares 8/17 of V_L with VREF, and after release 8/14, so it releases at 0.82
 to 0.92 V with at least 180 mV of hysteresis. Release waits for VREF above 4/17 of V_L and for a
-timer of about 20 us. Because the reference sags below a V_L of about 0.9 V at ss_cold, reset falls
-again only at 0.41 to 0.46 V there, which misses the 0.65 V row (pending, with the attempts in
-doc/failures.rst).
+timer of about 20 us. The timer's capacitor is on VSS, and the plain devices driven from low, good
+and reset are 2 um long, so the 0 dBm carrier step on a running tag, which moves those nodes by
+about 0.2 V, leaves RST_N high. Because the reference sags below a V_L of about 0.9 V at ss_cold,
+reset falls again only at 0.41 to 0.46 V there, which misses the 0.65 V row (pending, with the
+attempts in doc/failures.rst).
 
 ## Results
 
