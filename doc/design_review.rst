@@ -178,13 +178,15 @@ has its item on ``signoff/pending``.
    * - P5
      - The limiter loop is open at light clamp current at ff_hot, and its bench idealised the loop.
      - High
-     - The shunt is a thick-oxide nMOS, so with 0.1 uA its gate sits near 0.36 V at ff_hot. The
-       loop bench now takes VREF and IB from the reference, runs unloaded at the 0 dBm currents,
-       and computes the margin in a script with a known-answer test. Hints on the amplifier's
-       nodes keep its operating points at ss_cold from falling back to a pseudo-transient (60.4
-       deg). The loop gain at 0.1 uA at ff_hot is still below unity. A thick-oxide pull-down
-       mirror lifted it to 1.6, but the -15 dBm run at ff_hot then drifted (open).
-     - limiter_phase_margin (pending)
+     - The shunt is a thick-oxide nMOS, and a copy of the hand-over comparator's diode holds the
+       faded protection's shunt gate low, so MS carries the whole 0.1 uA and its gate sits at
+       0.38 V at ff_hot. The loop gain there is 1.35, and the worst margin 50.4 deg at ff_hot
+       (49.3 deg at tt, 60.4 deg at ss_cold). The loop bench takes VREF and IB from the
+       reference, runs unloaded at the 0 dBm currents, and computes the margin in a script with a
+       known-answer test. Hints on the amplifier's nodes keep its operating points from falling
+       back to a pseudo-transient. A thick-oxide pull-down mirror also gave the gain, but the
+       -15 dBm run at ff_hot then drifted.
+     - limiter_phase_margin at every corner, rf_m15dbm_residual
    * - P6
      - The coupling capacitors hung their bottom plates on RF.
      - Medium

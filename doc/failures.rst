@@ -489,7 +489,7 @@ Loop bench hints near the 0 dBm ops
    above the clamp and take the whole shunt error, because from below at 0.7 of it the 0.1 uA
    point at tt ended at 80 nA.
 
-Loop open at 0.1 uA at ff_hot (open, attempt 1)
+Loop open at 0.1 uA at ff_hot (attempt 1)
    With 0.1 uA in the shunts the loop gain at ff_hot stays at 0.68 (limiter_loop, ff_hot,
    schematic). G sits at 0.34 V, where the thin-oxide M4 (2/1 um) has 63 nS of output
    conductance, 35 times that of M8, so the amplifier gives only 8 from V_L to G, and the faded
@@ -504,9 +504,8 @@ Loop open at 0.1 uA at ff_hot (open, attempt 1)
    against 10 nA, a row met before. Its solver run at the same V_L had measured -0.8 nA. In both
    runs V_L rose 4 mV from the DC preset over the first 400 cycles, as the shunt gate took up the
    carrier's ripple through CF, and still moved by about 0.1 mV over the measured 100 cycles. The
-   cell therefore keeps the thin-oxide mirror and the 0.1 pF CF, and the margin at ff_hot stays
-   open. The next step is a loop whose gate does not rectify the carrier's ripple, or a state run
-   that carries it.
+   cell therefore keeps the thin-oxide mirror and the 0.1 pF CF, and attempt 2 below gives the
+   loop its gain by taking the faded protection's current out of the light clamp instead.
 
 Thin-oxide M4 made longer
    While attempt 1 was designed, in scratch runs of limiter_loop (schematic, ff_hot), M4 at
@@ -523,6 +522,25 @@ Thick-oxide M4 with the 0.1 pF CF
    tt, because the higher gain puts the gate pole further below the crossing (scratch runs,
    schematic). With 0.2 pF the zero that CF makes with the amplifier's transconductance lies at
    half the frequency, which restores the phase at the 1 uA crossing.
+
+Faded protection took the light clamp (attempt 2)
+   At 0.1 uA at ff_hot the faded protection still drew 71 nA and left MS 38 nA (op of the loop
+   bench, ff_hot, schematic scratch run). The thin-oxide MTS passes 29 nA with RAW at 36 mV, and
+   the 1.3 nA that reaches GP through the two stages is multiplied 50 times by MSP. A thick-oxide
+   MTS alone cut the tail to 5 pA, but the pMOS mirrors still leaked 0.75 nA into GP, MSP drew
+   40 nA and the loop gain stayed at 0.82. Fix: MFG (0.5/2 um), a copy of the comparator's FA
+   diode, holds GP low while the loop is in control, and the amplifier and CF stay as they were.
+   MSP then draws 47 pA and G sits at 0.376 V, and the loop gain at 0.1 uA is 1.35 with 131.5 deg.
+   The worst margins are 49.3 deg at tt, 60.4 deg at ss_cold and 50.4 deg at ff_hot, all at
+   1 uA (limiter_loop, schematic).
+
+   clamp_dc with 10 samples gives 1.163 V at least at 0.1 uA (ff_hot) and 1.297 V at most (tt).
+   quiescent is 160 nA at tt and quiescent_ff_hot 353 nA. The power-up rows hold (0 dBm peak
+   1.220 to 1.306 V), and brownout misses only its reset fall, as before (0.451 V at ff_hot, no
+   fall at tt and ss_cold, re-entry peak 1.297 V at ff_hot). rf_m15dbm (schematic cells,
+   extracted multiplier) gives a residual of 0.2 nA at ff_hot and 4.4 nA at tt, at V_L of 1.202
+   and 1.240 V, with carrier-step peaks of 1.399 and 1.446 V. At ff_hot its final run still rises
+   2 mV from the preset over the first 400 cycles, but it is flat over the measured 100.
 
 Power-up benches
 ----------------

@@ -61,7 +61,10 @@ stages is a pair of a thick-oxide gate on V_L against a thin-oxide gate on 2/3 V
 threshold tracks like VREF over process and temperature, and the second stage's tail is the first
 stage's output. Its tail current comes from V_L itself and fades while a comparator of V_L/3
 against VREF finds V_L below the protection's return, so the protection steps back gradually once
-the loop holds V_L. HKOFF turns the protection off for the test sweep.
+the loop holds V_L. The faded stages still leak about 1 nA into the protection shunt's gate at
+ff_hot, which that shunt would multiply into most of a 0.1 uA clamp, so a copy of the comparator's
+diode also holds that gate low while the loop is in control. HKOFF turns the protection off for
+the test sweep.
 
 The power-on reset compares 8/17 of V_L with VREF, and after release 8/14, so it releases at 0.82
 to 0.92 V with at least 180 mV of hysteresis. Release waits for VREF above 4/17 of V_L and for a
@@ -106,9 +109,17 @@ missed at ss_cold, and `signoff/multiplier_rules.toml` gave SIGNOFF PASS.
 | Unknown outputs after reset (Icarus) | 0 | 0 | | | met |
 | Model against transistors, scan bench, scan slack and routing | | | | | not built (pending) |
 
+Since that run the protection shunt's gate is held low while the loop is in control. `signoff
+sim` on the present cells gives a worst limiter margin of 49.3 deg at tt, 60.4 deg at ss_cold and
+50.4 deg at ff_hot, where the loop gain at 0.1 uA is now 1.35, so that row is met at every corner
+and no longer on the pending list. The clamp at 0.1 uA is 1.163 V least (10 samples, ff_hot),
+quiescent_ff_hot 353 nA, and rf_m15dbm gives residuals of 4.4 nA at tt and 0.2 nA at ff_hot with
+carrier-step peaks of 1.446 and 1.399 V.
+
 `make crossings` (doc/records/crossings.txt, schematic) ran each block's shortest bench at four
 crossings. The POR releases too early at ff, 0 C and 1.0 V, and the limiter's margin falls to 39
-and 43.6 deg at two of them. These misses are listed on the pending list.
+and 43.6 deg at two of them (39.3 and 43.5 deg on the present cells, `signoff sim` of
+limiter_loop). These misses are listed on the pending list.
 
 ## How the RF benches run
 
