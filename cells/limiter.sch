@@ -264,7 +264,7 @@ C {lab_pin.sym} 1120 1920 0 1 {name=l198 lab=GP}
 C {lab_pin.sym} 1120 1980 0 1 {name=l199 lab=VSS}
 C {lab_pin.sym} 1080 1950 0 0 {name=l200 lab=FA}
 C {lab_pin.sym} 1120 1950 0 1 {name=l201 lab=VSS}
-T {FA holds GP low while the loop is in control. The faded pairs leak about 1 nA into GP at ff_hot, which MSP turned into 70 nA of a 0.1 uA clamp and MS lost its gain} 1060 2000 0 0 0.2 0.2 {}
+T {holds GP low while the loop is in control. At ff_hot the faded pairs leak about 1 nA into GP, which MSP would multiply into most of a 0.1 uA clamp} 1060 2000 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 2200 0 0 {name=CD1 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 2170 0 0 {name=l186 lab=VL}
 C {lab_pin.sym} 200 2230 0 0 {name=l187 lab=N2}

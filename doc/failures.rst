@@ -539,8 +539,10 @@ Faded protection took the light clamp (attempt 2)
    1.220 to 1.306 V), and brownout misses only its reset fall, as before (0.451 V at ff_hot, no
    fall at tt and ss_cold, re-entry peak 1.297 V at ff_hot). rf_m15dbm (schematic cells,
    extracted multiplier) gives a residual of 0.2 nA at ff_hot and 4.4 nA at tt, at V_L of 1.202
-   and 1.240 V, with carrier-step peaks of 1.399 and 1.446 V. At ff_hot its final run still rises
-   2 mV from the preset over the first 400 cycles, but it is flat over the measured 100.
+   and 1.240 V, with carrier-step peaks of 1.399 and 1.446 V, and 2.7 nA at ss_cold (1.208 V,
+   peak 1.420 V). At ff_hot its final run still rises 2 mV from the preset over the first 400
+   cycles, but it is flat over the measured 100. rf_0dbm gives 8.7 nA at tt and 1.7 nA at ff_hot,
+   with V_L at most 1.255 V.
 
 Power-up benches
 ----------------

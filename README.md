@@ -113,8 +113,9 @@ Since that run the protection shunt's gate is held low while the loop is in cont
 sim` on the present cells gives a worst limiter margin of 49.3 deg at tt, 60.4 deg at ss_cold and
 50.4 deg at ff_hot, where the loop gain at 0.1 uA is now 1.35, so that row is met at every corner
 and no longer on the pending list. The clamp at 0.1 uA is 1.163 V least (10 samples, ff_hot),
-quiescent_ff_hot 353 nA, and rf_m15dbm gives residuals of 4.4 nA at tt and 0.2 nA at ff_hot with
-carrier-step peaks of 1.446 and 1.399 V.
+quiescent_ff_hot 353 nA, and rf_m15dbm gives residuals of 4.4 nA at tt, 2.7 nA at ss_cold and
+0.2 nA at ff_hot with carrier-step peaks of 1.446, 1.420 and 1.399 V. rf_0dbm gives 8.7 nA at tt
+and 1.7 nA at ff_hot.
 
 `make crossings` (doc/records/crossings.txt, schematic) ran each block's shortest bench at four
 crossings. The POR releases too early at ff, 0 C and 1.0 V, and the limiter's margin falls to 39
