@@ -531,9 +531,10 @@ Loop open at 0.1 uA at ff_hot (attempt 1)
    rf_m15dbm at ff_hot (schematic cells, extracted multiplier) on that limiter gave V_L of
    1.189 V with reset released and a carrier-step peak of 1.382 V, but a residual of 17.9 nA
    against 10 nA, a row met before. Its solver run at the same V_L had measured -0.8 nA. In both
-   runs V_L rose 4 mV from the DC preset over the first 400 cycles, as the shunt gate took up the
-   carrier's ripple through CF, and still moved by about 0.1 mV over the measured 100 cycles. The
-   cell therefore keeps the thin-oxide mirror and the 0.1 pF CF, and attempt 2 below gives the
+   runs V_L rose 4 mV from the DC preset over the first 400 cycles and still moved by about 0.1 mV
+   over the measured 100 cycles. The cause was not settled: the shunt gate taking up the carrier's
+   ripple through CF, or a preset about 0.4 uA off the chain's current that the solver accepted
+   after one step, as its run files suggest. The cell therefore keeps the thin-oxide mirror and the 0.1 pF CF, and attempt 2 below gives the
    loop its gain by taking the faded protection's current out of the light clamp instead.
 
 Thin-oxide M4 made longer
