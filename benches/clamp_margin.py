@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
 """Clamp level at light and full shunt current"""
 import math
-import os
 import re
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import post  # noqa: E402
 
 LIGHT_A = 0.1e-6
 FULL_A = 60e-6
@@ -46,10 +48,7 @@ def level_at(points, current):
 
 
 def main(folder):
-    log = Path(folder) / "run.log"
-    if not log.exists():
-        raise ClampError(f"no run.log in {folder}")
-    points = read_steps(log.read_text())
+    points = read_steps(post.run_log(folder, ClampError))
     for volts, amps in points:
         print(f"clamp_margin: V_L {volts:.4f} V at {amps * 1e6:.3f} uA in the shunts")
     print(f"vl_light_v = {level_at(points, LIGHT_A):.5f}")
@@ -58,8 +57,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
-    except ClampError as error:
-        print(f"clamp_margin: {error}", file=sys.stderr)
-        sys.exit(1)
+    post.command("clamp_margin", main, ClampError)

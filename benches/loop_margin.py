@@ -2,9 +2,11 @@
 """Phase margin of the limiter loop"""
 import sys
 from pathlib import Path
-import os
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import post  # noqa: E402
 
 
 class MarginError(RuntimeError):
@@ -47,10 +49,7 @@ def phase_margin(frequency, loop):
 def check_log(folder):
     """ngspice falls back to a pseudo-transient where Newton fails, and that lands anywhere, often
     in the reference's zero state, so such a run gives no margin."""
-    log = Path(folder) / "run.log"
-    if not log.exists():
-        raise MarginError(f"no run.log in {folder}")
-    if "Transient op started" in log.read_text():
+    if "Transient op started" in post.run_log(folder, MarginError):
         raise MarginError("an operating point fell back to a pseudo-transient, so its state is not the circuit's")
 
 
@@ -68,8 +67,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
-    except MarginError as error:
-        print(f"loop_margin: {error}", file=sys.stderr)
-        sys.exit(1)
+    post.command("loop_margin", main, MarginError)
