@@ -145,6 +145,13 @@ rf_m15dbm then repeats the run nearest balance and switches the carrier to 0 dBm
 at its end, for 2,000 cycles more (step_peak_v, step_rst_n_min_v, step_rst_high). The -15 dBm
 figures are taken from the same 100 cycles before the step.
 
+Two recorded runs check the solver and the time step, both at tt on commit 3ee77e7 (schematic
+cells, extracted multiplier). `make preset-check` started rf_m15dbm from first lines moved to meet
+the load 100 mV above and below the model's preset. The two ended at 1.2395 and 1.2404 V, 0.9 mV
+apart (doc/records/preset_check.txt). `make points-per-cycle` found 20 and 40 points a cycle
+0.24 mV and 3.5 nA apart in V_L and residual, outside 0.2 mV and 1 nA, so the RF benches keep 40
+(doc/records/points_per_cycle.txt).
+
 ## Power-up benches
 
 `benches/powerup.py BENCH` takes the chain's line at the bench's power as above and powers
