@@ -471,8 +471,9 @@ C {lab_pin.sym} 1460 5820 0 0 {name=l345 lab=pbias}
 C {lab_pin.sym} 1500 5820 0 1 {name=l346 lab=VL}
 T {room_low rises once the stack current falls below about 0.6 of this source} 1440 5870 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1800 5820 0 0 {name=C19 model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1800 5790 0 0 {name=l347 lab=VL}
+C {lab_pin.sym} 1800 5790 0 0 {name=l347 lab=VSS}
 C {lab_pin.sym} 1800 5850 0 0 {name=l348 lab=room_low}
+T {on VSS, so a carrier step cannot lift room_low} 1760 5870 0 0 0.15 0.15 {}
 T {good: headroom and fall comparator, and the release comparator while hold is high} 100 6220 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 6280 0 0 {name=M77 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 6250 0 1 {name=l349 lab=VL}
@@ -490,12 +491,12 @@ C {lab_pin.sym} 860 6250 0 1 {name=l357 lab=good_room}
 C {lab_pin.sym} 860 6310 0 1 {name=l358 lab=good_mid}
 C {lab_pin.sym} 820 6280 0 0 {name=l359 lab=fall_low}
 C {lab_pin.sym} 860 6280 0 1 {name=l360 lab=VL}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 6280 0 0 {name=M80 l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 6280 0 0 {name=M80 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 6250 0 1 {name=l361 lab=good}
 C {lab_pin.sym} 1180 6310 0 1 {name=l362 lab=VSS}
 C {lab_pin.sym} 1140 6280 0 0 {name=l363 lab=room_low}
 C {lab_pin.sym} 1180 6280 0 1 {name=l364 lab=VSS}
-T {L=2u: C19 lifts room_low in a carrier step} 1120 6330 0 0 0.15 0.15 {}
+T {L=0.5u: a long device conducts at the 0.12 V that room_low keeps at ff_hot} 1120 6330 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1480 6280 0 0 {name=M81 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1500 6250 0 1 {name=l365 lab=good_mid}
 C {lab_pin.sym} 1500 6310 0 1 {name=l366 lab=good}

@@ -380,6 +380,41 @@ Replica with a weaker lv diode stops ngspice at the fall
    (0.647 and 0.649 V). The next step is a bounded slew on the state that selects the release
    comparator, in place of reset.
 
+Hold with a bounded slew in place of reset
+   Attempt 8 took the cell of the replica attempt and the carrier-step fix (timer capacitor on VSS,
+   L = 2 um on the pull-downs of good and on the devices driven from good and reset). The release
+   comparator is now selected by hold, RST_N inverted by a gate whose pull-up runs through pbias and
+   whose pull-down through an IB mirror, on 48 fF to VSS, so no fast loop closes from good through
+   reset. All 30 por_ramp runs finished (10 samples, schematic): release 0.889 to 0.911 V, fall
+   0.712 to 0.743 V, hysteresis 158 to 184 mV (tt); release 0.878 to 0.929 V, fall 0.685 to 0.759 V,
+   hysteresis 169 to 229 mV (ss_cold); release 0.852 to 0.888 V, fall 0.696 to 0.733 V, hysteresis
+   133 to 182 mV (ff_hot). In ff_hot sample 3 the 2 V/us ramp never released, because room_low
+   rested at 0.121 V and the pull-down of good on room_low (M80 in that cell, L = 2 um) sank the
+   whole pbias-limited pull-up of good, which stayed at 0.075 V.
+
+Short pull-down on the replica's output left good low at ff_hot
+   Attempt 9 put the capacitor of room_low on VSS, so that a carrier step cannot lift it, and the
+   pull-down of good on room_low back to L = 0.5 um. In por_ramp (10 samples, schematic) every run
+   finished. tt was unchanged (release 0.889 to 0.911 V, fall 0.712 to 0.743 V, hysteresis 158 to
+   184 mV), and ss_cold gave release 0.857 to 0.921 V, fall 0.688 to 0.760 V and hysteresis 151 to
+   226 mV. At ff_hot release was 0.852 to 0.889 V, fall 0.696 to 0.733 V and hysteresis 133 to
+   182 mV, but three samples never released: sample 3 on the 2 V/us ramp as before, and samples 4
+   and 6 on the 0.2 V/us ramp, where good stopped at 1.03 V with V_L at 1.45 V, so the timer's
+   pull-up held the timer high. At ff_hot the IB diode has only about 0.09 V of gate drive, so a
+   pull-down with room_low at 0.06 to 0.12 V on its gate carries as much as the pbias-limited
+   pull-up of good. room_low needs a stage that pulls it fully to VSS before it drives good. The
+   cell therefore keeps the switched divider.
+
+Reset too slow for the brown-out
+   In the brownout bench V_L falls at about 0.1 V/us (2 uA on 20 pF). With the cell of attempt 8 at
+   tt (schematic) VREF held at 0.39 V, and fall13 crossed it at a V_L of 0.72 V, but fall_compare
+   was then only 18 mV below V_L at 0.67 V and 118 mV below at 0.47 V. The second stage never turned
+   on, and RST_N followed V_L to 0 V, as it did at ss_cold. The comparator's tail (IB/2) must also
+   discharge the 24 fF of that node, which sits on VSS, to follow V_L, and its subthreshold pair
+   needs about 0.1 V of overdrive. A fall at 0.65 V or above needs the fall path to answer within
+   about 0.6 us of its threshold at this rate, which stages biased at a few nA with 24 fF on each
+   node cannot do, whatever the static threshold.
+
 Reset fell in a carrier step at ff_hot
    rf_m15dbm at ff_hot (extracted multiplier) showed RST_N falling when the 0 dBm carrier was
    switched onto the settled tag. A scratch deck of junrect_housekeeping on 20 pF, switched in
