@@ -173,8 +173,11 @@ has its item on ``signoff/pending``.
    * - P4
      - Reset re-asserted at 0.41 to 0.46 V at ss_cold, in one sample not at all.
      - High
-     - See the POR section of the failure notes for the attempts on the falling threshold.
-     - own row por_fall (10 samples, every corner), own rows brownout_*
+     - Open after nine recorded attempts (Design failures, section "Reference and power-on
+       reset"). A separate fall comparator with a replica of the reference's headroom falls at
+       0.685 to 0.760 V, but its replica keeps some ff_hot samples from releasing, and its
+       nA-biased stages are too slow for V_L falling at 0.1 V/us in the brown-out.
+     - own row por_fall (10 samples, every corner), own rows brownout_* (pending)
    * - P5
      - The limiter loop is open at light clamp current at ff_hot, and its bench idealised the loop.
      - High
