@@ -77,7 +77,7 @@ clean:
 	rm -rf build
 
 # Recorded runs, too long for CI
-.PHONY: model-params preset-check sizing crossings chain-input points-per-cycle powerup-rf
+.PHONY: model-params preset-check sizing crossings chain-input points-per-cycle powerup-rf powerup-rf-figures
 RECORDS := doc/records
 RECORD_HEAD = echo "Written by make $@ (Makefile) on commit $$(git rev-parse --short HEAD)"
 
@@ -134,3 +134,9 @@ powerup-rf: netlists
 	{ $(RECORD_HEAD); cat build/powerup_rf.log; for corner in tt ss_cold ff_hot; do echo "== $$corner"; \
 	    cat $(POWERUP_RF)/$$corner/command.log || echo "no log at $$corner"; done; } | tee $(RECORDS)/powerup_rf.txt; \
 	exit $$status
+
+# The figures of the last powerup-rf runs measured again from their waveforms, added to the record
+powerup-rf-figures: venv
+	@{ $(RECORD_HEAD); for corner in tt ss_cold ff_hot; do echo "== $$corner"; \
+	    $(PYTHON) benches/powerup_rf.py --measure $(POWERUP_RF)/$$corner/powerup_rf.txt 2>&1 || echo "no figures at $$corner"; \
+	  done; } | tee -a $(RECORDS)/powerup_rf.txt

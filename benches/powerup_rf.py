@@ -33,13 +33,17 @@ def deck(title, header, netlist, body, period, data_file):
 
 
 def figures(t, v_l, rst_n, period):
-    """Figures of a power-up from the cycle means of V_L: peak, where it lies, release and end."""
+    """Figures of a power-up from the cycle means of V_L and RST_N: peak, where it lies, release
+    and end. The release is judged on cycle means, because V_L's ripple would make a slow edge of
+    RST_N cross V_L/2 several times within a cycle."""
     cycles = int((t[-1] - t[0]) / period * (1 + 1e-9))
     if cycles < 2 * DRIFT_CYCLES:
         raise BenchError(f"the run holds only {cycles} cycles")
     means = rf_run.cycle_averages(t, v_l, period, t[0], cycles)
+    reset_means = rf_run.cycle_averages(t, rst_n, period, t[0], cycles)
+    centres = t[0] + (np.arange(cycles) + 0.5) * period
     peak = int(np.argmax(means))
-    released, release_v, when = powerup.release(t, v_l, rst_n)
+    released, release_v, when = powerup.release(centres, means, reset_means)
     result = {
         "vl_peak": float(means[peak]),
         "peak_at_us": (peak + 0.5) * period * 1e6,
@@ -79,5 +83,15 @@ def main(bench):
         raise BenchError(f"V_L peaks in the last {TAIL_SHARE:.0%} of the run, so it may still be rising")
 
 
+def measure(data):
+    """Figures from the waveform file of an earlier run, for a changed measurement."""
+    t, (v_l, rst_n) = rf_run.read_data(Path(data), 2)
+    rf_run.print_figures(figures(t, v_l, rst_n, 1 / 915e6))
+
+
 if __name__ == "__main__":
-    rf_run.command("powerup_rf", main)
+    if len(sys.argv) == 3 and sys.argv[1] == "--measure":
+        del sys.argv[1]
+        rf_run.command("powerup_rf", measure)
+    else:
+        rf_run.command("powerup_rf", main)

@@ -134,3 +134,24 @@ def test_rf_powerup_figures_find_the_peak_and_release():
     assert still["peak_in_tail"] == 1 and still["vl_peak"] == pytest.approx(1.2 * (cycles - 0.5) / cycles, rel=1e-3)
     with pytest.raises(rf_run.BenchError):
         powerup_rf.figures(t[:2001], v_l[:2001], rst_n[:2001], period)
+
+
+def test_rf_powerup_release_through_ripple_counts_once():
+    period = 1 / 915e6
+    cycles = 400
+    t = np.linspace(0, cycles * period, cycles * 20 + 1)
+    v_l = 1.2 + 0.02 * np.sin(2 * np.pi * t / period)
+    rst_n = np.clip((t - 100 * period) / (240 * period), 0, 1) * 1.2
+    assert not powerup.release(t, v_l, rst_n)[0]
+    result = powerup_rf.figures(t, v_l, rst_n, period)
+    assert result["released"] == 1
+    assert result["release_at_us"] == pytest.approx(240 * period * 1e6, abs=2 * period * 1e6)
+
+
+def test_rf_powerup_reset_that_falls_again_is_not_released():
+    period = 1 / 915e6
+    cycles = 400
+    t = np.linspace(0, cycles * period, cycles * 20 + 1)
+    v_l = 1.2 + 0.002 * np.sin(2 * np.pi * t / period)
+    rst_n = np.where((t > 150 * period) & (t < 300 * period), 1.2, 0.0)
+    assert powerup_rf.figures(t, v_l, rst_n, period)["released"] == 0
