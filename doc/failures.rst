@@ -630,6 +630,13 @@ Line turned off behind a resistor drained V_L
    where the chain's diodes block. Fix: in the brown-out each line is a current source scaled by
    the carrier's envelope.
 
+RF power-up release counted three edges
+   make powerup-rf at tt (commit 88c9903, extracted multiplier) printed released = 0, although
+   RST_N rose at 75.25 us and stayed high to the end of the run. V_L's 1 mV of RF ripple moved the
+   threshold V_L/2 + 0.1 V while RST_N rose through it at about 0.3 mV a cycle, so the raw waveform
+   crossed it as a rise, a fall and a rise within 1 ns. Fix: the bench judges the release on cycle
+   means of V_L and RST_N, and make powerup-rf-figures measures the saved waveforms again.
+
 Multiplier layout
 -----------------
 
