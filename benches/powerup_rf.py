@@ -13,12 +13,12 @@ import powerup  # noqa: E402
 import rf_run  # noqa: E402
 from rf_run import BenchError  # noqa: E402
 
-# Length by count: 80 us at 20 points a cycle took about 33 points a cycle in a short trial at tt,
-# so about 2.4 million time points and 3 to 4 hours. This recorded run is the one RF run allowed
-# past 300,000 points, because reset releases tens of microseconds in.
+# Length by count: 140 us, because at ss_cold the power-up along the chain's line releases at
+# 98 us and an 80 us run ended before it. At about 30 points a cycle that is about 4 million time
+# points and 6 hours. This recorded run is the one RF run allowed past 300,000 points.
 POINTS_PER_CYCLE = 20
-CYCLES = 73_200
-MAX_POINTS = 3_000_000
+CYCLES = 128_100
+MAX_POINTS = 5_000_000
 EDGE_CYCLES = 20
 TAIL_SHARE = 0.05
 DRIFT_CYCLES = 100

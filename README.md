@@ -175,10 +175,21 @@ below that. Both lines are current sources set by the carrier's envelope times (
 because a resistor would drain V_L once its source falls, where the chain's diodes block.
 
 `make powerup-rf` runs the whole circuit from 0 V under the 915 MHz source at -15 dBm with 2 uA at
-tt, ss_cold and ff_hot side by side (bench powerup_rf, which no row asks for). Each run is
-73,200 cycles (80 us) at 20 points a cycle, about 2.4 million time points and 3 to 4 hours, so it
-is kept out of the sign-off. It fails where the highest cycle mean of V_L lies in the last 5 % of the run, and its
-output is recorded in `doc/records/powerup_rf.txt`.
+tt, ss_cold and ff_hot side by side (bench powerup_rf, which no row asks for). Each run is now
+128,100 cycles (140 us) at 20 points a cycle, about 4 million time points and 6 hours, so it is
+kept out of the sign-off. It fails where the highest cycle mean of V_L lies in the last 5 % of the
+run, and its output is recorded in `doc/records/powerup_rf.txt`, with the figures measured again
+by `make powerup-rf-figures` where the measurement changed.
+
+The recorded run is of commit 88c9903, before the POR's carrier-step fix and the limiter's
+protection-gate hold, with 73,200 cycles (80 us), the extracted multiplier and schematic
+housekeeping. Its figures, measured again with the release judged on cycle means:
+
+| Corner | Reset released | V_L peak | V_L at the end, drift over 100 cycles | Verdict |
+|---|---|---|---|---|
+| tt | at 75.2 us, V_L 1.238 V | 1.270 V at 58 us | 1.238 V, 0.014 mV | met |
+| ss_cold | not within 80 us | 1.249 V at 65 us | 1.204 V, 0.012 mV | failed: the run ended first (the power-up along the chain's line releases at 98 us) |
+| ff_hot | at 45.6 us, V_L 1.199 V | 1.200 V at the end | 1.200 V, 0.00003 mV | failed: V_L still rises by microvolts at the clamp, so its peak lies in the last 5 % |
 
 ## Multiplier layout
 
