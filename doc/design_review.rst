@@ -53,9 +53,9 @@ has its item on ``signoff/pending``.
      - A fixed nA detector with a slow gate pole makes the clamp loop ring or oscillate.
      - High
      - The detector integrates the error and the V_L-to-gate capacitor adds the proportional
-       path, so the loop is stable over the clamp current range. At ff_hot and 0.1 uA the loop
-       gain stays below unity, so no margin is defined there (open).
-     - limiter_loop at 0.1, 1, 10, 100 and 300 uA, every corner
+       path, so the loop is stable over the clamp current range, with at least 49.3 deg at every
+       corner (see P5 for the light current at ff_hot).
+     - limiter_loop at 0.1, 0.3, 1, 10, 30 and 100 uA, every corner
    * - R6
      - The mux loads nA nodes, dumps the pad's charge into them, and can make before break.
      - High

@@ -76,53 +76,53 @@ attempts in doc/failures.rst).
 
 ## Results
 
-The figures below are from `signoff run signoff/junrect.toml` in `.ci/run` on a clean clone of commit 7dfb41d with an empty HOME, SIGNOFF OPEN, 1239 s wall time in all on 8 cores; an earlier local run of 871d2f6 gave the same figures. The multiplier is the
-extracted layout in every bench that holds it (rf_*, powerup_*, brownout), although signoff labels
-the rows "on the schematic". Every other cell is a schematic netlist with estimated wire loads.
-The verdict was SIGNOFF OPEN, and every miss is on `signoff/pending` with its reason.
-`signoff/multiplier.toml` (DRC, LVS, extraction) gave SIGNOFF OPEN with its test-carrier row
-missed at ss_cold, and `signoff/multiplier_rules.toml` gave SIGNOFF PASS.
+The figures below are from `signoff run signoff/junrect.toml` in `.ci/run` on a clean clone of
+commit 29cddee with an empty HOME: exit 0 in 1237 s of wall time on 8 cores, pytest 128 passed. A
+local run of the same cells gave the same figures. The multiplier is the extracted layout in every
+RF bench (rf_*), and the power-up benches take the chain's line from a short RF run of the
+extracted multiplier, although signoff labels the rows "on the schematic". Every other cell is a
+schematic netlist with estimated wire loads. The verdict was SIGNOFF OPEN, 32 of 41 items met, and
+every miss is on `signoff/pending` with its reason. `signoff/multiplier.toml` (DRC, LVS,
+extraction) gave SIGNOFF OPEN with its test-carrier row missed at ss_cold, and
+`signoff/multiplier_rules.toml` gave SIGNOFF PASS.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | V_L with reset released, -15 dBm, 2 uA (main_function, extracted multiplier) | >= 1 V | 1.240 V | 1.208 V | 1.202 V | met |
-| Drift over the last 100 cycles, -15 dBm | +-2 mV | 0.024 mV | | | met at every corner |
-| Residual C_L dV_L/dt, -15 / -20 / 0 dBm (own rows) | +-10 nA | up to 8.4 nA | | | met at every corner |
+| Drift over the last 100 cycles, -15 dBm | +-2 mV | 0.024 mV | 0.012 mV | 0.005 mV | met |
+| Residual C_L dV_L/dt, -15 / -20 / 0 dBm (own rows) | +-10 nA | 4.4 / 0.5 / 8.6 nA | 2.7 / -0.9 / 7.7 nA | 0.2 / 0.6 / 1.9 nA | met |
 | Efficiency, -15 dBm, best code | >= 10 % | 15.2 % | | | met; 20 % stretch missed |
-| V_L at 0 dBm, unloaded | <= 1.45 V | 1.255 V | | 1.22 V | met at every corner |
-| 0 dBm carrier step onto the settled tag, peak (own row) | <= 1.45 V | 1.446 V | | 1.395 V least | met at every corner |
-| RST_N high through the step (own row) | 1 | 1 | 1 | 0 | ff_hot missed |
-| Power-up along the -15 dBm line, 2 uA: released, V_L at the end (own rows) | 1, >= 1 V | 1, 1.241 V | 1 | 1, 1.200 V | met at every corner |
-| Power-up along the 0 dBm line: peak, released (own rows) | <= 1.45 V, 1 | | 1.305 V | | met at every corner |
-| Power-up along the -20 dBm line, 1 uA, released (stretch) | 1 | 0 | | | missed at tt (stretch) |
-| Brown-out: reset fall, re-entry peak, release after (own rows) | >= 0.65 V, <= 1.45 V, 1 | 0 V | 0.451 V | | missed (reset fall) |
-| Reset release, 10 samples, three ramps | 0.76 to 0.98 V | | 0.824 to 0.921 V over the corners | | met |
-| Reset hysteresis, 10 samples | >= 80 mV | | 181 mV least | | met |
-| Reset fall, 10 samples (own row) | >= 0.65 V | 0.647 V least | 0 to 0.46 V | 0.665 V least | missed |
-| Clamp at 0.1 uA in the shunts, 10 samples (own row) | >= 1.10 V | | | 1.111 V least | met at every corner |
-| Clamp up to 100 uA, 10 samples (own row) | <= 1.45 V | 1.297 V most | | | met at every corner |
-| Limiter phase margin, 0.1 to 100 uA | >= 45 deg | 49.4 deg | not measured | no crossing at 0.1 uA | tt met only |
+| V_L at 0 dBm, unloaded, reset released | <= 1.45 V | 1.255 V | 1.223 V | 1.221 V | met |
+| 0 dBm carrier step onto the settled tag, peak (own row) | <= 1.45 V | 1.446 V | 1.420 V | 1.400 V | met |
+| RST_N high through the step (own row) | 1 | 1 | 1 | 1 | met |
+| Power-up along the -15 dBm line, 2 uA: released, V_L at the end (own rows) | 1, >= 1 V | 1, 1.241 V | 1, 1.208 V | 1, 1.200 V | met |
+| Power-up along the 0 dBm line: peak, released (own rows) | <= 1.45 V, 1 | 1.288 V, 1 | 1.304 V, 1 | 1.220 V, 1 | met |
+| Power-up along the -20 dBm line, 1 uA, released (stretch) | 1 | 0 | 0 | 1 | stretch missed at tt and ss_cold |
+| Brown-out: reset fall, re-entry peak, release after (own rows) | >= 0.65 V, <= 1.45 V, 1 | 0 V, none, 0 | 0 V, none, 0 | 0.436 V, 1.291 V, 1 | missed (reset fall) |
+| Reset release, 10 samples, three ramps | 0.76 to 0.98 V | 0.883 to 0.921 V | 0.825 to 0.921 V | 0.847 to 0.886 V | met |
+| Reset hysteresis, 10 samples | >= 80 mV | 231 mV least | 448 mV least | 183 mV least | met |
+| Reset fall, 10 samples (own row) | >= 0.65 V | 0.645 to 0.687 V | 0 to 0.460 V | 0.663 to 0.685 V | missed at tt and ss_cold |
+| Clamp at 0.1 uA in the shunts, 10 samples (own row) | >= 1.10 V | 1.213 V least | 1.185 V least | 1.162 V least | met |
+| Clamp up to 100 uA, 10 samples (own row) | <= 1.45 V | 1.297 V most | 1.274 V most | 1.265 V most | met |
+| Limiter phase margin, 0.1 to 100 uA | >= 45 deg | 49.3 deg | 60.4 deg | 50.4 deg | met |
 | Reference starts | 1 | 1 | 1 | 1 | met |
-| Housekeeping at 1.2 V | <= 300 nA | 163 nA | | | met |
-| Housekeeping and shunts at 1.15 V (own row) | <= 500 nA | | | 402 nA | met |
-| Sink code error, 10 samples | +-10 % | -3.5 to 1.4 % over the corners | | | met |
-| Mux error into 10 Mohm and 10 pF | +-5 mV | -0.35 to -0.05 mV over the corners | | | met |
-| V_L at 1 uA, -20 dBm (stretch) | >= 1 V | | 0.186 V | 1.187 V most | ss_cold missed (stretch) |
+| Housekeeping at 1.2 V | <= 300 nA | 160 nA | | | met |
+| Housekeeping and shunts at 1.15 V, below the clamp (own row) | <= 500 nA | | | 351 nA | met |
+| Sink code error, 10 samples | +-10 % | -1.8 to 1.0 % | -1.4 to 1.4 % | -3.5 to 0.6 % | met |
+| Mux error into 10 Mohm and 10 pF | +-5 mV | -0.26 to -0.09 mV | -0.35 to -0.12 mV | -0.18 to -0.05 mV | met |
+| V_L at 1 uA, -20 dBm (stretch) | >= 1 V | 0.946 V | 0.186 V | 1.189 V | stretch missed at tt and ss_cold |
 | Unknown outputs after reset (Icarus) | 0 | 0 | | | met |
 | Model against transistors, scan bench, scan slack and routing | | | | | not built (pending) |
 
-Since that run the protection shunt's gate is held low while the loop is in control. `signoff
-sim` on the present cells gives a worst limiter margin of 49.3 deg at tt, 60.4 deg at ss_cold and
-50.4 deg at ff_hot, where the loop gain at 0.1 uA is now 1.35, so that row is met at every corner
-and no longer on the pending list. The clamp at 0.1 uA is 1.163 V least (10 samples, ff_hot),
-quiescent_ff_hot 353 nA, and rf_m15dbm gives residuals of 4.4 nA at tt, 2.7 nA at ss_cold and
-0.2 nA at ff_hot with carrier-step peaks of 1.446, 1.420 and 1.399 V. rf_0dbm gives 8.7 nA at tt
-and 1.7 nA at ff_hot.
+The quiescent bench also holds V_L at 1.45 V from a stiff supply. There both shunts conduct 0.7 to
+1.0 mA, and the supply current less the shunts' channel current (housekeeping_top_na) is 9.3 uA at
+tt and ff_hot and 0.14 uA at ss_cold, all of it the clamps' drive. The tag reaches 1.45 V only
+with power to spare, so the leakage row is held below the clamp.
 
-`make crossings` (doc/records/crossings.txt, schematic) ran each block's shortest bench at four
-crossings. The POR releases too early at ff, 0 C and 1.0 V, and the limiter's margin falls to 39
-and 43.6 deg at two of them (39.3 and 43.5 deg on the present cells, `signoff sim` of
-limiter_loop). These misses are listed on the pending list.
+`make crossings` (doc/records/crossings.txt, schematic, on the cells of this run) ran each block's
+shortest bench at four crossings. The POR releases too early at ff, 0 C and 1.0 V (0.485 V, with
+VREF at 0.248 V), the limiter's margin is 39.3 deg there and 43.5 deg at ff with wcs passives, and
+reset falls at 0.53 V at ss with bcs passives. These misses are listed on the pending list.
 
 ## How the RF benches run
 
