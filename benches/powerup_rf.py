@@ -63,7 +63,7 @@ def main(bench):
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
-    period = 1 / 915e6
+    period = 1 / powerup.FREQUENCY
     # The carrier's envelope rises from nothing to the case's power over EDGE_CYCLES from t = 0
     overrides = {"pin_dbm": "-300", "tag_load": f"{case['load_a']:g}", "step_dbm": f"{case['pin_dbm']:g}",
                  "step_at": "0", "step_edge": f"{EDGE_CYCLES * period:.6e}"}
@@ -75,18 +75,18 @@ def main(bench):
     rf_run.MAX_POINTS = MAX_POINTS
     data = folder / "powerup_rf.txt"
     count, seconds = rf_run.run_ngspice(deck(title, header, netlist, body, period, data), folder, "powerup_rf", strict=False)
-    t, (v_l, rst_n) = rf_run.read_data(data, 2)
     print(f"powerup_rf: {count} time points in {seconds:.0f} s", flush=True)
-    result = figures(t, v_l, rst_n, period)
-    rf_run.print_figures(result)
-    if result["peak_in_tail"]:
+    if measure(data)["peak_in_tail"]:
         raise BenchError(f"V_L peaks in the last {TAIL_SHARE:.0%} of the run, so it may still be rising")
 
 
 def measure(data):
-    """Figures from the waveform file of an earlier run, for a changed measurement."""
+    """Print and return the figures of a run's waveform file; make powerup-rf-figures calls this
+    on earlier runs where the measurement has changed."""
     t, (v_l, rst_n) = rf_run.read_data(Path(data), 2)
-    rf_run.print_figures(figures(t, v_l, rst_n, 1 / 915e6))
+    result = figures(t, v_l, rst_n, 1 / powerup.FREQUENCY)
+    rf_run.print_figures(result)
+    return result
 
 
 if __name__ == "__main__":
