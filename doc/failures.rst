@@ -637,6 +637,18 @@ RF power-up release counted three edges
    crossed it as a rise, a fall and a rise within 1 ns. Fix: the bench judges the release on cycle
    means of V_L and RST_N, and make powerup-rf-figures measures the saved waveforms again.
 
+RF power-up window ended before the release at ss_cold
+   make powerup-rf at ss_cold (commit 88c9903, 73,200 cycles, extracted multiplier) ended at 80 us
+   with V_L settled at 1.204 V and reset not yet released. The window had been set from a short
+   trial at tt, where reset released at 75 us. powerup_m15dbm along the chain's line releases at
+   98 us at ss_cold. Fix: 128,100 cycles (140 us). The longer run has not been made.
+
+RF power-up at ff_hot peaked in its last 5 % (open)
+   make powerup-rf at ff_hot (same run) released at 45.6 us, and V_L settled at 1.200 V, within
+   0.00003 mV over the last 100 cycles. It still approached the clamp from below by microvolts,
+   so its highest cycle mean lay at the end and the run failed its rule. Whether the longer window
+   passes is not known, because it has not been run.
+
 Multiplier layout
 -----------------
 
