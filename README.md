@@ -77,8 +77,8 @@ attempts in doc/failures.rst).
 ## Results
 
 The figures below are from `signoff run signoff/junrect.toml` in `.ci/run` on a clean clone of
-commit 29cddee with an empty HOME: exit 0 in 1237 s of wall time on 8 cores, pytest 128 passed. A
-local run of the same cells gave the same figures. The multiplier is the extracted layout in every
+commit dbd575b with an empty HOME: exit 0 in 1354 s of wall time on 8 cores, pytest 128 passed. A
+clean-clone run of 29cddee (1237 s) and a local run of the same cells gave the same figures. The multiplier is the extracted layout in every
 RF bench (rf_*), and the power-up benches take the chain's line from a short RF run of the
 extracted multiplier, although signoff labels the rows "on the schematic". Every other cell is a
 schematic netlist with estimated wire loads. The verdict was SIGNOFF OPEN, 32 of 41 items met, and
