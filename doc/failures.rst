@@ -689,3 +689,12 @@ Kit DRC deck misses wide-line spacing
 Measure window ended at 1 ps
    In the test-carrier deck, ``meas ... to=1u`` ended the window at 1e-12 s. Fix: exponent
    notation (``10e-6``).
+
+Scan chain
+----------
+
+Flow slack printed as zero
+   The first scan_flow run printed setup and hold slack of 0.000 ns at both Liberty corners,
+   because ``sta::worst_slack_cmd`` returns seconds and the script formatted them as nanoseconds.
+   Fix: the timing script reads ``worst_slack -max`` and ``-min``, which are in the SDC's units,
+   and the routed design then showed 78.956 ns setup and 0.199 ns hold slack (scan_flow, tt).

@@ -1,26 +1,5 @@
 // Test-mode scan chain
 
-// One clock domain: both registers run on scan_clk, and scan_load is a
-// synchronous enable of the update register, so the flow times a single clock.
-//
-// Shift the word MSB first (hk_off first, sink_code[0] last), then hold
-// scan_load high across one scan_clk rising edge to update the outputs.
-// The shift register holds while scan_load is high.
-//
-// | update bit | output       |
-// |------------|--------------|
-// | 7          | hk_off       |
-// | 6          | mux_en       |
-// | 5          | mux_sel      |
-// | 4:0        | sink_code    |
-//
-// mux_sel is accepted only by an update that finds mux_en low and leaves it
-// low, so the mux select never moves while a switch can be closed. To change
-// channels, the tester uses two updates:
-//   1. mux_en = 0 with the new mux_sel (disables the mux and moves the select)
-//   2. mux_en = 1 with the same mux_sel (enables the new channel)
-// Any other word keeps the current mux_sel.
-
 module scan_chain (
     input  logic       scan_clk,
     input  logic       scan_in,
@@ -43,6 +22,8 @@ module scan_chain (
     logic       select_free;
 
     // Shift register
+    // Both registers run on scan_clk and scan_load is a synchronous enable, so
+    // the flow times one clock. The shift register holds while scan_load is high.
     always_ff @(posedge scan_clk or negedge scan_rst_n) begin
         if (!scan_rst_n) begin
             shift_q <= '0;
@@ -54,6 +35,8 @@ module scan_chain (
     assign scan_out = shift_q[7];
 
     // Guard the mux select
+    // A new mux_sel is taken only by an update that finds mux_en low and leaves
+    // it low, so the select never moves while a switch can be closed.
     assign select_free = !update_q[MUX_EN] && !shift_q[MUX_EN];
 
     assign update_d = {shift_q[HK_OFF:MUX_EN],
