@@ -10,6 +10,11 @@ CLAMP_V = 1.22
 HOUSEKEEPING_A = 0.2e-6
 SINK_LSB_A = 125e-9
 
+# Tester's drive and meter in test mode
+TEST_FREQUENCY = 100e6
+TEST_PEAK = 0.4
+METER_OHMS = 10e6
+
 # L-match (spice/lmatch.spice), chosen by model/sizing.py
 CMIM_PER_UM2 = 1.5e-15
 MATCH_L = 123.5e-9

@@ -5,11 +5,11 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import design, match, presets, rectifier  # noqa: E402
+from model import design, fitter, match, presets, rectifier  # noqa: E402
 
-TEST_FREQUENCY = 100e6
-TEST_PEAK = 0.4
-FIT_WINDOW = (0.35, 1.2)
+TEST_FREQUENCY = design.TEST_FREQUENCY
+TEST_PEAK = design.TEST_PEAK
+FIT_WINDOW = fitter.WINDOW_V
 
 # Match candidates: square cap_cmim sides (um) and series inductances
 SHUNT_SIDES_UM = (3.2, 4.5, 6.4)

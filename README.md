@@ -227,6 +227,36 @@ alone carries more capacitance than a conjugate match wants, so the model resona
 every corner. The model gives a chain-loaded Q at the RF node (omega C R) of 9.8 to 15.0 over
 the corners with V_L held from 1.0 V to the clamp, within the limit of 20.
 
+## Test sweep fit
+
+In test mode the tester drives the RF pad at 100 MHz and 400 mV peak, steps the sink code and
+reads V_L on ATEST. `model/fitter.py` fits I_S of one diode, nphi_t and an offset current to that
+sweep, and `model/field.py` predicts V_L and ripple at 915 MHz against available power and load
+from the fitted figures, with the match of `model/design.py` and the corner's cap_cmim spread.
+You run the fit with
+
+    build/venv/bin/python -m model.fitter SWEEP.csv
+
+A sweep file is CSV with the header `code,i_l_a,v_l_v`, one row a point (I_L in A as programmed,
+V_L in V as read), and comment lines starting with `#`. The fit counts the meter's 10 Mohm, the
+coupling of each diode and the pump capacitors' I/(fC) drop, and uses only the points with V_L from
+0.35 to 1.2 V. It exits with status 1 and a message when fewer than 8 points lie in that window,
+when their I_L spans less than a factor 8, or when the file is garbled. The options `--vp`,
+`--frequency`, `--pump-capacitance`, `--stages`, `--coupling` and `--meter-ohms` describe another
+chain or tester, and default to the design's values. It prints these lines:
+
+| Line | Meaning |
+|---|---|
+| `i_s_a` | I_S of one diode (A) |
+| `n_phi_t_v` | nphi_t (V) |
+| `offset_a` | current on V_L beyond the sink and the meter (A) |
+| `points` | points in the fit window |
+| `span` | highest over lowest I_L of those points |
+| `rms_mv` | rms residual of V_L (mV) |
+
+The test sweeps in `tests/cases/sweeps/` are written by `make_sweeps.py` beside them, which
+solves the diode's cycle-mean balance by quadrature rather than by the model's Bessel form.
+
 ## Using the project
 
 You need the tools of this machine's image (xschem, ngspice, Icarus Verilog, the IHP SG13G2 PDK
@@ -269,6 +299,6 @@ Run the tests (Python tests, then `signoff run` on every configuration in `signo
 | `spice/` | hand-written top level `junrect` and the L-match include |
 | `benches/` | ngspice testbenches and the RF preset solver |
 | `rtl/` | scan chain (SystemVerilog) |
-| `model/` | closed-form rectifier model, diode fit, match and presets |
+| `model/` | closed-form rectifier model, diode and sweep fits, field model, match and presets |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `doc/` | design review, design failures, recorded runs |
