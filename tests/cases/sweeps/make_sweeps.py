@@ -66,7 +66,7 @@ def describe(chain, offset=0.0, noise_v=0.0):
 def write(name, comments, rows, header=HEADER, row_format="{0},{1:.4e},{2:.4f}"):
     text = "\n".join(comments + [header] + [row_format.format(*row) for row in rows]) + "\n"
     (HERE / name).write_text(text)
-    print(f"wrote {name} ({len(rows)} points)")
+    print(f"wrote {name} ({len(rows)} point{'' if len(rows) == 1 else 's'})")
 
 
 def main():
