@@ -7,23 +7,22 @@ junrect idle current from VL
 vsup sup 0 pwl(0 0 10u {vdd} 400u {vdd} 410u 1.15 800u 1.15 810u 1.45 1000u 1.45)
 rsup sup vl 1
 
-* RF input quiet behind the match, VDDT and scan pins open on their pull-downs
+* RF input quiet behind the match, VDDT, scan pins and bit nets open on testif's pull-downs
 rsrc in 0 50
 xmatch in rf 0 lmatch
-xdut rf vl 0 rst_n vddt sclk sdata sload srstn sout iref atest junrect
+xdut rf vl 0 rst_n vddt sclk sdata sload srstn iref atest b0 b1 b2 b3 b4 mux_sel mux_en hk_bit junrect_core
 crst rst_n 0 10f
-rsout sout 0 1meg
 catest atest 0 2p
 
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(vl) v(sup) v(rst_n) i(vsup) @n.xdut.xcore.xhk.xlim.xms.nsg13_hv_nmos[ids] @n.xdut.xcore.xhk.xlim.xmsp.nsg13_hv_nmos[ids]
+save v(vl) v(sup) v(rst_n) i(vsup) @n.xdut.xhk.xlim.xms.nsg13_hv_nmos[ids] @n.xdut.xhk.xlim.xmsp.nsg13_hv_nmos[ids]
 tran 100n 1000u 0 200n
 let isup = -i(vsup)
 
 * Shunt channel current, which is clamp current wherever the limiter regulates
-let ishunt = @n.xdut.xcore.xhk.xlim.xms.nsg13_hv_nmos[ids] + @n.xdut.xcore.xhk.xlim.xmsp.nsg13_hv_nmos[ids]
+let ishunt = @n.xdut.xhk.xlim.xms.nsg13_hv_nmos[ids] + @n.xdut.xhk.xlim.xmsp.nsg13_hv_nmos[ids]
 
 * Average over the last 100 us at each level
 meas tran total avg isup from=300u to=400u

@@ -20,14 +20,13 @@ bstep src carrier v={(vstep-vsrc)*min(1, max(0, (time-step_at)/step_edge))*sin(2
 rsrc src in 50
 xmatch in rf 0 lmatch
 
-* Whole circuit, VDDT and scan pins open on their pull-downs
-xdut rf vl 0 rst_n vddt sclk sdata sload srstn sout iref atest junrect
+* Whole circuit, VDDT, scan pins and the unpowered chain's bit nets open on testif's pull-downs
+xdut rf vl 0 rst_n vddt sclk sdata sload srstn iref atest b0 b1 b2 b3 b4 mux_sel mux_en hk_bit junrect_core
 
-* Loads: the tag's current, its reset input, the unpowered tester pins
+* Loads: the tag's current, its reset input, the unpowered tester pin
 .param tag_load=2u
 iload vl 0 dc {tag_load}
 crst rst_n 0 10f
-rsout sout 0 1meg
 catest atest 0 2p
 
 .options method=gear reltol=1e-4

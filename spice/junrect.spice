@@ -23,9 +23,12 @@ xhk VL VSS RST_N VDDT SCAN_CLK SCAN_IN SCAN_LOAD SCAN_RST_N IREF ATEST
 .ends junrect_core
 
 * Whole IP, ports as on the pad ring
-* The scan chain is not in this netlist yet. Its outputs are the bit nets below, which
-* testif holds low, so the circuit is in field mode and SCAN_OUT is undriven.
+* The scan chain is a d_cosim instance (spice/scan_chain.spice), so a deck that places junrect
+* includes that file and defines the model scan_chain_vvp. Field-mode benches place
+* junrect_core and leave the bit nets to testif's pull-downs, as the unpowered chain does.
 .subckt junrect RF VL VSS RST_N VDDT SCAN_CLK SCAN_IN SCAN_LOAD SCAN_RST_N SCAN_OUT IREF ATEST
 xcore RF VL VSS RST_N VDDT SCAN_CLK SCAN_IN SCAN_LOAD SCAN_RST_N IREF ATEST
 + code0 code1 code2 code3 code4 mux_sel mux_en hk_bit junrect_core
+xscan VDDT VSS SCAN_CLK SCAN_IN SCAN_LOAD SCAN_RST_N SCAN_OUT
++ code0 code1 code2 code3 code4 mux_sel mux_en hk_bit scan_chain
 .ends junrect
