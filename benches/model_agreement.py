@@ -33,7 +33,13 @@ HOLD_V = np.round(np.arange(0.25, 1.40, 0.05), 3)
 HOLD_SETTLE_CYCLES = 300
 HOLD_MEASURE_CYCLES = 100
 
-# Sweep runs: the word is shifted from the start, then the code settles and is measured. V_L
+# State run of each code: the word shifted in with the carrier off and V_L held, then the
+# housekeeping settled in test mode: HKOFF takes microseconds to stop it, and the 125 nA IREF
+# charges the sink's mirror gates over about 100 us
+STATE_STOP_S = 300e-6
+STATE_STEP_S = 100e-9
+
+# Sweep runs: each code goes on from its state under the carrier, settles and is measured. V_L
 # settles with 20 pF and the meter's 10 pF behind the chain's output resistance, 1.2 Mohm at code 1
 # at tt, so over tens of microseconds; each point is taken one Newton step on from the run, along
 # the held chain's measured slope, and the step is printed.
@@ -81,20 +87,29 @@ def held_chain_deck(header, netlist, holds, data_file):
 
 
 def held_chain(header, netlist, folder):
-    """Chain current (A, out of V_L) and stage ratios at each held V_L on the test carrier."""
-    data = folder / "held.txt"
-    count, seconds = rf_run.run_ngspice(held_chain_deck(header, netlist, HOLD_V, data), folder, "held")
-    t, columns = rf_run.read_data(data, len(HOLD_V) * (1 + STAGES))
+    """Chain current (A, out of V_L) and stage ratios at each held V_L on the test carrier, the
+    held values split over SWEEP_JOBS decks side by side."""
+    groups = np.array_split(np.arange(len(HOLD_V)), SWEEP_JOBS)
+
+    def run(index):
+        holds = HOLD_V[groups[index]]
+        data = folder / f"held{index}.txt"
+        count, seconds = rf_run.run_ngspice(held_chain_deck(header, netlist, holds, data), folder, f"held{index}")
+        t, columns = rf_run.read_data(data, len(holds) * (1 + STAGES))
+        print(f"model_agreement: chain held at {len(holds)} V_L on the test carrier ({count} points, {seconds:.1f} s)", flush=True)
+        return holds, t, columns
+
     period = 1 / TEST_FREQUENCY
     start = HOLD_SETTLE_CYCLES * period
     currents, ratios = [], []
-    for index, volts in enumerate(HOLD_V):
-        group = columns[index * (1 + STAGES):(index + 1) * (1 + STAGES)]
-        # A DC source's current is positive into its plus node, which is V_L
-        currents.append(float(np.mean(rf_run.cycle_averages(t, group[0], period, start, HOLD_MEASURE_CYCLES))))
-        ratios.append([float(np.mean(rf_run.cycle_averages(t, node, period, start, HOLD_MEASURE_CYCLES))) / volts
-                       for node in group[1:]])
-    print(f"model_agreement: chain held at {len(HOLD_V)} V_L on the test carrier ({count} points, {seconds:.1f} s)", flush=True)
+    with ThreadPoolExecutor(SWEEP_JOBS) as pool:
+        for holds, t, columns in pool.map(run, range(len(groups))):
+            for index, volts in enumerate(holds):
+                group = columns[index * (1 + STAGES):(index + 1) * (1 + STAGES)]
+                # A DC source's current is positive into its plus node, which is V_L
+                currents.append(float(np.mean(rf_run.cycle_averages(t, group[0], period, start, HOLD_MEASURE_CYCLES))))
+                ratios.append([float(np.mean(rf_run.cycle_averages(t, node, period, start, HOLD_MEASURE_CYCLES))) / volts
+                               for node in group[1:]])
     for volts, amps in zip(HOLD_V, currents):
         print(f"model_agreement:   {volts:.3f} V  {amps * 1e9:9.1f} nA", flush=True)
     return np.array(currents), ratios
@@ -177,26 +192,64 @@ def scan_sources(bits, vtest="{vtest}"):
     return lines, load_at + edge
 
 
-def sweep_deck(header, netlist, vvp, code, preset, meter_start, ratios, data_file):
-    """The whole IP in test mode at one code, the word shifted in from the start."""
-    bits = word_bits(code)
-    sources, load_at = scan_sources(bits)
-    period = 1 / TEST_FREQUENCY
-    cycles = int(np.ceil(load_at / period)) + SWEEP_SETTLE_CYCLES + SWEEP_MEASURE_CYCLES
-    step = period / SWEEP_POINTS_PER_CYCLE
-    lines = [
-        f"junrect test sweep, code {code}", f".include {header}", f".include {netlist}",
+def word_text(code):
+    return "".join(str(bit) for bit in word_bits(code))
+
+
+def sweep_common(header, netlist, vvp, code, preset_word):
+    """Tester and IP lines shared by a code's state run and its RF run."""
+    args = f'"{vvp}"' + (f' "+word={word_text(code)}"' if preset_word else "")
+    return [
+        f".include {header}", f".include {netlist}",
         f".include {ROOT / 'spice' / 'junrect.spice'}", f".include {ROOT / 'spice' / 'scan_chain.spice'}",
-        f'.model scan_chain_vvp d_cosim simulation="ivlng" sim_args=["{vvp}"]',
-        f"vsrc src 0 dc 0 sin(0 {TEST_PEAK_V} {TEST_FREQUENCY:.6g})", "rsrc src rf 50",
-        "vddt vddt_src 0 dc {vtest}", "rddt vddt_src vddt 100",
+        f".model scan_chain_vvp d_cosim simulation=\"ivlng\" sim_args=[{args}]",
+        "rsrc src rf 50", "vddt vddt_src 0 dc {vtest}", "rddt vddt_src vddt 100",
         f"iref 0 iref dc {design.SINK_LSB_A:.6g}",
-        *sources,
         "xdut rf vl 0 rst_n vddt sclk sin sload srstn sout iref atest junrect",
         f"rmeter atest 0 {METER_OHMS:g}", f"cmeter atest 0 {METER_FARADS:g}",
-        "crst rst_n 0 10f", "rsout sout 0 1meg",
-        f".ic v(vl)={preset:.6f} v(atest)={meter_start:.6f}", *stage_ic("xdut.xcore.xmult", preset, ratios),
-        ".options method=gear reltol=1e-4",
+        "crst rst_n 0 10f", "rsout sout 0 1meg", ".options method=gear reltol=1e-4"]
+
+
+def sweep_state_deck(header, netlist, vvp, code, volts, raw_file):
+    """The tester's sequence with the carrier off and V_L held: reset, the word shifted in and
+    loaded, then the housekeeping left to settle in test mode."""
+    sources, _ = scan_sources(word_bits(code))
+    step = STATE_STEP_S
+    return "\n".join([
+        f"junrect test mode state, code {code}", *sweep_common(header, netlist, vvp, code, False),
+        "vsrc src 0 dc 0", *sources, f"vhold vl 0 dc {volts:.6f}",
+        ".control", "set num_threads=1", "set filetype=ascii",
+        f"tran {step:.3e} {STATE_STOP_S:.6e} {STATE_STOP_S * 0.99:.6e} {step:.3e} uic",
+        f"write {raw_file}", ".endc", ".end", ""])
+
+
+def sweep_state(header, netlist, vvp, folder, code, volts):
+    """Node voltages of the IP outside the multiplier at the end of the state run."""
+    name = f"state{code}"
+    raw = folder / f"{name}.raw"
+    rf_run.run_ngspice(sweep_state_deck(header, netlist, vvp, code, volts, raw), folder, name, strict=False)
+    state = rf_run.last_point(raw.read_text())
+    chain = "v(xdut.xcore.xmult."
+    nodes = {node: value for node, value in state.items()
+             if node.startswith("v(xdut.") and not node.startswith(chain) and "#" not in node}
+    if not nodes:
+        raise BenchError(f"{raw.name} holds no node of the IP")
+    return nodes
+
+
+def sweep_deck(header, netlist, vvp, code, preset, ratios, state, data_file):
+    """The whole IP in test mode at one code under the carrier, going on from its state run with
+    the chain holding the loaded word and the scan pins idle."""
+    period = 1 / TEST_FREQUENCY
+    cycles = SWEEP_SETTLE_CYCLES + SWEEP_MEASURE_CYCLES
+    step = period / SWEEP_POINTS_PER_CYCLE
+    idle = [f"vsrstn srstn_src 0 dc {{vtest}}", "vsclk sclk_src 0 dc 0", "vsin sin_src 0 dc 0", "vsload sload_src 0 dc 0"]
+    idle += [f"r{name} {name}_src {name} {SCAN_SOURCE_OHMS}" for name in ("srstn", "sclk", "sin", "sload")]
+    ic = [f".ic v(vl)={preset:.6f} v(atest)={preset:.6f}", *stage_ic("xdut.xcore.xmult", preset, ratios)]
+    ic += [f".ic {node}={value:.9g}" for node, value in sorted(state.items()) if node not in ("v(vl)", "v(atest)")]
+    lines = [
+        f"junrect test sweep, code {code}", *sweep_common(header, netlist, vvp, code, True),
+        f"vsrc src 0 dc 0 sin(0 {TEST_PEAK_V} {TEST_FREQUENCY:.6g})", *idle, *ic,
         ".control", "set num_threads=1", "set filetype=ascii", "save v(vl) v(atest)",
         f"tran {step:.4e} {cycles * period + step:.6e} 0 {step:.4e}",
         f"wrdata {data_file} v(vl) v(atest)", ".endc", ".end", ""]
@@ -204,15 +257,14 @@ def sweep_deck(header, netlist, vvp, code, preset, meter_start, ratios, data_fil
 
 
 def sweep_point(header, netlist, vvp, folder, code, target, ratios, c_l, conductance):
-    """One code: preset so that V_L reaches target at the load edge, the meter precharged to it;
-    conductance(V) is the slope of the net current out of V_L."""
+    """One code from its state run, V_L preset at target; conductance(V) is the slope of the net
+    current out of V_L."""
     name = f"sweep{code}"
-    _, load_at = scan_sources(word_bits(code))
-    # Until the load edge only the meter loads V_L
-    preset = target - code * design.SINK_LSB_A * load_at / c_l
-    deck, cycles = sweep_deck(header, netlist, vvp, code, preset, target, ratios, folder / f"{name}.txt")
+    state = sweep_state(header, netlist, vvp, folder, code, target)
+    deck, cycles = sweep_deck(header, netlist, vvp, code, target, ratios, state, folder / f"{name}.txt")
     count, seconds = rf_run.run_ngspice(deck, folder, name)
     t, (v_l, atest) = rf_run.read_data(folder / f"{name}.txt", 2)
+    rf_run.check_start(v_l, target, name)
     period = 1 / TEST_FREQUENCY
     start = (cycles - SWEEP_MEASURE_CYCLES) * period
     on_pad = rf_run.cycle_averages(t, atest, period, start, SWEEP_MEASURE_CYCLES)
@@ -224,10 +276,28 @@ def sweep_point(header, netlist, vvp, folder, code, target, ratios, c_l, conduct
     figures = {"code": code, "i_l_a": code * design.SINK_LSB_A, "v_l_v": read + step, "read_v": read,
                "rail_v": float(np.mean(on_rail)), "drift_mv": rf_run.drift_mv(on_pad), "step_mv": step * 1e3,
                "imbalance_na": imbalance, "points": count}
-    print(f"model_agreement: code {code:2d} preset {preset:.4f} V, ATEST {read:.4f} V, V_L {figures['rail_v']:.4f} V, "
+    print(f"model_agreement: code {code:2d} preset {target:.4f} V, ATEST {read:.4f} V, V_L {figures['rail_v']:.4f} V, "
           f"drift {figures['drift_mv']:+.2f} mV, imbalance {imbalance:+.1f} nA, point {figures['v_l_v']:.4f} V "
           f"({step * 1e3:+.1f} mV; {count} points, {seconds:.1f} s)", flush=True)
     return figures
+
+
+def worst(values):
+    """The value of largest magnitude, with its sign; 0 where there is none."""
+    return max(values, key=abs, default=0.0)
+
+
+def window_summary(points):
+    """Points in the fit window, the span of their sink currents, and the worst drift and Newton
+    step over every point run."""
+    inside = [point for point in points if WINDOW_V[0] <= point["v_l_v"] <= WINDOW_V[1]]
+    currents = [point["i_l_a"] for point in inside]
+    return {
+        "points": len(inside),
+        "span": max(currents) / min(currents) if currents else 0.0,
+        "sweep_drift_mv": worst([point["drift_mv"] for point in points]),
+        "sweep_step_mv": worst([point["step_mv"] for point in points]),
+    }
 
 
 def compile_chain(folder):
@@ -273,9 +343,10 @@ def field_deck(header, netlist, p_dbm, holds, load, preset, ratios, data_file, c
     return "\n".join([*lines, *control, ".end", ""])
 
 
-def field_vl(header, netlist, folder, p_dbm, load, target, c_l):
-    """Transistors' V_L at p_dbm and the load: the chain's line from two held V_L, then free runs
-    preset on it, moved by secant steps on the imbalance."""
+def field_point(header, netlist, folder, p_dbm, target, c_l):
+    """Transistors at p_dbm with V_L at target: the chain's line from two held V_L either side
+    gives the load, then free runs at that load, preset on the line and moved by Newton steps
+    along it, give V_L."""
     period = 1 / 915e6
     cycles = FIELD_SETTLE_CYCLES + FIELD_MEASURE_CYCLES
     holds = (target - FIELD_HOLD_SPAN_V, target + FIELD_HOLD_SPAN_V)
@@ -287,10 +358,10 @@ def field_vl(header, netlist, folder, p_dbm, load, target, c_l):
     points = [(volts, float(np.mean(rf_run.cycle_averages(t, amps, period, start, FIELD_MEASURE_CYCLES))))
               for volts, amps in zip(holds, currents)]
     volts, ohms = rf_run.line_through(*points)
-    preset = volts - load * ohms
+    load = (volts - target) / ohms
     print(f"model_agreement: chain at {p_dbm:g} dBm gives " + ", ".join(f"{amps * 1e6:.3f} uA at {held:.3f} V" for held, amps in points)
-          + f"; preset {preset:.4f} V at {load * 1e6:.3f} uA", flush=True)
-    history = []
+          + f"; {load * 1e6:.3f} uA meets {target:.3f} V", flush=True)
+    preset, history = target, []
     for step in range(FIELD_STEPS):
         name = f"field{step}"
         rf_run.run_ngspice(field_deck(header, netlist, p_dbm, (), load, preset, ratios, folder / f"{name}.txt", cycles), folder, name)
@@ -307,22 +378,7 @@ def field_vl(header, netlist, folder, p_dbm, load, target, c_l):
         # The imbalance falls as the preset rises, along the chain's output resistance
         preset += imbalance * 1e-9 * ohms
     best = min(history, key=lambda run: abs(run[1]))
-    return {"vl": best[2], "drift_mv": best[3], "imbalance_na": best[1]}
-
-
-def model_load(target, p_dbm, i_s, n_phi_t, corner):
-    """Load at which the model's V_L of the multiplier alone is target, by bisection on the log of
-    the load; V_L falls as the load rises."""
-    def level(load):
-        return field.predict(p_dbm, load, i_s, n_phi_t, corner, housekeeping=0.0).v_l
-
-    low, high = 1e-9, 50e-6
-    if not level(high) < target < level(low):
-        raise BenchError(f"the model does not reach {target:.3f} V at {p_dbm:g} dBm between {low:g} and {high:g} A")
-    for _ in range(60):
-        middle = (low * high) ** 0.5
-        low, high = (middle, high) if level(middle) > target else (low, middle)
-    return (low * high) ** 0.5
+    return {"load": load, "vl": best[2], "drift_mv": best[3], "imbalance_na": best[1]}
 
 
 def main():
@@ -357,12 +413,7 @@ def main():
         points = list(pool.map(run, chosen))
     sweep = folder / "sweep.csv"
     write_sweep(sweep, points)
-    in_window = [point for point in points if WINDOW_V[0] <= point["v_l_v"] <= WINDOW_V[1]]
-    span = max(p["i_l_a"] for p in in_window) / min(p["i_l_a"] for p in in_window) if in_window else 0.0
-    print(f"points = {len(in_window)}")
-    print(f"span = {span:.6g}")
-    print(f"sweep_drift_mv = {max((abs(p['drift_mv']) for p in points), default=0.0):.6g}")
-    print(f"sweep_step_mv = {max((abs(p['step_mv']) for p in points), default=0.0):.6g}")
+    rf_run.print_figures(window_summary(points))
 
     # Fit
     fit = fitter.fit_file(sweep)
@@ -370,19 +421,18 @@ def main():
     print(f"n_phi_t_mv = {fit.n_phi_t * 1e3:.6g}")
     print(f"offset_na = {fit.offset * 1e9:.6g}")
 
-    # Model's load and V_L at -15 dBm, then the transistors at that load
+    # Transistors at -15 dBm with V_L between 1.0 V and 100 mV below the clamp, then the model at
+    # their load
     p_dbm = conditions.of("rf_m15dbm")["pin_dbm"]
     target = (FLOOR_V + design.CLAMP_V - CLAMP_MARGIN_V) / 2
-    load = model_load(target, p_dbm, fit.i_s, fit.n_phi_t, corner)
-    model_v = field.predict(p_dbm, load, fit.i_s, fit.n_phi_t, corner, housekeeping=0.0).v_l
-    print(f"model_agreement: model V_L {model_v:.4f} V at {load * 1e6:.3f} uA, -15 dBm", flush=True)
-    transistors = field_vl(header, netlist, folder, p_dbm, load, model_v, c_l)
-    print(f"load_ua = {load * 1e6:.6g}")
+    transistors = field_point(header, netlist, folder, p_dbm, target, c_l)
+    model_v = field.predict(p_dbm, transistors["load"], fit.i_s, fit.n_phi_t, corner, housekeeping=0.0).v_l
+    print(f"load_ua = {transistors['load'] * 1e6:.6g}")
     print(f"model_vl = {model_v:.6g}")
     print(f"transistor_vl = {transistors['vl']:.6g}")
     print(f"field_drift_mv = {transistors['drift_mv']:.6g}")
+    print(f"field_residual_na = {transistors['imbalance_na']:.6g}")
     print(f"vl_error_mv = {(model_v - transistors['vl']) * 1e3:.6g}")
-
 
 if __name__ == "__main__":
     try:

@@ -21,4 +21,13 @@ module scan_chain_cosim (
         .scan_out  (bits[8])
     );
 
+    // Preset both registers from +word=BITS, for a run that goes on from a state run's last word
+    logic [7:0] word;
+    initial begin
+        if ($value$plusargs("word=%b", word)) begin
+            chain.shift_q = word;
+            chain.update_q = word;
+        end
+    end
+
 endmodule
