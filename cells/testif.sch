@@ -163,3 +163,63 @@ C {lab_pin.sym} 1420 960 0 1 {name=l127 lab=VSS}
 T {bias from VDDT alone: MPB/MNB diodes, about 0.6 uA, tail mirrors 2x} 800 620 0 0 0.2 0.2 {}
 T {pMOS pair in its own well: VREF near 0.4 V sees gates only} 1200 740 0 0 0.2 0.2 {}
 T {1u/20u mirror: Vgs near the 0.4 V output, so offset stays within 4 mV with the meter} 1200 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1300 0 0 {name=MCLS l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1270 0 1 {name=l128 lab=CLAMP_SENSE}
+C {lab_pin.sym} 20 1330 0 1 {name=l129 lab=CLAMP_TAIL}
+C {lab_pin.sym} -20 1300 0 0 {name=l130 lab=VL}
+C {lab_pin.sym} 20 1300 0 1 {name=l131 lab=VSS}
+T {thick gate: senses VL and draws nothing from it. 8u for a sharp pair at 5 uA} -40 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 1300 0 0 {name=MCLR l=1u w=96u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 1270 0 1 {name=l132 lab=VDDT}
+C {lab_pin.sym} 320 1330 0 1 {name=l133 lab=CLAMP_TAIL}
+C {lab_pin.sym} 280 1300 0 0 {name=l134 lab=VDDT}
+C {lab_pin.sym} 320 1300 0 1 {name=l135 lab=VSS}
+T {12 fingers of MCLS: the pair balances with VL about nUt ln 12 (85 mV) above VDDT} 260 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1300 0 0 {name=MCLT l=20u w=2.4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1270 0 1 {name=l136 lab=CLAMP_TAIL}
+C {lab_pin.sym} 620 1330 0 1 {name=l137 lab=CLAMP_EN}
+C {lab_pin.sym} 580 1300 0 0 {name=l138 lab=PB}
+C {lab_pin.sym} 620 1300 0 1 {name=l139 lab=VSS}
+T {tail of 8 MNB units, 3.5 to 7 uA from VDDT} 560 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1300 0 0 {name=MCLE l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 1270 0 1 {name=l140 lab=CLAMP_EN}
+C {lab_pin.sym} 920 1330 0 1 {name=l141 lab=VSS}
+C {lab_pin.sym} 880 1300 0 0 {name=l142 lab=HK_BIT}
+C {lab_pin.sym} 920 1300 0 1 {name=l143 lab=VSS}
+T {clamp only with hk_off} 860 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1300 0 0 {name=MCLH l=2u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1330 0 1 {name=l144 lab=CLAMP_SENSE}
+C {lab_pin.sym} 1220 1270 0 1 {name=l145 lab=VDDT}
+C {lab_pin.sym} 1180 1300 0 0 {name=l146 lab=PB}
+C {lab_pin.sym} 1220 1300 0 1 {name=l147 lab=VDDT}
+T {4 MPB units, half the tail: only sense current above it reaches the shunt} 1160 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1300 0 0 {name=MCLD l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 1330 0 1 {name=l148 lab=CLAMP_SENSE}
+C {lab_pin.sym} 1520 1270 0 1 {name=l149 lab=VDDT}
+C {lab_pin.sym} 1480 1300 0 0 {name=l150 lab=CLAMP_SENSE}
+C {lab_pin.sym} 1520 1300 0 1 {name=l151 lab=VDDT}
+T {excess over the threshold} 1460 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1560 0 0 {name=MCLM l=1u w=3u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1590 0 1 {name=l152 lab=CLAMP_GATE}
+C {lab_pin.sym} 20 1530 0 1 {name=l153 lab=VDDT}
+C {lab_pin.sym} -20 1560 0 0 {name=l154 lab=CLAMP_SENSE}
+C {lab_pin.sym} 20 1560 0 1 {name=l155 lab=VDDT}
+T {3x, then 12x into the shunt. Larger ratios put the shunt-gate pole below the loop's crossover, and the clamp oscillated at light current} -40 1610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 1560 0 0 {name=MCLZ l=2u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 1530 0 1 {name=l156 lab=CLAMP_GATE}
+C {lab_pin.sym} 320 1590 0 1 {name=l157 lab=VSS}
+C {lab_pin.sym} 280 1560 0 0 {name=l158 lab=PB}
+C {lab_pin.sym} 320 1560 0 1 {name=l159 lab=VSS}
+T {7 to 630 nA over the corners: sinks the leakage of MCLM, which the shunt would multiply} 260 1610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1560 0 0 {name=MCLG l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1530 0 1 {name=l160 lab=CLAMP_GATE}
+C {lab_pin.sym} 620 1590 0 1 {name=l161 lab=VSS}
+C {lab_pin.sym} 580 1560 0 0 {name=l162 lab=CLAMP_GATE}
+C {lab_pin.sym} 620 1560 0 1 {name=l163 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1560 0 0 {name=MCLX l=0.5u w=12u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 1530 0 1 {name=l164 lab=VL}
+C {lab_pin.sym} 920 1590 0 1 {name=l165 lab=VSS}
+C {lab_pin.sym} 880 1560 0 0 {name=l166 lab=CLAMP_GATE}
+C {lab_pin.sym} 920 1560 0 1 {name=l167 lab=VSS}
+T {test-mode shunt: thick oxide, tens of pA at ff_hot with the gate low} 860 1610 0 0 0.2 0.2 {}
+T {test-mode DC clamp with hk_off: VL against VDDT, powered from VDDT, so it is off in the field} 0 1220 0 0 0.2 0.2 {}
