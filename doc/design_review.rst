@@ -71,9 +71,10 @@ has its item on ``signoff/pending``.
    * - R8
      - The housekeeping current on V_L biases the fit of I_S and nphi_t.
      - Medium
-     - The hk_off bit stops the reference, the reset comparator and the limiter's bias. The
+     - The hk_off bit stops the reference, the reset comparator and the limiter's bias. At tt
+       8.5 nA is still left on V_L at 1.2 V, most of it in the limiter and the POR. The
        fitter's offset current is not built yet.
-     - test-mode bench (pending)
+     - own row test_mode_residual (pending); 100 MHz test sweep (pending)
    * - R9
      - The shunt's leakage at ff_hot eats the load budget.
      - High
@@ -132,9 +133,10 @@ has its item on ``signoff/pending``.
      - With hk_off the clamp threshold current stops, so the shunt loads the fitted sweep.
      - High
      - With hk_off the limiter's amplifier has no bias and the shunt gate is bled to VSS, so the
-       shunt draws only leakage in the fit window. This leaves no DC clamp in test mode, which
-       is open, together with a row for the current on V_L across the fit window.
-     - test-mode bench (pending)
+       shunt draws only leakage in the fit window. The test interface holds a DC clamp of V_L
+       against VDDT, powered from VDDT and enabled by HK_BIT, which draws under 1 pA at 1.2 V at
+       tt and holds V_L below 1.42 V at 25 uA at every corner.
+     - own rows test_mode_clamp, test_mode_residual (pending)
    * - C4
      - On a real RF ramp the comparator sees V_L as good before VREF settles.
      - High
@@ -230,8 +232,8 @@ has its item on ``signoff/pending``.
        at 1.2 V, 0.1 uA at 0.62 V, and stays on in test mode.
      - High
      - A second pair multiplies the first, the protection fades while the loop is in control, and
-       HKOFF turns it off for the test sweep (the test mode's own DC clamp is open).
-     - own rows clamp_light (10 samples), powerup_m20dbm; test_mode_clamp (pending)
+       HKOFF turns it off for the test sweep, where the test interface's own DC clamp holds V_L.
+     - own rows clamp_light (10 samples), powerup_m20dbm, test_mode_clamp
    * - Q2
      - A protection faded by IB leaves the amplifier alone against a 0 dBm step, and it cannot slew
        (1.49 to 1.58 V in a scratch run, 1.82 to 1.90 V on a brown-out re-entry).

@@ -689,3 +689,38 @@ Kit DRC deck misses wide-line spacing
 Measure window ended at 1 ps
    In the test-carrier deck, ``meas ... to=1u`` ended the window at 1e-12 s. Fix: exponent
    notation (``10e-6``).
+
+Test mode
+---------
+
+These are scratch runs of the test-mode clamp alone (schematic devices, VDDT through 10 to 100
+ohm, hk_off set), as DC sweeps and as a stepped DC feed into 20 pF, and signoff sim runs of
+test_mode_dc.
+
+Replica stacks moved the threshold by 220 mV
+   The first clamp compared a two-device thick-oxide stack on V_L with a replica of it on VDDT.
+   The scratch DC sweep put the onset at 1.235 V at ss_cold and 1.455 V at ff_hot, because the
+   stacks reach moderate inversion at ff_hot, where their slope nearly doubles and so does the
+   offset set by the width ratio. Fix: a differential pair of V_L against VDDT with its tail from
+   VDDT, whose balance lies nUt ln 12 above VDDT at every corner.
+
+Thick-oxide excess mirror left the pair in triode
+   With a thick-oxide pMOS diode taking the excess current, the pair's drain sat 0.7 V below VDDT
+   and met its source at ss_cold, so the scratch DC sweep reached only 7 uA by 1.6 V there. Fix: a
+   thin-oxide pMOS mirror, with a small thick-oxide sink on the shunt gate that takes its leakage
+   at ff_hot.
+
+Clamp oscillated at light current
+   With mirrors of 8 and 96 and a 0.65 uA tail, the scratch DC feed at tt oscillated with 40 and
+   47 mV peak to peak at 2 and 5 uA. At light clamp current the shunt-gate diode carried about
+   20 nA into the 48 um2 gate of the shunt, and that pole fell well below the loop's crossover. Fix:
+   mirrors of 3 and 12 with a tail of eight bias units (about 5 uA from VDDT), which the scratch
+   feed shows settled at every step from 0.15 to 50 uA at the three corners.
+
+Residual on V_L above 5 nA at tt (open)
+   test_mode_dc at tt (schematic) finds 3.5 to 8.5 nA drawn from V_L besides the meter with
+   hk_off, rising with V_L. A scratch copy of that deck with each block's VL pin behind its own
+   0 V source gives, at 1.2 V, 4.6 nA in the limiter, 2.0 nA in the POR, 0.9 nA in the test
+   interface (HKOFF into thin-oxide gates), 0.8 nA in the reference and 0.2 nA in the mux. The
+   test clamp adds 0.3 pA. The fix belongs to the limiter and the POR, whose field rows it would
+   move, and is not made yet.

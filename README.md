@@ -18,7 +18,7 @@ out on an analog pad, so that the rectifier can be characterised without a 915 M
                                                                         +--- por: RST_N, 8/17 of V_L against VREF
                                                                         +--- sink: 5 bits x 125 nA  <-- IREF
                                                                         +--- mux: VL, VREF_BUF ----> ATEST
-   VDDT (tester 1.2 V) -- scan chain -- testif (pull-downs, HKOFF, VREF follower)
+   VDDT (tester 1.2 V) -- scan chain -- testif (pull-downs, HKOFF, VREF follower, test clamp)
 ```
 
 ## Ports
@@ -73,6 +73,37 @@ and reset are 2 um long, so the 0 dBm carrier step on a running tag, which moves
 about 0.2 V, leaves RST_N high. Because the reference sags below a V_L of about 0.9 V at ss_cold,
 reset falls again only at 0.41 to 0.46 V there, which misses the 0.65 V row (pending, with the
 attempts in doc/failures.rst).
+
+## Test-mode clamp
+
+With hk_off the limiter has no bias and HKOFF turns its protection off, so that nothing but leakage
+loads the fitted sweep. A DC clamp in the test interface holds V_L in that mode instead. It is
+placed in testif because testif already has VDDT, HK_BIT and the VDDT bias (MPB and the long MNB),
+and because the limiter, its ports and the benches that test it alone then stay exactly as they
+are. The clamp is powered from VDDT and enabled by HK_BIT, so in the field, where VDDT is pulled
+to VSS, and in test mode with hk_off clear, it is off.
+
+A thick-oxide pair compares V_L with VDDT. The device on VDDT is 12 times wider, so the pair
+balances about nUt ln 12 (85 mV at tt) above VDDT, and its tail of about 5 uA is a mirror of the
+VDDT bias. A mirror of the same bias takes half the tail from the sense side, and only the sense
+current above it reaches the thick-oxide shunt, through mirrors of 3 and 12. V_L reaches the
+clamp only on a gate, so below the threshold the clamp draws the shunt's leakage alone. Note
+that the threshold follows VDDT, which is 1.14 to 1.26 V over the corners. Larger mirror ratios
+made the loop oscillate at light clamp current (Design failures, section Test mode).
+
+The figures below are from `signoff sim` runs of test_mode_dc on the schematic netlists with
+estimated wire loads: the housekeeping without the multiplier, VDDT behind 100 ohm, hk_off and
+mux_en set, code 0, the meter of 10 Mohm and 10 pF on ATEST, and 125 nA into IREF.
+
+| Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Highest V_L over a DC feed of 0.1 to 25 uA (test_mode_clamp, own row) | <= 1.45 V | 1.337 V | 1.273 V | 1.416 V |
+| Current from V_L besides the meter, 0.35 to 1.2 V (test_mode_residual, own row, tt) | +-5 nA | 8.5 nA | 1.9 nA | 151 nA |
+| Test clamp's current at 1.2 V | | 0.2 pA | 0.003 pA | 24 pA |
+
+The residual at tt misses its row. Almost all of it is drawn by the limiter (4.6 nA at 1.2 V) and
+the POR (2.0 nA) with hk_off, and the test clamp adds about 0.3 pA. The row stands on the pending
+list.
 
 ## Results
 
