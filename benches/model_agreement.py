@@ -420,6 +420,7 @@ def main():
     print(f"i_s_na = {fit.i_s * 1e9:.6g}")
     print(f"n_phi_t_mv = {fit.n_phi_t * 1e3:.6g}")
     print(f"offset_na = {fit.offset * 1e9:.6g}")
+    print(f"fit_rms_mv = {fit.rms * 1e3:.6g}")
 
     # Transistors at -15 dBm with V_L between 1.0 V and 100 mV below the clamp, then the model at
     # their load
