@@ -733,3 +733,38 @@ Residual on V_L above 5 nA at tt (open)
    interface (HKOFF into thin-oxide gates), 0.8 nA in the reference and 0.2 nA in the mux. The
    test clamp adds 0.3 pA. The fix belongs to the limiter and the POR, whose field rows it would
    move, and is not made yet.
+
+Test sweep
+----------
+
+These are runs of benches/model_agreement.py at tt on the extracted multiplier with schematic
+housekeeping, first as scratch calls of its steps and then as signoff sim runs.
+
+Meter's capacitance drained the reservoir
+   The first sweep runs preset V_L and left ATEST at 0 V. When SCAN_LOAD closed the mux, the
+   meter's 10 pF took charge from the 20 pF reservoir and V_L fell from 0.784 to 0.54 V at code
+   1, which the chain's 1.2 Mohm output resistance needs tens of microseconds to recover. Fix:
+   ATEST is preset with V_L, as the tester's meter has long settled on it.
+
+Housekeeping on during the shift
+   Each code run reset the chain and shifted its word in, so hk_off was clear for the first
+   microsecond. The reference and the limiter started, and once HKOFF rose they drew 121 and
+   39 nA from V_L and took about 10 us to stop (a scratch run with each block's VL pin behind a
+   0 V source). The points fell 60 to 130 mV below the chain's own line. Fix: a state run of the
+   whole IP with the carrier off and V_L held does the tester's reset, shift and load, and each
+   code's RF run goes on from its last point, with the chain's registers preset to the loaded
+   word through d_cosim's sim_args.
+
+Sink mirror unsettled after 40 us
+   With a 40 us state run, code 8 drew 804 nA in place of 998 nA and V_L rose 5 mV a
+   microsecond, because IREF's 125 nA charges the gates of 31 mirror units from 0 V. Fix: the
+   state run lasts 300 us at steps of up to 100 ns, and code 8 then balanced within 1 nA.
+
+Fit window at ss_cold and ff_hot (open)
+   With the multiplier's I_S spread from 3 pA at ss_cold to 17 nA at ff_hot (the DC fit of one
+   diode), the fixed 400 mV carrier and the sink's 125 nA to 3.875 uA place the window's 0.35 to
+   1.2 V at different codes at each corner. At tt codes 1 to 8 fall inside (0.79 to 0.35 V, a span
+   of 8, just enough). At ss_cold the held chain gives less than the first code's current at
+   0.35 V, so no point falls inside and the fit cannot be made. At ff_hot the window holds the
+   codes from about 7 up, which span less than 8 (design review R7). The test-mode sizing case
+   stays open.
