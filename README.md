@@ -35,9 +35,15 @@ out on an analog pad, so that the rectifier can be characterised without a 915 M
 | IREF | in | 125 nA bench current for the sink |
 | ATEST | out | analog test output |
 
-The scan chain (`rtl/scan_chain.sv`) holds sink_code[4:0], mux_sel, mux_en and hk_off. It is not
-in the SPICE netlist yet: `junrect` holds its output nets low through the test interface's
-pull-downs, which is field mode, and the test-mode benches drive the bits from the bench.
+The scan chain (`rtl/scan_chain.sv`) holds sink_code[4:0], mux_sel, mux_en and hk_off. Its
+register table and the tester's procedure are in the datasheet (`doc/datasheet.rst`). In the
+SPICE netlist the top cell `junrect` holds the chain as a d_cosim instance that runs the RTL in
+Icarus (`spice/scan_chain.spice`, with `spice/scan_chain_cosim.sv` mapping its pins onto one input
+and one output vector). Its inputs switch at half of VDDT, and its outputs drive the bit nets at
+VDDT level through 2 kohm. A deck that places `junrect` compiles the RTL and defines the model
+`scan_chain_vvp`. The field-mode benches place `junrect_core` and leave the bit nets to the test
+interface's pull-downs, as the unpowered chain does. The efficiency bench, which loads V_L
+through the sink at 915 MHz, still drives the bits from the bench (pending).
 
 ## Power management
 
@@ -104,6 +110,44 @@ mux_en set, code 0, the meter of 10 Mohm and 10 pF on ATEST, and 125 nA into IRE
 The residual at tt misses its row. Almost all of it is drawn by the limiter (4.6 nA at 1.2 V) and
 the POR (2.0 nA) with hk_off, and the test clamp adds about 0.3 pA. The row stands on the pending
 list.
+
+## Test sweep and model agreement
+
+`benches/model_agreement.py` runs the tester's sweep and compares the model with the
+transistors, all at the bench's corner:
+
+1. The extracted multiplier on the 100 MHz, 400 mV carrier through 50 ohm, with V_L held at 0.25
+   to 1.35 V in 50 mV steps, gives the chain's output current and stage ratios (300 cycles settled,
+   100 measured). A DC sweep gives each sink code's current.
+2. The chain's current, less the sink's and the meter's, gives each code's V_L. The codes whose
+   V_L lies from 0.35 to 1.2 V are run, at most 12 of them spread over log current.
+3. For each code a state run of the whole IP, with the carrier off and V_L held there, does the
+   tester's sequence: SCAN_RST_N released, the word shifted in on SCAN_CLK at 100 ns with 2 ns
+   edges through 50 ohm, SCAN_LOAD across one rising edge, then 300 us for the housekeeping to
+   stop and the sink's mirror to settle. The RF run goes on from its last point, with the chain
+   holding the word, for 50 cycles and 100 measured.
+4. Each point is V_L on ATEST over the last 100 cycles, moved by one Newton step of its imbalance
+   along the held chain's slope, because V_L settles on 30 pF behind the chain's output
+   resistance over tens of microseconds. The worst step is printed (sweep_step_mv).
+5. The fitter (`model/fitter.py`) takes the sweep. The extracted multiplier alone behind the match
+   at -15 dBm is then run at the load where its chain's line meets 1.06 V, halfway between 1.0 V
+   and 100 mV below the 1.22 V clamp, and the model (`model/field.py` on the fitted I_S and nphi_t)
+   is taken at that load.
+
+The bench fails where the fit can't be made, with the sweep's figures printed first.
+
+## Planted faults
+
+Each fault is a patch that `signoff run` applies to a copy of the project. Its first lines say that
+it is a deliberate test bug.
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| `tests/faults/layout_missing_well_tie.patch` | diodes drawn without their n-well ties | DRC (signoff/multiplier.toml) |
+| `tests/faults/layout_wide_space.patch` | coupling plates 0.5 um apart | wide_space_violations (signoff/multiplier_rules.toml) |
+| `tests/faults/circuit_sink_bank_slip.patch` | four of bit 3's sink switches on B2, so the sweep's codes carry other currents than the fit takes | sink_codes |
+| `tests/faults/circuit_mux_gate_label.patch` | the VL channel's pMOS gate on EN_VL | mux_error |
+| `tests/faults/logic_guard_update_only.patch` | the mux_sel guard reads the update register's mux_en alone | scan_bench |
 
 ## Results
 
