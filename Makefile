@@ -8,6 +8,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := multiplier reference por limiter sink mux testif
 CONFIG := signoff/junrect.toml
+comma := ,
 
 .SECONDARY:
 
@@ -20,8 +21,9 @@ all: netlists
 # Python packages in the project's own environment; benches run its python3
 venv: $(VENV)/.done
 
+# An existing environment is kept, because build/venv may be a link to another checkout's
 $(VENV)/.done: requirements.txt
-	python3 -m venv $(VENV)
+	test -x $(VENV)/bin/python || python3 -m venv $(VENV)
 	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
 	@touch $@
 
@@ -78,6 +80,7 @@ clean:
 
 # Recorded runs, too long for CI
 .PHONY: model-params preset-check sizing crossings chain-input points-per-cycle powerup-rf powerup-rf-figures
+.PHONY: vl-power clamp-curve reset-curve datasheet
 RECORDS := doc/records
 RECORD_HEAD = echo "Written by make $@ (Makefile) on commit $$(git rev-parse --short HEAD)"
 
@@ -140,3 +143,31 @@ powerup-rf-figures: venv
 	@{ $(RECORD_HEAD); for corner in tt ss_cold ff_hot; do echo "== $$corner"; \
 	    $(PYTHON) benches/powerup_rf.py --measure $(POWERUP_RF)/$$corner/powerup_rf.txt 2>&1 || echo "no figures at $$corner"; \
 	  done; } | tee -a $(RECORDS)/powerup_rf.txt
+
+# Extracted multiplier alone behind the match at tt, five powers and three loads
+VL_POWER := build/signoff/vl_power
+vl-power: netlists
+	@mkdir -p $(RECORDS) build/netlist
+	$(MAKE) build/netlist/multiplier.spice layout
+	signoff extract signoff/multiplier.toml multiplier
+	@status=0; signoff sim -j 1 --out $(VL_POWER) $(CONFIG) vl_power --corner tt >build/vl_power.log 2>&1 || status=$$?; \
+	{ $(RECORD_HEAD); cat build/vl_power.log; echo "== tt"; \
+	  cat $(VL_POWER)/spec/vl_power/tt/command.log || echo "no log at tt"; } | tee $(RECORDS)/vl_power.txt; \
+	exit $$status
+
+# Limiter with the reference against a stepped DC feed, and the POR on a slow ramp, at three
+# corners, two side by side
+CURVE_CORNERS := tt ss_cold ff_hot
+clamp-curve reset-curve: netlists
+	@mkdir -p $(RECORDS)
+	@bench=$(subst -,_,$@); status=0; \
+	signoff sim -j 2 --out build/signoff/$$bench $(CONFIG) $$bench --corner $(subst $() ,$(comma),$(CURVE_CORNERS)) \
+	  >build/$$bench.log 2>&1 || status=$$?; \
+	{ $(RECORD_HEAD); cat build/$$bench.log; for corner in $(CURVE_CORNERS); do echo "== $$corner"; \
+	    cat build/signoff/$$bench/spec/$$bench/$$corner/command.log || echo "no log at $$corner"; done; } \
+	  | tee $(RECORDS)/$$bench.txt; \
+	exit $$status
+
+# Datasheet pictures from the records and the model, with the layout picture placed beside them
+datasheet: venv layout-image
+	$(PYTHON) scripts/datasheet.py

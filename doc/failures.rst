@@ -698,3 +698,22 @@ Flow slack printed as zero
    because ``sta::worst_slack_cmd`` returns seconds and the script formatted them as nanoseconds.
    Fix: the timing script reads ``worst_slack -max`` and ``-min``, which are in the SDC's units,
    and the routed design then showed 78.956 ns setup and 0.199 ns hold slack (scan_flow, tt).
+
+Datasheet curves
+----------------
+
+These are signoff sim runs of the datasheet's benches, vl_power on the extracted multiplier and
+clamp_curve on the schematic limiter and reference.
+
+Hold grid above the weakest point
+   The first vl_power grid held V_L from 0.4 V up, where the extracted chain at -20 dBm gives
+   only 1.46 uA (tt), so the point at 2 uA found no crossing and its error would have ended the
+   run before the other powers. Fix: a point that the chain cannot carry at the lowest hold is
+   printed as not run, and the grid now starts at 0.05 V.
+
+Light clamp steps not settled
+   With 1 ms at 0.1 uA and 200 us at every other step, V_L still moved 0.4 mV and 0.6 mV over
+   the last tenth of the 0.1 uA and 0.15 uA steps (clamp_curve, tt, schematic), because the
+   housekeeping takes the whole feed at 0.1 uA and the loop's tail near its threshold is slow.
+   Fix: 2 ms at 0.1 uA and 0.5 ms at each step up to 0.3 uA, after which no step moves more
+   than 0.01 mV.
