@@ -717,3 +717,10 @@ Light clamp steps not settled
    housekeeping takes the whole feed at 0.1 uA and the loop's tail near its threshold is slow.
    Fix: 2 ms at 0.1 uA and 0.5 ms at each step up to 0.3 uA, after which no step moves more
    than 0.01 mV.
+
+Light clamp steps at ff_hot still rising
+   With 2 ms at 0.1 uA and 0.5 ms at the steps up to 0.3 uA, V_L at ff_hot (clamp_curve,
+   schematic) fell to 0.362 V at 0.1 uA, below the housekeeping's own current, and then still
+   rose by 8.7 mV and 0.28 mV over the last tenth of the 0.15 uA and 0.2 uA steps, and ss_cold
+   rose by 0.58 mV at 0.1 uA. Fix: 4 ms at 0.1 uA and 2 ms at each light step, and the datasheet
+   draws a step that still moves by more than 0.1 mV hollow.
