@@ -189,12 +189,12 @@ def main():
     with ThreadPoolExecutor(JOBS) as pool:
         table = dict(zip(POWERS_DBM, pool.map(lambda p_dbm: power_point(header, netlist, folder, p_dbm, c_l), POWERS_DBM)))
 
-    kept = dropped = 0
+    kept = dropped = below = 0
     for p_dbm, results in table.items():
         for load in LOADS_A:
             one = results[load]
             if "below" in one:
-                dropped += 1
+                below += 1
                 print(f"vl_power point {p_dbm:g} dBm {load_name(load)}: not run, {one['below']}")
                 continue
             if "dropped" in one:
@@ -207,6 +207,7 @@ def main():
                   f"imbalance {one['imbalance_na']:+.1f} nA, {one['steps']} runs{note}")
     print(f"points = {kept}")
     print(f"dropped = {dropped}")
+    print(f"not_run = {below}")
 
 
 if __name__ == "__main__":

@@ -71,8 +71,9 @@ def sections(lines):
 # Records
 
 def vl_power_points(lines):
-    """{load: [(p_dbm, V_L)]} of the transistor points kept, and the count dropped."""
-    points, dropped = {load: [] for load in LOADS}, 0
+    """{load: [(p_dbm, V_L)]} of the transistor points kept, and the counts dropped above 2 V and
+    not run."""
+    points, dropped, not_run = {load: [] for load in LOADS}, 0, 0
     names = {label: load for load, (label, _) in LOADS.items()}
     for line in lines:
         found = re.match(r"vl_power point (\S+) dBm (1 uA|2 uA|unloaded): (.*)$", line)
@@ -82,11 +83,15 @@ def vl_power_points(lines):
         level = re.match(r"V_L (\S+) V", found.group(3))
         if level:
             points[load].append((float(found.group(1)), float(level.group(1))))
-        else:
+        elif found.group(3).startswith("dropped"):
             dropped += 1
+        elif found.group(3).startswith("not run"):
+            not_run += 1
+        else:
+            raise RecordError(f"garbled vl_power point: {line}")
     if not any(points.values()):
         raise RecordError("the vl_power record holds no point")
-    return points, dropped
+    return points, dropped, not_run
 
 
 def clamp_points(lines):
@@ -171,7 +176,7 @@ def save(figure, name):
 
 def vl_power_figure(i_s, n_phi_t):
     lines = read_record("vl_power.txt")
-    points, dropped = vl_power_points(lines)
+    points, dropped, not_run = vl_power_points(lines)
     powers = np.linspace(-20, 0, 81)
     figure, axes = plt.subplots(figsize=SIZE_IN)
     for load, (label, colour) in LOADS.items():
@@ -189,9 +194,9 @@ def vl_power_figure(i_s, n_phi_t):
     axes.set_xlabel("available power (dBm)")
     axes.set_ylabel("V_L before the limiter (V)")
     axes.set_title(f"Multiplier behind the L-match, tt, 10 Mohm meter (points: commit {record_commit(lines)}, "
-                   f"{dropped} above 2 V dropped)", fontsize=8)
+                   f"{dropped} above 2 V dropped, {not_run} below 0.05 V not run)", fontsize=8)
     axes.grid(alpha=0.3)
-    axes.legend(fontsize=7, loc="upper left", bbox_to_anchor=(0.0, 0.92))
+    axes.legend(fontsize=7, loc="lower right")
     save(figure, "vl_power.png")
 
 
@@ -235,8 +240,8 @@ def clamp_figure():
     axes.set_xlabel("DC feed current into V_L (uA)")
     axes.set_ylabel("V_L (V)")
     axes.set_ylim(0.0, 1.5)
-    axes.set_title(f"Limiter with the reference, schematic, nominal devices (commit {record_commit(lines)}); "
-                   f"hollow: still moving by over {SETTLED_MV} mV", fontsize=8)
+    axes.set_title(f"Limiter and reference, schematic, nominal devices (commit {record_commit(lines)}); "
+                   f"hollow: moving over {SETTLED_MV} mV", fontsize=8)
     axes.grid(alpha=0.3, which="both")
     axes.legend(fontsize=8, loc="lower right")
     save(figure, "clamp.png")

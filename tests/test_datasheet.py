@@ -104,14 +104,17 @@ def test_vl_power_record_parsing():
     lines = ["Written by make vl-power (Makefile) on commit abc1234",
              "vl_power point -20 dBm 1 uA: V_L 0.9748 V, drift -0.010 mV, imbalance -1.9 nA, 3 runs",
              "vl_power point -17.5 dBm 2 uA: V_L 1.4896 V, drift -0.000 mV, imbalance -0.1 nA, 3 runs",
-             "vl_power point -15 dBm unloaded: dropped, the held chain meets the load above 2.2 V (above 2 V)"]
-    points, dropped = datasheet.vl_power_points(lines)
+             "vl_power point -15 dBm unloaded: dropped, the held chain meets the load above 2.2 V (above 2 V)",
+             "vl_power point -20 dBm 2 uA: not run, the held chain gives less than the load at 0.05 V"]
+    points, dropped, not_run = datasheet.vl_power_points(lines)
     assert points[1e-6] == [(-20.0, 0.9748)]
     assert points[2e-6] == [(-17.5, 1.4896)]
-    assert points[0.0] == [] and dropped == 1
+    assert points[0.0] == [] and dropped == 1 and not_run == 1
     assert datasheet.record_commit(lines) == "abc1234"
     with pytest.raises(datasheet.RecordError):
         datasheet.vl_power_points(lines[:1] + ["vl_power point garbled"])
+    with pytest.raises(datasheet.RecordError):
+        datasheet.vl_power_points(lines + ["vl_power point -10 dBm 1 uA: V_L none"])
 
 
 def test_corner_sections():
