@@ -184,6 +184,7 @@ def main():
     c_l = rf_run.reservoir_farads(Path(netlist).read_text(), os.environ.get("SIGNOFF_CAP", ""))
     print(f"vl_power at {corner}, C_L = {c_l * 1e12:.2f} pF, meter {METER_OHMS / 1e6:g} Mohm on V_L, "
           f"{rf_run.POINTS_PER_CYCLE} points a cycle, settled {SETTLE_CYCLES} cycles, V_L over the next {MEASURE_CYCLES}", flush=True)
+    print(f"vl_power: the multiplier has no limiter, so a point whose V_L passes {HIGHEST_V:g} V is dropped", flush=True)
 
     # Two powers side by side, one ngspice each
     with ThreadPoolExecutor(JOBS) as pool:
