@@ -187,13 +187,14 @@ def vl_power_figure(i_s, n_phi_t):
             axes.plot(x, y, "o", color=colour, label=f"{label}, extracted transistors")
     axes.axhline(design.CLAMP_V, color="k", linestyle="--", linewidth=0.8)
     axes.axhline(FLOOR_V, color="k", linestyle=":", linewidth=0.8)
-    axes.text(-19.8, design.CLAMP_V + 0.03, f"clamp nominal {design.CLAMP_V:.2f} V", fontsize=8)
-    axes.text(-19.8, FLOOR_V - 0.1, f"floor {FLOOR_V:.1f} V", fontsize=8)
-    axes.set_xlim(-20, 0)
+    axes.text(-5, design.CLAMP_V + 0.03, f"clamp nominal {design.CLAMP_V:.2f} V", fontsize=8)
+    axes.text(-5, FLOOR_V + 0.03, f"floor {FLOOR_V:.1f} V", fontsize=8)
+    # Leave room for the points at -20 dBm
+    axes.set_xlim(-20.5, 0)
     axes.set_ylim(0, 2.5)
     axes.set_xlabel("available power (dBm)")
     axes.set_ylabel("V_L before the limiter (V)")
-    axes.set_title(f"Multiplier behind the L-match, tt, 10 Mohm meter (points: commit {record_commit(lines)}, "
+    axes.set_title(f"Multiplier alone behind the L-match, tt, 10 Mohm meter\n(points: commit {record_commit(lines)}, "
                    f"{dropped} above 2 V dropped, {not_run} below 0.05 V not run)", fontsize=8)
     axes.grid(alpha=0.3)
     axes.legend(fontsize=7, loc="lower right")

@@ -1,0 +1,334 @@
+junrect datasheet
+=================
+
+junrect is the RF-to-DC front end of a passive 915 MHz sensor tag in IHP SG13G2. An 8-diode
+Dickson chain of DTMOS-connected sg13_lv pMOS diodes charges a 20 pF reservoir to V_L. A shunt
+limiter holds V_L near its nominal 1.22 V, and a power-on reset (RST_N) tells your tag's logic
+when V_L is usable. In test mode a tester-powered scan chain switches a 125 nA-step current sink
+onto V_L and brings V_L out on ATEST, so that you can characterise the rectifier without a 915 MHz
+source.
+
+::
+
+    50 ohm --[ L-match: 123.5 nH (Q 30) series, 15 fF cap_cmim shunt ]-- RF --+
+                                 (off-core)                                 |
+                                          multiplier: 8 DTMOS diodes, 1 pF pump caps
+                                                                            |
+      VSS --------------------------------------------------------- VL ---+--- C_L 20 pF
+                                                                           +--- limiter: V_L/3 against VREF into a thick-oxide
+                                                                           |    shunt, and a protection that needs no reference
+                                                                           +--- reference: VREF 0.40 V, 2 x 18 nA
+                                                                           +--- por: RST_N, 8/17 of V_L against VREF
+                                                                           +--- sink: 5 bits x 125 nA  <-- IREF
+                                                                           +--- mux: VL, VREF_BUF ----> ATEST
+      VDDT (tester 1.2 V) -- scan chain -- testif (pull-downs, HKOFF, VREF follower)
+
+You must place the L-match off the core with the values above. The match was chosen for the
+extracted chain at tt and is kept at every corner.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 10 18 38
+
+   * - Pin
+     - Type
+     - Direction
+     - Voltage range
+     - Function
+   * - RF
+     - RF
+     - in
+     - set by the input power
+     - 915 MHz carrier after the off-core L-match, or the tester's 100 MHz drive
+   * - VL
+     - power
+     - out
+     - 1.0 to 1.45 V
+     - rectified rail for the tag
+   * - VSS
+     - ground
+     - in
+     - 0 V
+     - ground and substrate
+   * - RST_N
+     - digital, VL domain
+     - out
+     - 0 to V_L
+     - low while V_L is below the release threshold
+   * - VDDT
+     - power
+     - in
+     - 1.2 V, or open
+     - tester supply of the scan chain and the mux gates
+   * - SCAN_CLK, SCAN_IN, SCAN_LOAD, SCAN_RST_N
+     - digital, VDDT domain
+     - in
+     - 0 to VDDT
+     - shift clock, data, update strobe and asynchronous reset, each pulled down
+   * - SCAN_OUT
+     - digital, VDDT domain
+     - out
+     - 0 to VDDT
+     - end of the shift register
+   * - IREF
+     - analog current
+     - in
+     - 0 to V_L
+     - 125 nA bench current for the sink
+   * - ATEST
+     - analog
+     - out
+     - 0 to V_L
+     - mux output, pulled to VSS while the mux is disabled
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - V_L span
+     - 1.0
+     - 1.22
+     - 1.45
+     - V
+   * - Available input power at 915 MHz, 50 ohm source
+     - -20
+     - -15
+     - 0
+     - dBm
+   * - Temperature
+     - 0
+     - 27
+     - 70
+     - C
+   * - VDDT in test mode
+     - 1.14
+     - 1.2
+     - 1.26
+     - V
+   * - IREF in test mode
+     -
+     - 125
+     -
+     - nA
+
+Normal operation
+----------------
+
+In the field you leave VDDT open. The test interface's pull-downs then hold every scan input and
+every test bit low, so the sink and the mux are off and the housekeeping runs from V_L. RST_N is
+held low from V_L = 0 V, rises once V_L passes the release threshold and a timer of about 20 us
+has run, and is asserted again when V_L falls slowly below the fall threshold. The limiter needs
+neither RST_N nor the reference to clamp.
+
+Results
+-------
+
+The results table is filled from the last clean-clone CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 20 12 8 8 8 18
+
+   * - Parameter
+     - Condition
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+   * - V_L with reset released
+     - -15 dBm, 2 uA
+     - >= 1.0 V
+     -
+     -
+     -
+     - whole circuit, extracted multiplier
+   * - V_L drift over the last 100 cycles
+     - -15 dBm, 2 uA
+     - +-2 mV
+     -
+     -
+     -
+     - whole circuit, extracted multiplier
+   * - Efficiency at the best sink code
+     - -15 dBm
+     - >= 10 %
+     -
+     -
+     -
+     - whole circuit, extracted multiplier
+   * - V_L unloaded
+     - 0 dBm
+     - <= 1.45 V
+     -
+     -
+     -
+     - whole circuit, extracted multiplier
+   * - Peak V_L in a 0 dBm carrier step
+     - settled at -15 dBm
+     - <= 1.45 V
+     -
+     -
+     -
+     - whole circuit, extracted multiplier
+   * - Reset release, 10 samples
+     - slow and fast ramps
+     - 0.76 to 0.98 V
+     -
+     -
+     -
+     - schematic block
+   * - Reset hysteresis, 10 samples
+     - slow ramp
+     - >= 80 mV
+     -
+     -
+     -
+     - schematic block
+   * - Limiter phase margin
+     - 0.1 to 100 uA
+     - >= 45 deg
+     -
+     -
+     -
+     - schematic block
+   * - Housekeeping current
+     - V_L 1.2 V
+     - <= 300 nA
+     -
+     -
+     -
+     - schematic block
+   * - Sink code error, 10 samples
+     - codes 1 to 31, 0.3 to 1.2 V
+     - +-10 %
+     -
+     -
+     -
+     - schematic block
+   * - Mux error
+     - 10 Mohm and 10 pF, 0.3 to 1.2 V
+     - +-5 mV
+     -
+     -
+     -
+     - schematic block
+   * - V_L (stretch)
+     - -20 dBm, 1 uA
+     - >= 1.0 V
+     -
+     -
+     -
+     - whole circuit, extracted multiplier
+
+Test mode
+---------
+
+The tester characterises the rectifier through the scan chain, the sink and the mux. You run a
+sweep point as follows:
+
+1. Power VDDT at 1.2 V.
+2. Reset the chain with a low pulse on SCAN_RST_N, which clears both registers (normal mode).
+3. Shift the 8-bit word in on SCAN_IN, MSB first, one bit on each rising edge of SCAN_CLK with
+   SCAN_LOAD low.
+4. Hold SCAN_LOAD high across exactly one rising edge of SCAN_CLK. That edge copies the word
+   into the update register, and the shift register holds meanwhile.
+5. Drive RF at 100 MHz and 400 mV peak through 50 ohm, and feed 125 nA into IREF.
+6. Read ATEST into 10 Mohm and 10 pF.
+7. Shift and load the next code, and read ATEST again.
+
+For a sweep of V_L the word sets hk_off and mux_en and leaves mux_sel at 0 (VL), so it is the sink
+code plus 0xC0.
+
+A change of the mux channel takes two updates. mux_sel is accepted only by an update that finds
+mux_en low and leaves it low, so you first load the new channel with mux_en low and then enable
+the mux. From an enabled mux the first update only disables it, whatever it carries for mux_sel.
+
+.. list-table:: Update word
+   :header-rows: 1
+   :widths: 12 14 10 64
+
+   * - Update bit
+     - Output
+     - Reset
+     - Function
+   * - 7
+     - hk_off
+     - 0
+     - stops the reference, POR and detector bias for the sweep
+   * - 6
+     - mux_en
+     - 0
+     - closes the mux onto ATEST
+   * - 5
+     - mux_sel
+     - 0
+     - mux channel (0 = VL, 1 = VREF_BUF), accepted only by an update that finds mux_en low and
+       leaves it low, otherwise kept
+   * - 4:0
+     - sink_code
+     - 0
+     - sink current in 125 nA steps
+
+The sweep is fitted with ``build/venv/bin/python -m model.fitter SWEEP.csv``, which gives I_S of
+one diode, nphi_t and an offset current from the points with V_L from 0.35 to 1.2 V.
+
+Curves
+------
+
+``make datasheet`` draws these pictures from the records in ``doc/records/`` and the model.
+
+.. image:: datasheet/vl_power.png
+   :alt: V_L against available power
+
+The lines are the model (``model/field.py``) with the DC fit of the DTMOS diode at tt, for the
+multiplier alone with the 10 Mohm meter and no housekeeping, and the points are the extracted
+multiplier behind the L-match at tt from ``make vl-power`` (``doc/records/vl_power.txt``, commit
+ceba99e). The multiplier has no limiter, so the twelve points above 2 V are dropped, and
+the point at -20 dBm and 2 uA was not run, because the chain carries less than 2 uA even at
+0.05 V. Where both exist, the model lies about 0.1 V above the transistors (1.070 against
+0.975 V at -20 dBm and 1 uA, 1.607 against 1.490 V at -17.5 dBm and 2 uA).
+
+.. image:: datasheet/efficiency_code.png
+   :alt: Efficiency against the sink code
+
+The line is the model at tt with the same fit, 0.2 uA of housekeeping and V_L held at or below
+the clamp's 1.22 V, and the points are the two codes that the efficiency bench ran on the whole
+circuit (extracted multiplier, schematic housekeeping) in the clean-clone CI run of commit
+dbd575b (``doc/records/efficiency_codes.txt``).
+
+.. image:: datasheet/clamp.png
+   :alt: V_L against the feed current
+
+The curves are the schematic limiter and reference on 20 pF with nominal devices, fed by a DC
+current stepped from 0.1 to 100 uA after a start at 2 uA, from ``make clamp-curve``
+(``doc/records/clamp_curve.txt``, commit 46ee57f). Below 0.15 uA at tt and 0.3 uA at ff_hot
+the housekeeping takes the whole feed, so V_L settles below the clamp where the housekeeping's
+current has fallen to the feed. A hollow point still moved by more than 0.1 mV over the last
+tenth of its step.
+
+.. image:: datasheet/reset.png
+   :alt: RST_N against V_L
+
+The curves are the schematic reference and POR with nominal devices on 20 pF, ramped through
+1 kohm in 1 ms to the corner's supply (1.2, 1.0 and 1.45 V) and back, from ``make reset-curve``
+(``doc/records/reset_curve.txt``, commit e81fff9). Reset is released at 0.870 to 0.901 V.
+It falls at 0.667 V (tt) and 0.676 V (ff_hot), but at ss_cold only at 0.436 V, below the
+specification's 0.65 V, which is an open item.
+
+.. image:: datasheet/layout.png
+   :alt: Multiplier layout
+
+The picture is ``doc/multiplier_layout.png``, which ``make layout-image`` draws from the layout
+of ``make layout``.

@@ -5,6 +5,7 @@ Dickson chain of DTMOS-connected sg13_lv pMOS diodes charges a 20 pF reservoir t
 limiter holds V_L near 1.24 V, and a power-on reset tells the tag's logic when V_L is usable. In
 test mode a tester-powered scan chain switches a 125 nA-step current sink onto V_L and brings V_L
 out on an analog pad, so that the rectifier can be characterised without a 915 MHz source.
+The user's datasheet with the main curves is [doc/datasheet.rst](doc/datasheet.rst) (`make datasheet`).
 
 ```
  50 ohm --[ L-match: 123.5 nH (Q 30) series, 15 fF cap_cmim shunt ]-- RF --+
