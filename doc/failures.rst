@@ -699,6 +699,7 @@ Flow slack printed as zero
    Fix: the timing script reads ``worst_slack -max`` and ``-min``, which are in the SDC's units,
    and the routed design then showed 78.956 ns setup and 0.199 ns hold slack (scan_flow, tt).
 
+<<<<<<< HEAD
 Test mode
 ---------
 
@@ -768,3 +769,30 @@ Fit window at ss_cold and ff_hot (open)
    0.35 V, so no point falls inside and the fit cannot be made. At ff_hot the window holds the
    codes from about 7 up, which span less than 8 (design review R7). The test-mode sizing case
    stays open.
+=======
+Datasheet curves
+----------------
+
+These are signoff sim runs of the datasheet's benches, vl_power on the extracted multiplier and
+clamp_curve on the schematic limiter and reference.
+
+Hold grid above the weakest point
+   The first vl_power grid held V_L from 0.4 V up, where the extracted chain at -20 dBm gives
+   only 1.46 uA (tt), so the point at 2 uA found no crossing and its error would have ended the
+   run before the other powers. Fix: a point that the chain cannot carry at the lowest hold is
+   printed as not run, and the grid now starts at 0.05 V.
+
+Light clamp steps not settled
+   With 1 ms at 0.1 uA and 200 us at every other step, V_L still moved 0.4 mV and 0.6 mV over
+   the last tenth of the 0.1 uA and 0.15 uA steps (clamp_curve, tt, schematic), because the
+   housekeeping takes the whole feed at 0.1 uA and the loop's tail near its threshold is slow.
+   Fix: 2 ms at 0.1 uA and 0.5 ms at each step up to 0.3 uA, after which no step moves more
+   than 0.01 mV.
+
+Light clamp steps at ff_hot still rising
+   With 2 ms at 0.1 uA and 0.5 ms at the steps up to 0.3 uA, V_L at ff_hot (clamp_curve,
+   schematic) fell to 0.362 V at 0.1 uA, below the housekeeping's own current, and then still
+   rose by 8.7 mV and 0.28 mV over the last tenth of the 0.15 uA and 0.2 uA steps, and ss_cold
+   rose by 0.58 mV at 0.1 uA. Fix: 4 ms at 0.1 uA and 2 ms at each light step, and the datasheet
+   draws a step that still moves by more than 0.1 mV hollow.
+>>>>>>> datasheet
