@@ -79,7 +79,7 @@ clean:
 	rm -rf build
 
 # Recorded runs, too long for CI
-.PHONY: model-params preset-check sizing crossings chain-input points-per-cycle powerup-rf powerup-rf-figures
+.PHONY: model-params preset-check sizing crossings chain-input points-per-cycle powerup-rf powerup-rf-figures test-window
 .PHONY: vl-power clamp-curve reset-curve datasheet
 RECORDS := doc/records
 RECORD_HEAD = echo "Written by make $@ (Makefile) on commit $$(git rev-parse --short HEAD)"
@@ -171,3 +171,11 @@ clamp-curve reset-curve: netlists
 # Datasheet pictures from the records and the model, with the layout picture placed beside them
 datasheet: venv layout-image
 	$(PYTHON) scripts/datasheet.py
+
+# Sink codes in the test sweep's fit window at each corner, from the held chain of model_agreement,
+# with the diodes' width scaled
+TEST_WINDOW := build/signoff/junrect.sim.model_agreement/spec/model_agreement
+test-window: netlists layout
+	@mkdir -p $(RECORDS)
+	signoff sim -j 1 $(CONFIG) model_agreement --corner tt,ss_cold,ff_hot >build/test_window.log 2>&1 || true
+	@{ $(RECORD_HEAD); $(PYTHON) scripts/test_window.py $(TEST_WINDOW)/tt $(TEST_WINDOW)/ss_cold $(TEST_WINDOW)/ff_hot; } | tee $(RECORDS)/test_window.txt
