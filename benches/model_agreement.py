@@ -224,17 +224,21 @@ def sweep_state_deck(header, netlist, vvp, code, volts, raw_file):
 
 
 def sweep_state(header, netlist, vvp, folder, code, volts):
-    """Node voltages of the IP outside the multiplier at the end of the state run."""
+    """Node voltages of the IP outside the multiplier at the end of the state run, and the current
+    that the IP then draws from the held V_L."""
     name = f"state{code}"
     raw = folder / f"{name}.raw"
     rf_run.run_ngspice(sweep_state_deck(header, netlist, vvp, code, volts, raw), folder, name, strict=False)
-    state = rf_run.last_point(raw.read_text())
+    text = raw.read_text()
+    state = rf_run.last_point(text)
     chain = "v(xdut.xcore.xmult."
     nodes = {node: value for node, value in state.items()
              if node.startswith("v(xdut.") and not node.startswith(chain) and "#" not in node}
-    if not nodes:
-        raise BenchError(f"{raw.name} holds no node of the IP")
-    return nodes
+    currents = rf_run.last_point(text, "current")
+    if not nodes or "i(vhold)" not in currents:
+        raise BenchError(f"{raw.name} holds no node of the IP or no current of the held V_L")
+    # A DC source's current is positive into its plus node, so the IP's draw is its negative
+    return nodes, -currents["i(vhold)"]
 
 
 def sweep_deck(header, netlist, vvp, code, preset, ratios, state, data_file):
@@ -256,15 +260,17 @@ def sweep_deck(header, netlist, vvp, code, preset, ratios, state, data_file):
     return "\n".join(lines), cycles
 
 
-def sweep_point(header, netlist, vvp, folder, code, target, ratios, c_l, conductance):
-    """One code from its state run, V_L preset at target; conductance(V) is the slope of the net
+def sweep_point(header, netlist, vvp, folder, code, target, ratios, c_l, chain_at, conductance):
+    """One code from its state run at target. The IP's draw there, against the held chain's current
+    chain_at(V), moves the preset one Newton step along conductance(V), the slope of the net
     current out of V_L."""
     name = f"sweep{code}"
-    state = sweep_state(header, netlist, vvp, folder, code, target)
-    deck, cycles = sweep_deck(header, netlist, vvp, code, target, ratios, state, folder / f"{name}.txt")
+    state, draw = sweep_state(header, netlist, vvp, folder, code, target)
+    preset = target + (chain_at(target) - draw) / conductance(target)
+    deck, cycles = sweep_deck(header, netlist, vvp, code, preset, ratios, state, folder / f"{name}.txt")
     count, seconds = rf_run.run_ngspice(deck, folder, name)
     t, (v_l, atest) = rf_run.read_data(folder / f"{name}.txt", 2)
-    rf_run.check_start(v_l, target, name)
+    rf_run.check_start(v_l, preset, name)
     period = 1 / TEST_FREQUENCY
     start = (cycles - SWEEP_MEASURE_CYCLES) * period
     on_pad = rf_run.cycle_averages(t, atest, period, start, SWEEP_MEASURE_CYCLES)
@@ -276,7 +282,8 @@ def sweep_point(header, netlist, vvp, folder, code, target, ratios, c_l, conduct
     figures = {"code": code, "i_l_a": code * design.SINK_LSB_A, "v_l_v": read + step, "read_v": read,
                "rail_v": float(np.mean(on_rail)), "drift_mv": rf_run.drift_mv(on_pad), "step_mv": step * 1e3,
                "imbalance_na": imbalance, "points": count}
-    print(f"model_agreement: code {code:2d} preset {target:.4f} V, ATEST {read:.4f} V, V_L {figures['rail_v']:.4f} V, "
+    print(f"model_agreement: code {code:2d} draws {draw * 1e9:.1f} nA at {target:.4f} V, preset {preset:.4f} V, "
+          f"ATEST {read:.4f} V, V_L {figures['rail_v']:.4f} V, "
           f"drift {figures['drift_mv']:+.2f} mV, imbalance {imbalance:+.1f} nA, point {figures['v_l_v']:.4f} V "
           f"({step * 1e3:+.1f} mV; {count} points, {seconds:.1f} s)", flush=True)
     return figures
@@ -407,6 +414,7 @@ def main():
         nearest = int(np.argmin(np.abs(HOLD_V - volts)))
         net = chain - sinks[code] - meter
         return sweep_point(header, netlist, vvp, folder, code, volts, ratios[nearest], c_l,
+                           lambda v: float(np.interp(v, HOLD_V, chain)),
                            lambda v: -float(np.interp(v, HOLD_V[:-1] + 0.025, np.diff(net) / np.diff(HOLD_V))))
 
     with ThreadPoolExecutor(SWEEP_JOBS) as pool:

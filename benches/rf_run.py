@@ -193,6 +193,24 @@ def parse_deck(path, overrides):
     return lines[0], body, params
 
 
+def scan_chain_body(body, params, folder, tag):
+    """Deck lines with the scan chain's compiled RTL and its word (hk_off, mux_en, mux_sel, then
+    the code MSB first) put in for $SCAN_VVP and $SCAN_WORD, where the deck has them."""
+    if not any("$SCAN_VVP" in line for line in body):
+        return body
+    vvp = folder / f"scan_chain{tag}.vvp"
+    if not vvp.exists():
+        done = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(ROOT / "spice" / "scan_chain_cosim.sv"),
+                               str(ROOT / "rtl" / "scan_chain.sv")], capture_output=True, text=True)
+        if done.returncode != 0 or not vvp.exists():
+            raise BenchError(f"iverilog failed: {done.stderr.strip()}")
+    code = int(spice_number(params.get("code", "0")))
+    if not 0 <= code <= 31:
+        raise BenchError(f"sink code {code} is outside 0 to 31")
+    word = "000" + format(code, "05b")
+    return [line.replace("$SCAN_VVP", str(vvp)).replace("$SCAN_WORD", word) for line in body]
+
+
 def run_ngspice(deck_text, folder, name, strict=True):
     """Run one deck. strict: fail where the operating point falls back to a pseudo-transient,
     which drops every .ic; an op deck without .ic may take that fallback."""
@@ -498,7 +516,9 @@ def solve(bench, overrides=None, tag="", start_offset=0.0, start_v=None):
     overrides = {"pin_dbm": f"{case['pin_dbm']:g}", "tag_load": f"{case['load_a']:g}", **(overrides or {})}
     deck_path = ROOT / case["deck"]
     title, body, params = parse_deck(deck_path, overrides)
-    quiet_body = parse_deck(deck_path, {**overrides, "pin_dbm": "-300"})[1]
+    quiet = {**overrides, "pin_dbm": "-300", **({"scan_reset": "1"} if "scan_reset" in params else {})}
+    quiet_body = scan_chain_body(parse_deck(deck_path, quiet)[1], params, folder, tag)
+    body = scan_chain_body(body, params, folder, tag)
     period = 1.0 / spice_number(params["fc"])
     c_l = reservoir_farads(netlist_text, os.environ.get("SIGNOFF_CAP", ""))
     shunts = [f"@n.{core_path(body)}.xhk.xlim.{name}.n{model}[ids]" for name, model in shunt_devices(netlist_text)]
@@ -571,7 +591,7 @@ def solve(bench, overrides=None, tag="", start_offset=0.0, start_v=None):
         step_time = cycles * period
         step_params = {**overrides, "step_dbm": f"{case['step_dbm']:g}", "step_at": f"{step_time:.6e}",
                        "step_edge": f"{STEP_EDGE_CYCLES * period:.6e}"}
-        step_body = parse_deck(deck_path, step_params)[1]
+        step_body = scan_chain_body(parse_deck(deck_path, step_params)[1], params, folder, tag)
         name = f"final{tag}"
         deck = build_deck(title, header, netlist, step_body, vl, ratios, cycles + STEP_CYCLES, period, probes, folder / f"{name}.txt", state)
         count, seconds = run_ngspice(deck, folder, name)

@@ -238,8 +238,8 @@ Test mode
 The tester characterises the rectifier through the scan chain, the sink and the mux. You run a
 sweep point as follows:
 
-1. Power VDDT at 1.2 V.
-2. Reset the chain with a low pulse on SCAN_RST_N, which clears both registers (normal mode).
+1. Hold SCAN_RST_N low and power VDDT at 1.2 V, with the carrier off.
+2. Release SCAN_RST_N. Both registers are then clear, which is normal mode.
 3. Shift the 8-bit word in on SCAN_IN, MSB first, one bit on each rising edge of SCAN_CLK with
    SCAN_LOAD low.
 4. Hold SCAN_LOAD high across exactly one rising edge of SCAN_CLK. That edge copies the word
@@ -249,7 +249,10 @@ sweep point as follows:
 7. Shift and load the next code, and read ATEST again.
 
 For a sweep of V_L the word sets hk_off and mux_en and leaves mux_sel at 0 (VL), so it is the sink
-code plus 0xC0.
+code plus 0xC0. Apply the carrier only after the first word is loaded. While VDDT ramps with the
+chain out of reset, random update bits can set hk_off before VDDT biases the test clamp, and at
+ff_hot V_L can then pass 1.45 V. Give V_L time to settle at each code, because it settles on 30 pF
+behind the chain's output resistance, over tens of microseconds at the light codes.
 
 A change of the mux channel takes two updates. mux_sel is accepted only by an update that finds
 mux_en low and leaves it low, so you first load the new channel with mux_en low and then enable

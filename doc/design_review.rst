@@ -6,7 +6,10 @@ cases by hand from the kit's model cards. A second reading of the plan added fiv
 (C1 to C5). A review of the first cut (P1 to P10) and a review of the revised power management
 (Q1 to Q5, by a reviewer who got only the requirements and the plan and worked the power-up at
 each corner, a 0 dBm step on a running tag, a brown-out with a 0 dBm re-entry and the hand-over)
-followed. Each finding below keeps its failing case, how severe it is, the fix that is now in
+followed. The test-mode clamp in the test interface and the test sweep were reviewed in the same
+way (T1 to T8), by a reviewer who got the requirements, the plan and a description of the change,
+and worked the clamp at each corner, field mode, the tester's order of steps, the sweep's window
+at each corner and the CPU time of a sweep. Each finding below keeps its failing case, how severe it is, the fix that is now in
 the design (or why there is none), and the run that covers it. Rows marked "own row" are the
 project's own limits in ``signoff/junrect.toml``. A finding whose covering run is not built yet
 has its item on ``signoff/pending``.
@@ -257,4 +260,64 @@ has its item on ``signoff/pending``.
      - High
      - See P4.
      - own row por_fall
+   * - T1
+     - No diode width gives the fitter 8 points over a factor 8 at every corner. The chain's
+       current at a fixed V_L spreads 94 to 296 times from ss_cold to ff_hot against the sink's 31
+       codes. At ss_cold the 10 Mohm meter outweighs a 24 um chain below 0.35 V, and 8 points need
+       about 20 times the width, while at ff_hot the pump's 8/(fC) and 8 nphi_t ln 8 allow about
+       the present width at most.
+     - High
+     - None within the fixed 400 mV carrier, 125 nA steps and 10 Mohm meter. The sweep is met at
+       tt (8 points, span 8.0) and stays unmet at ss_cold (no point) and ff_hot (span 6.2).
+       ``make test-window`` records the codes in the window at each corner with the width scaled.
+     - own rows test_sweep_points, test_sweep_span (pending); doc/records/test_window.txt
+   * - T2
+     - A transient sweep of the whole IP settles behind the chain's output resistance on 30 pF over
+       5 to 67 us a code, about 8 million time points for 13 codes.
+     - High
+     - Each code runs alone from its own preset. A state run of the IP with the carrier off and
+       V_L held does the tester's sequence and measures the IP's draw, the RF run goes on from it
+       for 150 cycles, and each point takes one Newton step of its imbalance along the held
+       chain's slope. Only the 8 to 12 codes in the window are run.
+     - model_agreement (about 5 minutes a corner)
+   * - T3
+     - With uic, an .ic on a cap_cmim's outer node leaves its inner plate at 0 V, so a preset
+       reservoir falls (1.40 to 0.88 V in the reviewer's scratch run).
+     - Medium
+     - The RF runs take their .ic through the operating point, without uic, and every run checks
+       that V_L at its first point equals the preset.
+     - rf_run.check_start in every RF and sweep run
+   * - T4
+     - With the carrier on before VDDT, random update bits can set hk_off while VDDT is still too
+       low to bias the test clamp, so V_L can pass 1.45 V at ff_hot.
+     - Medium
+     - The test procedure holds SCAN_RST_N low while VDDT ramps and applies the carrier only
+       after the first word is loaded (datasheet, section Test mode). No VDDT-good detector is
+       built.
+     - worked by hand, not simulated
+   * - T5
+     - The span is not defined against the meter's current, so one sweep can pass or fail by it.
+     - Medium
+     - The span is taken on the programmed sink currents of the points in the window, and the
+       fitter counts the meter's current and the offset in the fit itself.
+     - tests/test_fitter.py (span_7 case)
+   * - T6
+     - At ss_cold the clamp balances near 1.22 V (VDDT 1.14 V plus nUt ln 12), about 30 mV above
+       the window after a 3 sigma pair offset.
+     - Low
+     - The clamp's current at 1.2 V is printed at each corner (clamp_1v2_na, under 1 pA at ss_cold
+       on the schematic). Mismatch samples of the clamp are not run.
+     - test_mode_dc
+   * - T7
+     - A single-finger sg13_lv pMOS wider than about 10 um gives the wrong current in the kit's
+       model.
+     - Low
+     - The diodes are four fingers of 6 um, and the DC fit is of that device.
+     - dtmos_dc
+   * - T8
+     - Field mode with VDDT at 0: no fault found. The clamp conducts only with VDDT lifted above
+       0.3 V.
+     - None
+     - The test interface's pull-down holds VDDT low in the field.
+     - quiescent
 

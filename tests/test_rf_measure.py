@@ -307,3 +307,19 @@ def test_smaller_step_after_timestep_too_small(monkeypatch, tmp_path):
     assert tried == ["50", "20"]
     with pytest.raises(rf_run.BenchError):
         rf_run.run_smaller(lambda step: "50", (50e-9, 20e-9), tmp_path, "run")
+
+
+def test_scan_chain_body_puts_in_the_word(tmp_path, monkeypatch):
+    monkeypatch.setattr(rf_run.subprocess, "run", lambda *args, **kwargs: (tmp_path / "scan_chain_x.vvp").write_text("") or
+                        rf_run.subprocess.CompletedProcess(args, 0, "", ""))
+    body = ['.model scan_chain_vvp d_cosim simulation="ivlng" sim_args=["$SCAN_VVP" "+word=$SCAN_WORD"]', "r1 a b 1"]
+    lines = rf_run.scan_chain_body(body, {"code": "19"}, tmp_path, "_x")
+    assert '"+word=00010011"' in lines[0] and str(tmp_path / "scan_chain_x.vvp") in lines[0]
+    assert rf_run.scan_chain_body(body, {"code": "6"}, tmp_path, "_x")[0].count("00000110") == 1
+    assert rf_run.scan_chain_body(["r1 a b 1"], {"code": "19"}, tmp_path, "_x") == ["r1 a b 1"]
+
+
+def test_scan_chain_body_refuses_a_code_out_of_range(tmp_path):
+    (tmp_path / "scan_chain_x.vvp").write_text("")
+    with pytest.raises(rf_run.BenchError):
+        rf_run.scan_chain_body(["$SCAN_VVP $SCAN_WORD"], {"code": "32"}, tmp_path, "_x")
