@@ -71,10 +71,10 @@ has its item on ``signoff/pending``.
    * - R8
      - The housekeeping current on V_L biases the fit of I_S and nphi_t.
      - Medium
-     - The hk_off bit stops the reference, the reset comparator and the limiter's bias. At tt
-       8.5 nA is still left on V_L at 1.2 V, most of it in the limiter and the POR. The
-       fitter's offset current is not built yet.
-     - own row test_mode_residual (pending); 100 MHz test sweep (pending)
+     - The hk_off bit stops the reference, the reset comparator and the limiter's bias, and
+       opens a supply switch in the POR and the limiter and one in the reference's follower.
+       At tt 1.57 nA is left on V_L. The fitter's offset current is not built yet.
+     - own row test_mode_residual; 100 MHz test sweep (pending)
    * - R9
      - The shunt's leakage at ff_hot eats the load budget.
      - High
@@ -136,7 +136,7 @@ has its item on ``signoff/pending``.
        shunt draws only leakage in the fit window. The test interface holds a DC clamp of V_L
        against VDDT, powered from VDDT and enabled by HK_BIT, which draws under 1 pA at 1.2 V at
        tt and holds V_L below 1.42 V at 25 uA at every corner.
-     - own rows test_mode_clamp, test_mode_residual (pending)
+     - own rows test_mode_clamp, test_mode_residual
    * - C4
      - On a real RF ramp the comparator sees V_L as good before VREF settles.
      - High

@@ -731,5 +731,15 @@ Residual on V_L above 5 nA at tt (open)
    hk_off, rising with V_L. A scratch copy of that deck with each block's VL pin behind its own
    0 V source gives, at 1.2 V, 4.6 nA in the limiter, 2.0 nA in the POR, 0.9 nA in the test
    interface (HKOFF into thin-oxide gates), 0.8 nA in the reference and 0.2 nA in the mux. The
-   test clamp adds 0.3 pA. The fix belongs to the limiter and the POR, whose field rows it would
-   move, and is not made yet.
+   test clamp adds 0.3 pA. Fix: with HKOFF high a thin-oxide pMOS switch opens the supply of the
+   whole POR and of the limiter's bias, amplifier, divider and protection mirrors, a second one
+   opens the reference's follower, and the POR's and the reference's HKOFF pull-downs are thick
+   oxide. test_mode_dc then finds at most 1.57 nA at tt (schematic).
+
+Thick-oxide pull-downs left the shunt gate afloat at low V_L
+   The first version of that fix also made the limiter's HKOFF pull-downs (MK1, MKG, MFK) thick
+   oxide. test_mode_dc at ss_cold (schematic) then drew 8.6 and 37 nA at 0.35 and 0.45 V, because
+   a thick gate at 0.45 V and 0 C no longer holds RAW, which CFD lifts at each step of V_L, and the
+   protection's tail then draws through MPN. limiter_loop at tt (schematic) also fell to 43.4 deg
+   at 1 uA. Fix: those three stay thin oxide, and their 0.4 nA of gate current stays in the
+   residual.

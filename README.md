@@ -97,13 +97,29 @@ mux_en set, code 0, the meter of 10 Mohm and 10 pF on ATEST, and 125 nA into IRE
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Highest V_L over a DC feed of 0.1 to 25 uA (test_mode_clamp, own row) | <= 1.45 V | 1.337 V | 1.273 V | 1.416 V |
-| Current from V_L besides the meter, 0.35 to 1.2 V (test_mode_residual, own row, tt) | +-5 nA | 8.5 nA | 1.9 nA | 151 nA |
+| Highest V_L over a DC feed of 0.1 to 25 uA (test_mode_clamp, own row) | <= 1.45 V | 1.337 V | 1.273 V | 1.417 V |
+| Current from V_L besides the meter, 0.35 to 1.2 V (test_mode_residual, own row, tt) | +-5 nA | 1.57 nA | 0.21 nA | 21.4 nA |
 | Test clamp's current at 1.2 V | | 0.2 pA | 0.003 pA | 24 pA |
 
-The residual at tt misses its row. Almost all of it is drawn by the limiter (4.6 nA at 1.2 V) and
-the POR (2.0 nA) with hk_off, and the test clamp adds about 0.3 pA. The row stands on the pending
-list.
+With hk_off, HKOFF also opens a thin-oxide pMOS switch in the supply of the whole POR and of the
+limiter's bias, amplifier, divider and protection mirrors, so that only the two shunts and the
+protection pair keep a drain on V_L. A second switch opens the reference's follower, whose 20 um
+cascode would otherwise leak into VREF's pull-down. The POR's and the reference's HKOFF pull-downs
+are thick oxide. The limiter's stay thin oxide, because a thick gate at 0.45 V and 0 C does not
+hold RAW, and the protection's tail then draws through the pair (Design failures, section Test
+mode). In field mode each switch is fully on, and the limiter's drops under 0.1 mV at 100 uA of
+clamp.
+
+The residual splits over the blocks as below, from a scratch copy of the deck with each block's VL
+pin behind its own 0 V source, V_L held at 1.2 V for 1.5 ms at tt.
+
+| Block | Before the supply switches | Now |
+|---|---|---|
+| limiter | 4.63 nA | 0.48 nA |
+| POR | 2.00 nA | 0.10 nA |
+| testif (HKOFF into thin-oxide gates) | 0.89 nA | 0.51 nA |
+| reference | 0.81 nA | 0.17 nA |
+| mux | 0.18 nA | 0.18 nA |
 
 ## Results
 
