@@ -699,7 +699,6 @@ Flow slack printed as zero
    Fix: the timing script reads ``worst_slack -max`` and ``-min``, which are in the SDC's units,
    and the routed design then showed 78.956 ns setup and 0.199 ns hold slack (scan_flow, tt).
 
-<<<<<<< HEAD
 Test mode
 ---------
 
@@ -727,13 +726,23 @@ Clamp oscillated at light current
    mirrors of 3 and 12 with a tail of eight bias units (about 5 uA from VDDT), which the scratch
    feed shows settled at every step from 0.15 to 50 uA at the three corners.
 
-Residual on V_L above 5 nA at tt (open)
+Residual on V_L above 5 nA at tt
    test_mode_dc at tt (schematic) finds 3.5 to 8.5 nA drawn from V_L besides the meter with
    hk_off, rising with V_L. A scratch copy of that deck with each block's VL pin behind its own
    0 V source gives, at 1.2 V, 4.6 nA in the limiter, 2.0 nA in the POR, 0.9 nA in the test
    interface (HKOFF into thin-oxide gates), 0.8 nA in the reference and 0.2 nA in the mux. The
-   test clamp adds 0.3 pA. The fix belongs to the limiter and the POR, whose field rows it would
-   move, and is not made yet.
+   test clamp adds 0.3 pA. Fix: with HKOFF high a thin-oxide pMOS switch opens the supply of the
+   whole POR and of the limiter's bias, amplifier, divider and protection mirrors, a second one
+   opens the reference's follower, and the POR's and the reference's HKOFF pull-downs are thick
+   oxide. test_mode_dc then finds at most 1.57 nA at tt (schematic).
+
+Thick-oxide pull-downs left the shunt gate afloat at low V_L
+   The first version of that fix also made the limiter's HKOFF pull-downs (MK1, MKG, MFK) thick
+   oxide. test_mode_dc at ss_cold (schematic) then drew 8.6 and 37 nA at 0.35 and 0.45 V, because
+   a thick gate at 0.45 V and 0 C no longer holds RAW, which CFD lifts at each step of V_L, and the
+   protection's tail then draws through MPN. limiter_loop at tt (schematic) also fell to 43.4 deg
+   at 1 uA. Fix: those three stay thin oxide, and their 0.4 nA of gate current stays in the
+   residual.
 
 Test sweep
 ----------
@@ -769,7 +778,7 @@ Fit window at ss_cold and ff_hot (open)
    0.35 V, so no point falls inside and the fit cannot be made. At ff_hot the window holds the
    codes from about 7 up, which span less than 8 (design review R7). The test-mode sizing case
    stays open.
-=======
+
 Datasheet curves
 ----------------
 
@@ -795,4 +804,3 @@ Light clamp steps at ff_hot still rising
    rose by 8.7 mV and 0.28 mV over the last tenth of the 0.15 uA and 0.2 uA steps, and ss_cold
    rose by 0.58 mV at 0.1 uA. Fix: 4 ms at 0.1 uA and 2 ms at each light step, and the datasheet
    draws a step that still moves by more than 0.1 mV hollow.
->>>>>>> datasheet
