@@ -351,8 +351,10 @@ solves the diode's cycle-mean balance by quadrature rather than by the model's B
 
 ## Using the project
 
-You need the tools of this machine's image (xschem, ngspice, Icarus Verilog, the IHP SG13G2 PDK
-under `$PDK_ROOT`) and `signoff`, the project's sign-off command. Only a run whose last line is
+You need the tools of this machine's image (xschem, ngspice with d_cosim and Icarus Verilog,
+Magic, KLayout, OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME`, default
+`/opt/orfs/flow`, the IHP SG13G2 PDK under `$PDK_ROOT`) and `signoff`, the project's sign-off
+command. Only a run whose last line is
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on `signoff/pending`
 with its reason. The Makefile makes its own Python environment in `build/venv` from
 `requirements.txt` on first use.
@@ -381,6 +383,9 @@ Run the tests (Python tests, then `signoff run` on every configuration in `signo
 | `make points-per-cycle` | rf_m15dbm at tt with 20 and 40 points a cycle, compared in `doc/records/points_per_cycle.txt` |
 | `make powerup-rf` | whole circuit from 0 V at -15 dBm at three corners, recorded in `doc/records/powerup_rf.txt` |
 | `make crossings` | each block's shortest bench at the corner crossings, recorded in `doc/records/crossings.txt` |
+| `make test-window` | sink codes in the test sweep's fit window at each corner, with the diodes' width scaled, recorded in `doc/records/test_window.txt` |
+| `make vl-power`, `make clamp-curve`, `make reset-curve` | the datasheet's transistor curves, recorded in `doc/records/` |
+| `make datasheet` | the datasheet's pictures in `doc/datasheet/` from those records and the model |
 
 ## Layout of the repository
 
