@@ -290,21 +290,23 @@ def sweep_point(header, netlist, vvp, folder, code, target, ratios, c_l, chain_a
 
 
 def worst(values):
-    """The value of largest magnitude, with its sign; 0 where there is none."""
-    return max(values, key=abs, default=0.0)
+    """The value of largest magnitude, with its sign."""
+    if not values:
+        raise BenchError("no value to take the worst of")
+    return max(values, key=abs)
 
 
 def window_summary(points):
     """Points in the fit window, the span of their sink currents, and the worst drift and Newton
-    step over every point run."""
+    step over every point run. Where no point was run there is no drift or step to print, so
+    their rows find no figure."""
     inside = [point for point in points if WINDOW_V[0] <= point["v_l_v"] <= WINDOW_V[1]]
     currents = [point["i_l_a"] for point in inside]
-    return {
-        "points": len(inside),
-        "span": max(currents) / min(currents) if currents else 0.0,
-        "sweep_drift_mv": worst([point["drift_mv"] for point in points]),
-        "sweep_step_mv": worst([point["step_mv"] for point in points]),
-    }
+    summary = {"points": len(inside), "span": max(currents) / min(currents) if currents else 0.0}
+    if points:
+        summary["sweep_drift_mv"] = worst([point["drift_mv"] for point in points])
+        summary["sweep_step_mv"] = worst([point["step_mv"] for point in points])
+    return summary
 
 
 def compile_chain(folder):

@@ -67,8 +67,10 @@ def test_summary_counts_the_window_and_takes_signed_worsts():
         assert summary["sweep_step_mv"] == pytest.approx(-4.0)
 
 
-def test_summary_of_no_point():
-    assert bench.window_summary([]) == {"points": 0, "span": 0.0, "sweep_drift_mv": 0.0, "sweep_step_mv": 0.0}
+def test_summary_of_no_point_has_no_drift():
+    assert bench.window_summary([]) == {"points": 0, "span": 0.0}
+    with pytest.raises(bench.BenchError):
+        bench.worst([])
 
 
 def test_written_sweep_reads_back(tmp_path):
