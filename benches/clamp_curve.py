@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import rf_run  # noqa: E402
 from rf_run import BenchError  # noqa: E402
+import post  # noqa: E402
 
 # Feed steps after a start at 2 uA. The first lies below the housekeeping's own current, so V_L
 # settles there only as that current falls with it, and the light steps after it wait for the
@@ -101,8 +102,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, KeyError) as error:
-        print(f"clamp_curve: {error}", file=sys.stderr)
-        sys.exit(1)
+    post.guarded("clamp_curve", main, (BenchError, KeyError))

@@ -15,6 +15,7 @@ from model import design, field, fitter  # noqa: E402
 import conditions  # noqa: E402
 import rf_run  # noqa: E402
 from rf_run import BenchError  # noqa: E402
+import post  # noqa: E402
 
 STAGES = rf_run.STAGES
 
@@ -446,8 +447,4 @@ def main():
     print(f"vl_error_mv = {(model_v - transistors['vl']) * 1e3:.6g}")
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, KeyError, ValueError, fitter.SweepError) as error:
-        print(f"model_agreement: {error}", file=sys.stderr)
-        sys.exit(1)
+    post.guarded("model_agreement", main, (BenchError, KeyError, ValueError, fitter.SweepError))

@@ -12,11 +12,16 @@ def run_log(folder, error):
     return log.read_text()
 
 
-def command(tool, main, error):
-    """Run main on the run folder named on the command line or by signoff; an error of the given
-    kind ends the run with its message."""
+def guarded(tool, run, errors):
+    """Call run; an error of the given kinds ends the process with the tool's name, its message
+    and status 1."""
     try:
-        main(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
-    except error as failure:
+        run()
+    except errors as failure:
         print(f"{tool}: {failure}", file=sys.stderr)
         sys.exit(1)
+
+
+def command(tool, main, error):
+    """Run main on the run folder named on the command line or by signoff."""
+    guarded(tool, lambda: main(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")), error)

@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import rf_run  # noqa: E402
 from rf_run import BenchError  # noqa: E402
+import post  # noqa: E402
 
 # Ramp up to the corner's supply in 1 ms, hold, and down again, as por_ramp's slow ramp
 TIME_STEP_S = 0.2e-6
@@ -80,8 +81,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, KeyError) as error:
-        print(f"reset_curve: {error}", file=sys.stderr)
-        sys.exit(1)
+    post.guarded("reset_curve", main, (BenchError, KeyError))

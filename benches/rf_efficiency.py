@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from model import design, presets  # noqa: E402
 import conditions  # noqa: E402
 import rf_run  # noqa: E402
+import post  # noqa: E402
 
 P_DBM = conditions.of("rf_efficiency")["pin_dbm"]
 
@@ -128,8 +129,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except rf_run.BenchError as error:
-        print(f"rf_efficiency: {error}", file=sys.stderr)
-        sys.exit(1)
+    post.guarded("rf_efficiency", main, (rf_run.BenchError,))

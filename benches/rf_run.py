@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from model import design, presets  # noqa: E402
 import conditions  # noqa: E402
+import post  # noqa: E402
 
 STAGES = 7
 CAP_AREA_F_PER_UM2 = 1.5e-15
@@ -625,14 +626,12 @@ def print_figures(figures):
 
 
 def command(tool, main):
-    """Run main on the bench named on the command line; a bench error ends the run with its message."""
-    try:
+    """Run main on the bench named on the command line."""
+    def run():
         if len(sys.argv) != 2:
             raise BenchError(f"usage: {tool}.py BENCH, with its conditions in benches/conditions.toml")
         main(sys.argv[1])
-    except (BenchError, KeyError, ValueError) as error:
-        print(f"{tool}: {error}", file=sys.stderr)
-        sys.exit(1)
+    post.guarded(tool, run, (BenchError, KeyError, ValueError))
 
 
 def main(bench):

@@ -2,24 +2,10 @@
 # Scan chain reset test in Icarus
 set -euo pipefail
 
-root=$(pwd)
-work=${SIGNOFF_DIR:-$(mktemp -d)}
-mkdir -p "$work"
-log="$work/scan_reset.log"
-
-# Compile
-echo "compiling scan chain and testbench in $work"
-iverilog -g2012 -Wall -Wno-timescale -o "$work/scan_reset.vvp" \
-    "$root/benches/scan_reset_tb.sv" "$root/rtl/scan_chain.sv"
-
-# Simulate
-echo "running vvp"
-vvp -n "$work/scan_reset.vvp" | tee "$log"
+source "$(dirname "$0")/icarus.sh"
+run_bench scan_reset scan_reset_tb.sv
 
 # Check the figures were printed
-figure() {
-    sed -n "s/^$1 = \([0-9][0-9]*\)\$/\1/p" "$log" | tail -n 1
-}
 unknown=$(figure unknown_outputs)
 reset_checked=$(figure reset_outputs_checked)
 nonzero=$(figure nonzero_outputs)

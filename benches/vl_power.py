@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 import rf_run  # noqa: E402
 from rf_run import BenchError  # noqa: E402
+import post  # noqa: E402
 
 STAGES = rf_run.STAGES
 FREQUENCY = 915e6
@@ -212,8 +213,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, KeyError, ValueError) as error:
-        print(f"vl_power: {error}", file=sys.stderr)
-        sys.exit(1)
+    post.guarded("vl_power", main, (BenchError, KeyError, ValueError))
