@@ -50,7 +50,13 @@ SWEEP_MAX_CODES = 12
 SWEEP_JOBS = 2
 WINDOW_V = fitter.WINDOW_V
 
-# Field run at -15 dBm: V_L held either side of the target for the chain's line, then free
+# Field run at -15 dBm: V_L held either side of the target for the chain's line, then free.
+# The match's tank needs a finer step than the chain alone, because Gear at 40 points a cycle damps
+# it: held at 1.06 V at tt, the extracted chain took 5.116 uA at 40 points, 5.295 at 160 and 5.299
+# at 320. The free runs' C_L dV_L/dt also moves by tens of nA with the step at reltol 1e-4, and
+# at 1e-5 their 160 and 320 point runs agree within 3 nA.
+FIELD_POINTS_PER_CYCLE = 160
+FIELD_RELTOL = 1e-5
 FIELD_HOLD_SPAN_V = 0.05
 FIELD_SETTLE_CYCLES = 400
 FIELD_MEASURE_CYCLES = 100
@@ -336,8 +342,8 @@ def field_deck(header, netlist, p_dbm, holds, load, preset, ratios, data_file, c
             lines += stage_ic(f"xmult{name}", volts, ratios)
             probes.append(f"i(vhold{name})")
     period = 1 / 915e6
-    step = period / rf_run.POINTS_PER_CYCLE
-    control = [".options method=gear reltol=1e-4", ".control", "set num_threads=1", "set filetype=ascii",
+    step = period / FIELD_POINTS_PER_CYCLE
+    control = [f".options method=gear reltol={FIELD_RELTOL:g}", ".control", "set num_threads=1", "set filetype=ascii",
                "save " + " ".join(probes), f"tran {step:.4e} {cycles * period + step:.6e} 0 {step:.4e}",
                f"wrdata {data_file} " + " ".join(probes), ".endc"]
     return "\n".join([*lines, *control, ".end", ""])

@@ -733,3 +733,40 @@ Residual on V_L above 5 nA at tt (open)
    interface (HKOFF into thin-oxide gates), 0.8 nA in the reference and 0.2 nA in the mux. The
    test clamp adds 0.3 pA. The fix belongs to the limiter and the POR, whose field rows it would
    move, and is not made yet.
+
+Model agreement
+---------------
+
+These are scratch runs of the extracted multiplier alone at tt, held or loaded, on a 50 ohm
+source or behind the L-match, a DC sweep of one of its diodes, and signoff sim runs of
+model_agreement at tt (extracted multiplier, other cells schematic), which first missed by
++247 mV (1.297 V against 1.050 V at 5.116 uA).
+
+Pump drop counted on a sine carrier (attempt 1)
+   The model took 4 I_L/(fC) off the chain, 157 mV at 3.9 uA and 100 MHz, but held at 1.06 V on
+   a 0.563 V carrier the scratch chain took 3.92 uA at 100 MHz and 4.19 uA at 915 MHz, a gap
+   that its lower coupling at 100 MHz (0.914 against 0.920) explains. Its diodes conduct at the
+   peaks of their nodes, where the pump capacitors' sawtooth passes through its mean. Fix: the
+   fitter's chain and model/field.py count no pump drop.
+
+Field runs damped by the time step (attempts 1 and 2)
+   Held at 1.06 V behind the match, the chain took 5.116 uA at 40 points a cycle and 5.295 uA at
+   160 (5.299 uA at 320), because Gear damps the match's tank. With the pump fix and 160 points,
+   model_agreement at tt gave vl_error_mv = +88.5, and its free runs, at reltol 1e-4, moved by
+   tens of nA with the step. Fix: the field runs take 160 points a cycle at reltol 1e-5, and
+   model_agreement at tt gave vl_error_mv = +53.8 (1.100 V against 1.046 V at 5.295 uA). The
+   benches of rf_run.py still take 40 points a cycle.
+
+Moderate inversion at the field's peak current (open)
+   The DC sweep of one extracted diode lies 11 % below its exponential fit at 18 uA and 42 % below
+   at 58 uA, and the field's conduction peaks reach about 55 uA against the test sweep's 10 uA,
+   so on the DC fit's figures the exponential law gives about 70 mV more V_L there than a cycle
+   average over the DC curve, which puts every diode of the scratch runs within 2 mV. A knee current fitted
+   as a fourth parameter went to 2.9 uA with nphi_t at 18 mV on the tt sweep, whose points carry
+   Newton steps of up to 16 mV, so the model keeps the exponential law and this error.
+
+Test sweep outside the fit rules at ff_hot and ss_cold (open)
+   At ff_hot the codes with V_L from 0.35 to 1.2 V run from 5 to 31, a span of 6.2, so the
+   fitter refuses the sweep and model_agreement prints no vl_error_mv. At ss_cold the test
+   carrier reaches no code of the window (vl_test_carrier). Both are the test-mode sizing case
+   of design review R7.

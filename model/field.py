@@ -14,9 +14,9 @@ class FieldPoint:
 
 def predict(p_dbm, load, i_s, n_phi_t, corner="tt", housekeeping=design.HOUSEKEEPING_A):
     """V_L before the limiter and its ripple at 915 MHz, for diodes of the given I_S and n phi_t
-    behind the design's match. The corner's cap_cmim spread moves the match's shunt, the pump
-    capacitors and the reservoir. Where the chain would rise above 3 V, V_RF and V_L are inf and
-    the ripple NaN, because only the limiter can hold it there."""
+    behind the design's match. The corner's cap_cmim spread moves the match's shunt and the
+    reservoir. Where the chain would rise above 3 V, V_RF and V_L are inf and the ripple NaN,
+    because only the limiter can hold it there."""
     if corner not in design.CAP_CORNER:
         raise ValueError(f"no cap_cmim spread for corner {corner}")
     if not (i_s > 0 and n_phi_t > 0 and load >= 0):
@@ -31,10 +31,9 @@ def predict(p_dbm, load, i_s, n_phi_t, corner="tt", housekeeping=design.HOUSEKEE
     if math.isinf(v_rf):
         return FieldPoint(math.inf, math.inf, math.nan)
 
-    # Take the chain's output less its pump drop, and the reservoir's ripple
+    # Take the chain's output, with no pump drop on the sine carrier, and the reservoir's ripple
     v_p = design.COUPLING * v_rf
-    v_l = rectifier.chain_output(design.STAGES, v_p, total, i_s, n_phi_t, design.PUMP_CAPACITANCE * spread,
-                                 match.F_CARRIER)
+    v_l = rectifier.chain_output(design.STAGES, v_p, total, i_s, n_phi_t)
     ripple = rectifier.ripple(v_p, total, n_phi_t, design.RESERVOIR * spread, match.F_CARRIER)
     return FieldPoint(v_rf, v_l, ripple)
 

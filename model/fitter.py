@@ -25,11 +25,12 @@ class SweepError(ValueError):
 
 @dataclass(frozen=True)
 class Chain:
-    """Chain and tester of a sweep. A pump_capacitance of None leaves out the pump drop, and an
-    infinite meter_ohms the meter's current."""
+    """Chain and tester of a sweep. A pump_capacitance counts the square-clock pump drop
+    (rectifier.chain_output), which the sine-driven chain does not show, and an infinite
+    meter_ohms leaves out the meter's current."""
     v_p: float = design.TEST_PEAK
     frequency: float = design.TEST_FREQUENCY
-    pump_capacitance: float | None = design.PUMP_CAPACITANCE
+    pump_capacitance: float | None = None
     stages: int = design.STAGES
     coupling: float = design.COUPLING
     meter_ohms: float = design.METER_OHMS
@@ -197,14 +198,16 @@ def main(argv=None):
     parser.add_argument("sweep", help="CSV file with the header code,i_l_a,v_l_v")
     parser.add_argument("--vp", type=float, default=design.TEST_PEAK, help="peak RF drive (V)")
     parser.add_argument("--frequency", type=float, default=design.TEST_FREQUENCY, help="RF frequency (Hz)")
-    parser.add_argument("--pump-capacitance", type=float, default=design.PUMP_CAPACITANCE, help="pump capacitor (F)")
+    parser.add_argument("--pump-capacitance", type=float, default=None,
+                        help="pump capacitor (F) of a square-clocked chain; leave out for the sine carrier")
     parser.add_argument("--stages", type=int, default=design.STAGES, help="diodes in the chain")
     parser.add_argument("--coupling", type=float, default=design.COUPLING, help="share of V_P that reaches each diode")
     parser.add_argument("--meter-ohms", type=float, default=design.METER_OHMS, help="meter input resistance (ohm)")
     arguments = parser.parse_args(argv)
     chain = Chain(arguments.vp, arguments.frequency, arguments.pump_capacitance, arguments.stages,
                   arguments.coupling, arguments.meter_ohms)
-    if not (chain.v_p > 0 and chain.frequency > 0 and chain.pump_capacitance > 0 and chain.stages > 0
+    pump_ok = chain.pump_capacitance is None or chain.pump_capacitance > 0
+    if not (chain.v_p > 0 and chain.frequency > 0 and pump_ok and chain.stages > 0
             and 0 < chain.coupling <= 1 and chain.meter_ohms > 0):
         print("fitter: V_P, frequency, pump capacitance, stages and meter resistance must be positive, "
               "and the coupling within 0 to 1", file=sys.stderr)

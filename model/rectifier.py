@@ -58,7 +58,9 @@ def ripple(v_p, i_l, n_phi_t, capacitance, frequency):
 
 def chain_output(stages, v_p, i_l, i_s, n_phi_t, pump_capacitance=None, frequency=None, bessel=True):
     """Dickson chain of N diodes: every diode carries I_L and adds one diode's output.
-    The pump capacitors lose I_L / (f C) on each coupled stage."""
+    Given pump_capacitance, each coupled stage also loses I_L / (f C), the drop of a chain pumped
+    by a square clock. On a sine carrier the diodes conduct at its peaks, where the pump
+    capacitors' sawtooth passes through its mean, so the junrect chain shows no such drop."""
     single = diode_output_bessel if bessel else diode_output
     v_l = stages * single(v_p, i_l, i_s, n_phi_t)
     if pump_capacitance:

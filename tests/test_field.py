@@ -3,7 +3,7 @@ import math
 
 import pytest
 
-from model import design, field, presets
+from model import design, field, presets, rectifier
 
 
 def test_v_l_falls_with_load_and_rises_with_power():
@@ -15,14 +15,23 @@ def test_v_l_falls_with_load_and_rises_with_power():
 
 
 def test_agrees_with_presets_on_the_dc_fit():
-    # presets.unclamped keeps every cap_cmim at its typical value and leaves out the pump drop,
-    # 4 x 1.2 uA / (915 MHz x 1 pF) at 1 uA and 4 x 2.2 uA / (915 MHz x 1 pF) = 9.62 mV at 2 uA
+    # presets.unclamped keeps every cap_cmim at its typical value, as the tt spread does
     for corner in ("tt", "ss_cold", "ff_hot"):
         i_s, n_phi_t = design.diode(corner)
         point = field.predict(-20, 1e-6, i_s, n_phi_t, "tt")
-        assert point.v_l + 4 * 1.2e-6 / (915e6 * 1e-12) == pytest.approx(presets.unclamped(-20, 1e-6, corner), abs=1e-6)
+        assert point.v_l == pytest.approx(presets.unclamped(-20, 1e-6, corner), abs=1e-6)
+
+
+def test_chain_output_has_no_pump_drop():
+    # 2 uA and 0.2 uA of housekeeping through 8 diodes at 0.921 of the RF node's swing, and nothing
+    # for the 4 pump capacitors, which would take 4 x 2.2 uA / (915 MHz x 1 pF) = 9.62 mV
     i_s, n_phi_t = design.diode("tt")
-    assert presets.unclamped(-15, 2e-6, "tt") - field.predict(-15, 2e-6, i_s, n_phi_t).v_l == pytest.approx(9.617e-3, abs=1e-5)
+    for corner in ("tt", "ss_cold"):
+        point = field.predict(-15, 2e-6, i_s, n_phi_t, corner)
+        plain = rectifier.chain_output(8, 0.921 * point.v_rf, 2.2e-6, i_s, n_phi_t)
+        assert point.v_l == pytest.approx(plain, abs=1e-9)
+        pumped = rectifier.chain_output(8, 0.921 * point.v_rf, 2.2e-6, i_s, n_phi_t, 1e-12, 915e6)
+        assert point.v_l - pumped == pytest.approx(9.617e-3, abs=1e-5)
 
 
 def test_ripple_known_answer_and_cap_spread():

@@ -15,8 +15,10 @@ SWEEPS = ROOT / "tests" / "cases" / "sweeps"
 I_S = 4.4e-9
 N_PHI_T = 45e-3
 
-EIGHT = fitter.Chain(v_p=0.48)
-SIX = fitter.Chain(v_p=0.5, stages=6, coupling=1.0)
+# The synthesised sweeps carry the square-clock pump drop of 1 pF at 100 MHz, so their chains count it
+PUMP = 1e-12
+EIGHT = fitter.Chain(v_p=0.48, pump_capacitance=PUMP)
+SIX = fitter.Chain(v_p=0.5, pump_capacitance=PUMP, stages=6, coupling=1.0)
 
 # Sweep, its chain, offset the synthesis added, offset tolerance, points in the window, span
 RECOVERED = [
@@ -80,8 +82,17 @@ def test_pump_drop_and_meter_current_known_answer():
     assert with_drop - without == pytest.approx(-0.044, abs=1e-9)
 
     # 1.0 V across 10 Mohm adds 100 nA to the sink
-    no_meter = fitter.Chain(v_p=0.48, meter_ohms=math.inf)
+    no_meter = fitter.Chain(v_p=0.48, pump_capacitance=PUMP, meter_ohms=math.inf)
     assert EIGHT.output(1e-6, 1.0, I_S, N_PHI_T, 20e-9) == pytest.approx(no_meter.output(1.12e-6, 1.0, I_S, N_PHI_T), abs=1e-12)
+
+
+def test_design_chain_has_no_pump_drop():
+    # The sine carrier's chain: 8 diodes at 0.921 x 0.4 V, carrying the sink, 100 nA of meter and the offset
+    chain = fitter.Chain()
+    expected = rectifier.chain_output(8, 0.921 * 0.4, 1.12e-6, I_S, N_PHI_T)
+    assert chain.output(1e-6, 1.0, I_S, N_PHI_T, 20e-9) == pytest.approx(expected, abs=1e-12)
+    assert np.all(chain.pump_drop(np.array([1e-7, 1e-6])) == 0)
+    assert EIGHT.output(1e-6, 1.0, I_S, N_PHI_T) < fitter.Chain(v_p=0.48).output(1e-6, 1.0, I_S, N_PHI_T)
 
 
 def test_a_flipped_pump_drop_misses_the_known_answer(monkeypatch):
@@ -128,7 +139,7 @@ def test_missing_header_and_file_fail(tmp_path):
 
 
 def test_command_line(capsys):
-    assert fitter.main([str(SWEEPS / "offset_20na.csv"), "--vp", "0.48"]) == 0
+    assert fitter.main([str(SWEEPS / "offset_20na.csv"), "--vp", "0.48", "--pump-capacitance", "1e-12"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert list(printed) == ["i_s_a", "n_phi_t_v", "offset_a", "points", "span", "rms_mv"]
     assert float(printed["i_s_a"]) == pytest.approx(I_S, rel=0.02)

@@ -93,3 +93,12 @@ def test_missing_sink_run_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(bench.rf_run, "run_ngspice", lambda deck, folder, name, strict=True: (0, 0.0))
     with pytest.raises(bench.BenchError):
         bench.sink_currents("header.spice", "cells.spice", tmp_path, [1, 2])
+
+
+def test_field_runs_take_160_points_a_cycle_at_reltol_1e5():
+    deck = bench.field_deck("header.spice", "cells.spice", -15, (1.0, 1.1), None, 0, [0.5] * 7, "line.txt", 500)
+    words = next(line for line in deck.splitlines() if line.startswith("tran ")).split()
+    step, stop = float(words[1]), float(words[2])
+    assert step == pytest.approx(1 / 915e6 / 160, rel=1e-3)
+    assert stop == pytest.approx(500 / 915e6 + step, rel=1e-4)
+    assert ".options method=gear reltol=1e-05" in deck.splitlines()

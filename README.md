@@ -269,12 +269,15 @@ You run the fit with
     build/venv/bin/python -m model.fitter SWEEP.csv
 
 A sweep file is CSV with the header `code,i_l_a,v_l_v`, one row a point (I_L in A as programmed,
-V_L in V as read), and comment lines starting with `#`. The fit counts the meter's 10 Mohm, the
-coupling of each diode and the pump capacitors' I/(fC) drop, and uses only the points with V_L from
-0.35 to 1.2 V. It exits with status 1 and a message when fewer than 8 points lie in that window,
-when their I_L spans less than a factor 8, or when the file is garbled. The options `--vp`,
-`--frequency`, `--pump-capacitance`, `--stages`, `--coupling` and `--meter-ohms` describe another
-chain or tester, and default to the design's values. It prints these lines:
+V_L in V as read), and comment lines starting with `#`. The fit counts the meter's 10 Mohm and the
+coupling of each diode, and uses only the points with V_L from 0.35 to 1.2 V. It counts no pump
+drop, because on the sine carrier every diode conducts at the peak of its node, where the pump
+capacitors' sawtooth passes through its mean (Design failures, section Model agreement).
+`--pump-capacitance` adds the I/(fC) drop of a chain pumped by a square clock. It exits with status
+1 and a message when fewer than 8 points lie in that window, when their I_L spans less than a
+factor 8, or when the file is garbled. The options `--vp`, `--frequency`, `--pump-capacitance`,
+`--stages`, `--coupling` and `--meter-ohms` describe another chain or tester, and default to the
+design's values. It prints these lines:
 
 | Line | Meaning |
 |---|---|
@@ -286,7 +289,13 @@ chain or tester, and default to the design's values. It prints these lines:
 | `rms_mv` | rms residual of V_L (mV) |
 
 The test sweeps in `tests/cases/sweeps/` are written by `make_sweeps.py` beside them, which
-solves the diode's cycle-mean balance by quadrature rather than by the model's Bessel form.
+solves the diode's cycle-mean balance by quadrature rather than by the model's Bessel form. They
+carry the square-clock pump drop of 1 pF at 100 MHz, so their tests give the fitter that chain.
+
+The model_agreement bench runs this fit on the whole circuit's test sweep and compares
+`model/field.py` with the extracted multiplier behind the match at -15 dBm, at the load where the
+transistors give 1.06 V. Its field runs take 160 points a cycle at reltol 1e-5, because Gear at
+40 points a cycle damps the match's tank and the chain's current came out 3.4 % low at tt.
 
 ## Using the project
 
