@@ -767,6 +767,8 @@ Moderate inversion at the field's peak current (open)
 
 Test sweep outside the fit rules at ff_hot and ss_cold (open)
    At ff_hot the codes with V_L from 0.35 to 1.2 V run from 5 to 31, a span of 6.2, so the
-   fitter refuses the sweep and model_agreement prints no vl_error_mv. At ss_cold the test
-   carrier reaches no code of the window (vl_test_carrier). Both are the test-mode sizing case
+   fitter refuses the sweep and model_agreement prints no vl_error_mv. A scratch fit of that sweep
+   with the span rule relaxed gave nphi_t 65 mV and 709 nA of offset and missed by -162 mV, with
+   151 nA left on V_L in test mode there (test_mode_residual). At ss_cold model_agreement found no
+   code in the window (vl_test_carrier). Both are the test-mode sizing case
    of design review R7.
