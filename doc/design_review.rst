@@ -68,9 +68,10 @@ has its item on ``signoff/pending``.
    * - R7
      - The 100 MHz test sweep leaves the sink's range at ss_cold, so the fit has too few points.
      - High
-     - Not built yet. The test case is a sizing case of the chain, and the fitter must count its
-       points and fail below 8.
-     - model_agreement (pending)
+     - The fitter counts its points and fails below 8 or a span under 8. The test sweep gives 8
+       points over a factor 8 at tt, none at ss_cold and a span of 6.2 at ff_hot, and no single
+       diode width serves every corner (T1), so the case stays open.
+     - own rows test_sweep_points, test_sweep_span; model_agreement (pending at ss_cold and ff_hot)
    * - R8
      - The housekeeping current on V_L biases the fit of I_S and nphi_t.
      - Medium
