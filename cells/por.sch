@@ -390,8 +390,14 @@ C {lab_pin.sym} 180 3700 0 0 {name=l287 lab=HKOFF}
 C {lab_pin.sym} 220 3700 0 1 {name=l288 lab=VL}
 T {supply switch, off with HKOFF, leaking about 12 pA at tt. M22, M30 and M61 are thick oxide, so in test mode no thin gate sits at VL} 160 3750 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 3700 0 0 {name=M63 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 3670 0 1 {name=l289 lab=supply}
+C {lab_pin.sym} 820 3670 0 1 {name=l289 lab=rearm}
 C {lab_pin.sym} 820 3730 0 1 {name=l290 lab=timer}
 C {lab_pin.sym} 780 3700 0 0 {name=l291 lab=vref_ok}
 C {lab_pin.sym} 820 3700 0 1 {name=l292 lab=VL}
 T {rearms the timer while VREF is below div4, so the timer starts full once the reference is up} 760 3750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 3700 0 0 {name=M64 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 3670 0 1 {name=l293 lab=supply}
+C {lab_pin.sym} 1120 3730 0 1 {name=l294 lab=rearm}
+C {lab_pin.sym} 1080 3700 0 0 {name=l295 lab=RST_N}
+C {lab_pin.sym} 1120 3700 0 1 {name=l296 lab=VL}
+T {off after release: above about 1.36 V at ff_hot VREF reads below 4/14 of V_L, and M63 would fight the hold of M48} 1060 3750 0 0 0.2 0.2 {}
