@@ -345,10 +345,10 @@ C {sg13g2_pr/cap_cmim.sym} 1400 2950 0 0 {name=C5 model=cap_cmim w=3e-6 l=3e-6 m
 C {lab_pin.sym} 1400 2920 0 0 {name=l259 lab=VL}
 C {lab_pin.sym} 1400 2980 0 0 {name=l260 lab=div8}
 T {balances the gate load of the comparator on div8} 1360 3000 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1700 2950 0 0 {name=C6 model=cap_cmim w=12e-6 l=12e-6 m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1700 2950 0 0 {name=C6 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1700 2920 0 0 {name=l261 lab=VSS}
 C {lab_pin.sym} 1700 2980 0 0 {name=l262 lab=timer}
-T {on VSS, so a carrier step cannot lift the timer. M46 and M63 charge it while good is low or VREF is out of range. About 40 us at IB/3: at ff, 0 C and 1.0 V VREF takes some 35 us from div4 to div8 on the 1 ms ramp} 1660 3000 0 0 0.2 0.2 {}
+T {on VSS, so a carrier step cannot lift the timer. M46 charges it while good is low. About 20 us at IB/3} 1660 3000 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 3200 0 0 {name=C7 model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 3170 0 0 {name=l263 lab=VL}
 C {lab_pin.sym} 200 3230 0 0 {name=l264 lab=mirror}
@@ -389,15 +389,3 @@ C {lab_pin.sym} 220 3730 0 1 {name=l286 lab=supply}
 C {lab_pin.sym} 180 3700 0 0 {name=l287 lab=HKOFF}
 C {lab_pin.sym} 220 3700 0 1 {name=l288 lab=VL}
 T {supply switch, off with HKOFF, leaking about 12 pA at tt. M22, M30 and M61 are thick oxide, so in test mode no thin gate sits at VL} 160 3750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 3700 0 0 {name=M63 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 3670 0 1 {name=l289 lab=rearm}
-C {lab_pin.sym} 820 3730 0 1 {name=l290 lab=timer}
-C {lab_pin.sym} 780 3700 0 0 {name=l291 lab=vref_ok}
-C {lab_pin.sym} 820 3700 0 1 {name=l292 lab=VL}
-T {rearms the timer while VREF is below div4, so the timer starts full once the reference is up} 760 3750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 3700 0 0 {name=M64 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 3670 0 1 {name=l293 lab=supply}
-C {lab_pin.sym} 1120 3730 0 1 {name=l294 lab=rearm}
-C {lab_pin.sym} 1080 3700 0 0 {name=l295 lab=RST_N}
-C {lab_pin.sym} 1120 3700 0 1 {name=l296 lab=VL}
-T {off after release: above about 1.36 V at ff_hot VREF reads below 4/14 of V_L, and M63 would fight the hold of M48} 1060 3750 0 0 0.2 0.2 {}

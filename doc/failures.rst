@@ -444,6 +444,37 @@ Capacitor on pbias held RST_N up after V_L collapsed
    ff_hot and by up to +2.2 mV at ss_cold, and the fall in brownout at ff_hot from 0.451 to
    0.436 V.
 
+Release during the reference's start-up at ff, 0 C and 1.0 V (open)
+   At this crossing the reference starts only near a V_L of 0.45 V, while the fast, cold
+   comparator reads V_L as good from 0.38 V against a VREF of 0.08 V, so M46 stops charging the
+   timer at 0.36 V. Once VREF passes div4 at 0.46 V the timer runs out in about 25 us, before VREF
+   reaches 8/17 of V_L, and por_ramp (fast_cold_low crossing, schematic, 10 samples) releases at
+   0.473 to 0.500 V with VREF at 0.18 to 0.23 V and falls again at 0.491 to 0.519 V.
+
+Timer re-armed while VREF is out of range
+   Attempt 1 added a pMOS on vref_ok that charges the timer until VREF passes div4, so that the
+   timer starts from V_L once the reference is up. In a scratch deck of the reference and POR on
+   the 1 ms ramp (fast_cold_low, schematic, nominal) the timer still ran out within 35 us of
+   vref_ok, and RST_N rose at 0.495 V.
+
+Re-arm with twice the timer capacitor fought the hold at ff_hot
+   Attempt 2 kept the re-arm and gave C6 a second 12 um plate (about 40 us). por_ramp (10 samples,
+   schematic) met every locked row at fast_cold_low (release 0.810 to 0.886 V, hysteresis 134 to
+   210 mV), tt (release 0.908 to 0.936 V) and ss_cold (release 0.877 to 0.941 V). At ff_hot,
+   though, VREF reads below div4 once the switches set 4/14 and V_L passes about 1.36 V, so the
+   re-arm charged the timer against the hold of M48 and all 10 runs stopped with "timestep too
+   small".
+
+Re-arm cut off by RST_N or by timer_done
+   A pMOS on RST_N in series with the re-arm (attempt 3) did not help, because the switches close
+   before the pbias-limited RST_N rises: on the 2 V/us ramp at ff_hot the timer was re-armed at
+   every release edge and RST_N never rose (scratch deck, nominal). With the series pMOS on
+   timer_done in its place, 9 of 10 ff_hot runs finished, but sample 7 stopped at a V_L of 1.38 V,
+   where vref_ok fell and the floating node between the two devices discharged into the timer.
+   With the two devices swapped and 4 x 4 um from that node to V_L, 7 of 10 stopped at the
+   2 V/us release edge. The cell keeps the timer of the sign-off corners. A re-arm needs a VREF
+   check that does not move with the switched divider, because 4/14 of V_L exceeds VREF at ff_hot.
+
 
 Sink, mux and test interface
 ----------------------------
