@@ -11,10 +11,10 @@ C {iopin.sym} -400 -310 0 0 {name=p4 lab=IB}
 C {iopin.sym} -400 -280 0 0 {name=p5 lab=HKOFF}
 C {iopin.sym} -400 -250 0 0 {name=p6 lab=RST_N}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=M1 l=0.5u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 170 0 1 {name=l7 lab=supply}
+C {lab_pin.sym} 220 170 0 1 {name=l7 lab=VL}
 C {lab_pin.sym} 220 230 0 1 {name=l8 lab=div16}
 C {lab_pin.sym} 180 200 0 0 {name=l9 lab=div16}
-C {lab_pin.sym} 220 200 0 1 {name=l10 lab=supply}
+C {lab_pin.sym} 220 200 0 1 {name=l10 lab=VL}
 T {div8 = 8/17 of VL, 8/14 after release. W/L = 20: about 0.3 nA at 1.2 V, tt} 160 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 200 0 0 {name=M2 l=0.5u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 170 0 1 {name=l11 lab=div16}
@@ -97,18 +97,18 @@ C {lab_pin.sym} 1420 730 0 1 {name=l72 lab=VSS}
 C {lab_pin.sym} 1380 700 0 0 {name=l73 lab=VSS}
 C {lab_pin.sym} 1420 700 0 1 {name=l74 lab=div1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 700 0 0 {name=M18 l=4u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 670 0 1 {name=l75 lab=supply}
+C {lab_pin.sym} 1720 670 0 1 {name=l75 lab=VL}
 C {lab_pin.sym} 1720 730 0 1 {name=l76 lab=div16}
 C {lab_pin.sym} 1680 700 0 0 {name=l77 lab=reset}
 C {lab_pin.sym} 1720 700 0 1 {name=l78 lab=VL}
 T {M18..M20 short M1..M3 after release, one switch per node so that none floats} 1660 750 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 950 0 0 {name=M19 l=4u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 920 0 1 {name=l79 lab=supply}
+C {lab_pin.sym} 220 920 0 1 {name=l79 lab=VL}
 C {lab_pin.sym} 220 980 0 1 {name=l80 lab=div15}
 C {lab_pin.sym} 180 950 0 0 {name=l81 lab=reset}
 C {lab_pin.sym} 220 950 0 1 {name=l82 lab=VL}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 950 0 0 {name=M20 l=4u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 920 0 1 {name=l83 lab=supply}
+C {lab_pin.sym} 520 920 0 1 {name=l83 lab=VL}
 C {lab_pin.sym} 520 980 0 1 {name=l84 lab=div14}
 C {lab_pin.sym} 480 950 0 0 {name=l85 lab=reset}
 C {lab_pin.sym} 520 950 0 1 {name=l86 lab=VL}
@@ -117,7 +117,7 @@ C {lab_pin.sym} 820 920 0 1 {name=l87 lab=IB}
 C {lab_pin.sym} 820 980 0 1 {name=l88 lab=VSS}
 C {lab_pin.sym} 780 950 0 0 {name=l89 lab=IB}
 C {lab_pin.sym} 820 950 0 1 {name=l90 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 950 0 0 {name=M22 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 950 0 0 {name=M22 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 920 0 1 {name=l91 lab=IB}
 C {lab_pin.sym} 1120 980 0 1 {name=l92 lab=VSS}
 C {lab_pin.sym} 1080 950 0 0 {name=l93 lab=HKOFF}
@@ -128,7 +128,7 @@ C {lab_pin.sym} 1420 980 0 1 {name=l96 lab=VSS}
 C {lab_pin.sym} 1380 950 0 0 {name=l97 lab=IB}
 C {lab_pin.sym} 1420 950 0 1 {name=l98 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 950 0 0 {name=M24 l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 920 0 1 {name=l99 lab=supply}
+C {lab_pin.sym} 1720 920 0 1 {name=l99 lab=VL}
 C {lab_pin.sym} 1720 980 0 1 {name=l100 lab=pbias}
 C {lab_pin.sym} 1680 950 0 0 {name=l101 lab=pbias}
 C {lab_pin.sym} 1720 950 0 1 {name=l102 lab=VL}
@@ -150,22 +150,22 @@ C {lab_pin.sym} 820 1230 0 1 {name=l112 lab=tail}
 C {lab_pin.sym} 780 1200 0 0 {name=l113 lab=VREF}
 C {lab_pin.sym} 820 1200 0 1 {name=l114 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1200 0 0 {name=M28 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 1170 0 1 {name=l115 lab=supply}
+C {lab_pin.sym} 1120 1170 0 1 {name=l115 lab=VL}
 C {lab_pin.sym} 1120 1230 0 1 {name=l116 lab=mirror}
 C {lab_pin.sym} 1080 1200 0 0 {name=l117 lab=mirror}
 C {lab_pin.sym} 1120 1200 0 1 {name=l118 lab=VL}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1200 0 0 {name=M29 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 1170 0 1 {name=l119 lab=supply}
+C {lab_pin.sym} 1420 1170 0 1 {name=l119 lab=VL}
 C {lab_pin.sym} 1420 1230 0 1 {name=l120 lab=compare}
 C {lab_pin.sym} 1380 1200 0 0 {name=l121 lab=mirror}
 C {lab_pin.sym} 1420 1200 0 1 {name=l122 lab=VL}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1700 1200 0 0 {name=M30 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1200 0 0 {name=M30 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 1170 0 1 {name=l123 lab=compare}
 C {lab_pin.sym} 1720 1230 0 1 {name=l124 lab=VSS}
 C {lab_pin.sym} 1680 1200 0 0 {name=l125 lab=HKOFF}
 C {lab_pin.sym} 1720 1200 0 1 {name=l126 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 1450 0 0 {name=M31 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 1420 0 1 {name=l127 lab=supply}
+C {lab_pin.sym} 220 1420 0 1 {name=l127 lab=VL}
 C {lab_pin.sym} 220 1480 0 1 {name=l128 lab=low}
 C {lab_pin.sym} 180 1450 0 0 {name=l129 lab=compare}
 C {lab_pin.sym} 220 1450 0 1 {name=l130 lab=VL}
@@ -192,17 +192,17 @@ C {lab_pin.sym} 1420 1480 0 1 {name=l144 lab=ok_tail}
 C {lab_pin.sym} 1380 1450 0 0 {name=l145 lab=div4}
 C {lab_pin.sym} 1420 1450 0 1 {name=l146 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1450 0 0 {name=M36 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 1420 0 1 {name=l147 lab=supply}
+C {lab_pin.sym} 1720 1420 0 1 {name=l147 lab=VL}
 C {lab_pin.sym} 1720 1480 0 1 {name=l148 lab=ok_mirror}
 C {lab_pin.sym} 1680 1450 0 0 {name=l149 lab=ok_mirror}
 C {lab_pin.sym} 1720 1450 0 1 {name=l150 lab=VL}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 1700 0 0 {name=M37 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 1670 0 1 {name=l151 lab=supply}
+C {lab_pin.sym} 220 1670 0 1 {name=l151 lab=VL}
 C {lab_pin.sym} 220 1730 0 1 {name=l152 lab=ok_out}
 C {lab_pin.sym} 180 1700 0 0 {name=l153 lab=ok_mirror}
 C {lab_pin.sym} 220 1700 0 1 {name=l154 lab=VL}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 1700 0 0 {name=M38 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 1670 0 1 {name=l155 lab=supply}
+C {lab_pin.sym} 520 1670 0 1 {name=l155 lab=VL}
 C {lab_pin.sym} 520 1730 0 1 {name=l156 lab=vref_low}
 C {lab_pin.sym} 480 1700 0 0 {name=l157 lab=ok_out}
 C {lab_pin.sym} 520 1700 0 1 {name=l158 lab=VL}
@@ -212,7 +212,7 @@ C {lab_pin.sym} 820 1730 0 1 {name=l160 lab=VSS}
 C {lab_pin.sym} 780 1700 0 0 {name=l161 lab=IB}
 C {lab_pin.sym} 820 1700 0 1 {name=l162 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1700 0 0 {name=M40 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 1670 0 1 {name=l163 lab=supply}
+C {lab_pin.sym} 1120 1670 0 1 {name=l163 lab=VL}
 C {lab_pin.sym} 1120 1730 0 1 {name=l164 lab=good_top}
 C {lab_pin.sym} 1080 1700 0 0 {name=l165 lab=pbias}
 C {lab_pin.sym} 1120 1700 0 1 {name=l166 lab=VL}
@@ -228,7 +228,7 @@ C {lab_pin.sym} 1680 1700 0 0 {name=l173 lab=low}
 C {lab_pin.sym} 1720 1700 0 1 {name=l174 lab=VSS}
 T {L=2u: C8 lifts low by about 0.2 V in a carrier step} 1660 1750 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 1950 0 0 {name=M43 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 1920 0 1 {name=l175 lab=supply}
+C {lab_pin.sym} 220 1920 0 1 {name=l175 lab=VL}
 C {lab_pin.sym} 220 1980 0 1 {name=l176 lab=ok_top}
 C {lab_pin.sym} 180 1950 0 0 {name=l177 lab=pbias}
 C {lab_pin.sym} 220 1950 0 1 {name=l178 lab=VL}
@@ -243,7 +243,7 @@ C {lab_pin.sym} 820 1980 0 1 {name=l184 lab=VSS}
 C {lab_pin.sym} 780 1950 0 0 {name=l185 lab=vref_low}
 C {lab_pin.sym} 820 1950 0 1 {name=l186 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1950 0 0 {name=M46 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 1920 0 1 {name=l187 lab=supply}
+C {lab_pin.sym} 1120 1920 0 1 {name=l187 lab=VL}
 C {lab_pin.sym} 1120 1980 0 1 {name=l188 lab=timer}
 C {lab_pin.sym} 1080 1950 0 0 {name=l189 lab=good}
 C {lab_pin.sym} 1120 1950 0 1 {name=l190 lab=VL}
@@ -266,7 +266,7 @@ C {lab_pin.sym} 180 2200 0 0 {name=l201 lab=IB}
 C {lab_pin.sym} 220 2200 0 1 {name=l202 lab=VSS}
 T {about IB/3} 160 2250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 2200 0 0 {name=M50 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 2170 0 1 {name=l203 lab=supply}
+C {lab_pin.sym} 520 2170 0 1 {name=l203 lab=VL}
 C {lab_pin.sym} 520 2230 0 1 {name=l204 lab=done_top}
 C {lab_pin.sym} 480 2200 0 0 {name=l205 lab=pbias}
 C {lab_pin.sym} 520 2200 0 1 {name=l206 lab=VL}
@@ -281,13 +281,13 @@ C {lab_pin.sym} 1120 2230 0 1 {name=l212 lab=VSS}
 C {lab_pin.sym} 1080 2200 0 0 {name=l213 lab=timer}
 C {lab_pin.sym} 1120 2200 0 1 {name=l214 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 2200 0 0 {name=M53 l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 2170 0 1 {name=l215 lab=supply}
+C {lab_pin.sym} 1420 2170 0 1 {name=l215 lab=VL}
 C {lab_pin.sym} 1420 2230 0 1 {name=l216 lab=reset}
 C {lab_pin.sym} 1380 2200 0 0 {name=l217 lab=good}
 C {lab_pin.sym} 1420 2200 0 1 {name=l218 lab=VL}
 T {L=2u: good lags a carrier step by up to 0.3 V at ff_hot} 1360 2250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 2200 0 0 {name=M54 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 2170 0 1 {name=l219 lab=supply}
+C {lab_pin.sym} 1720 2170 0 1 {name=l219 lab=VL}
 C {lab_pin.sym} 1720 2230 0 1 {name=l220 lab=reset}
 C {lab_pin.sym} 1680 2200 0 0 {name=l221 lab=timer_done}
 C {lab_pin.sym} 1720 2200 0 1 {name=l222 lab=VL}
@@ -307,7 +307,7 @@ C {lab_pin.sym} 820 2480 0 1 {name=l232 lab=VSS}
 C {lab_pin.sym} 780 2450 0 0 {name=l233 lab=IB}
 C {lab_pin.sym} 820 2450 0 1 {name=l234 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 2450 0 0 {name=M58 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 2420 0 1 {name=l235 lab=supply}
+C {lab_pin.sym} 1120 2420 0 1 {name=l235 lab=VL}
 C {lab_pin.sym} 1120 2480 0 1 {name=l236 lab=out_top}
 C {lab_pin.sym} 1080 2450 0 0 {name=l237 lab=pbias}
 C {lab_pin.sym} 1120 2450 0 1 {name=l238 lab=VL}
@@ -323,7 +323,7 @@ C {lab_pin.sym} 1720 2480 0 1 {name=l244 lab=VSS}
 C {lab_pin.sym} 1680 2450 0 0 {name=l245 lab=reset}
 C {lab_pin.sym} 1720 2450 0 1 {name=l246 lab=VSS}
 T {L=2u: C9 lifts reset by about 0.2 V in a carrier step} 1660 2500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 2700 0 0 {name=M61 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 2700 0 0 {name=M61 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 2670 0 1 {name=l247 lab=RST_N}
 C {lab_pin.sym} 220 2730 0 1 {name=l248 lab=VSS}
 C {lab_pin.sym} 180 2700 0 0 {name=l249 lab=HKOFF}
@@ -383,9 +383,3 @@ C {lab_pin.sym} 1100 3480 0 0 {name=l282 lab=vref_low}
 C {sg13g2_pr/cap_cmim.sym} 1400 3450 0 0 {name=C17 model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 3420 0 0 {name=l283 lab=vref_ok}
 C {lab_pin.sym} 1400 3480 0 0 {name=l284 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 3700 0 0 {name=M62 l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 3670 0 1 {name=l285 lab=VL}
-C {lab_pin.sym} 220 3730 0 1 {name=l286 lab=supply}
-C {lab_pin.sym} 180 3700 0 0 {name=l287 lab=HKOFF}
-C {lab_pin.sym} 220 3700 0 1 {name=l288 lab=VL}
-T {supply switch, off with HKOFF, leaking about 12 pA at tt. M22, M30 and M61 are thick oxide, so in test mode no thin gate sits at VL} 160 3750 0 0 0.2 0.2 {}

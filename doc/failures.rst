@@ -767,6 +767,14 @@ Residual on V_L above 5 nA at tt
    opens the reference's follower, and the POR's and the reference's HKOFF pull-downs are thick
    oxide. test_mode_dc then finds at most 1.57 nA at tt (schematic).
 
+POR supply switch released reset early at ff with wcs passives
+   With the POR's supply switch and thick-oxide pull-downs, por_ramp at ff with wcs passives
+   (crossing, schematic, nominal) released at 0.342 V and did not hold reset from zero, where the
+   cell before released at 0.869 V. Scratch runs placed the cause in the POR's change: with M61
+   back to thin oxide and the earlier reference it passed again, but not with the reference's own
+   switch as well. Fix: the POR keeps its earlier form, the limiter and the reference keep their
+   switches, and test_mode_dc at tt then finds 3.68 nA (schematic).
+
 Thick-oxide pull-downs left the shunt gate afloat at low V_L
    The first version of that fix also made the limiter's HKOFF pull-downs (MK1, MKG, MFK) thick
    oxide. test_mode_dc at ss_cold (schematic) then drew 8.6 and 37 nA at 0.35 and 0.45 V, because
