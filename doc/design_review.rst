@@ -76,9 +76,9 @@ has its item on ``signoff/pending``.
      - The housekeeping current on V_L biases the fit of I_S and nphi_t.
      - Medium
      - The hk_off bit stops the reference, the reset comparator and the limiter's bias, and
-       opens a supply switch in the POR and the limiter and one in the reference's follower.
-       At tt 1.57 nA is left on V_L. The fitter's offset current is not built yet.
-     - own row test_mode_residual; 100 MHz test sweep (pending)
+       opens a supply switch in the limiter and one in the reference's follower. At tt 3.68 nA is
+       left on V_L, and the fitter takes a fitted offset current besides the meter's.
+     - own row test_mode_residual; model_agreement
    * - R9
      - The shunt's leakage at ff_hot eats the load budget.
      - High

@@ -765,7 +765,8 @@ Residual on V_L above 5 nA at tt
    test clamp adds 0.3 pA. Fix: with HKOFF high a thin-oxide pMOS switch opens the supply of the
    whole POR and of the limiter's bias, amplifier, divider and protection mirrors, a second one
    opens the reference's follower, and the POR's and the reference's HKOFF pull-downs are thick
-   oxide. test_mode_dc then finds at most 1.57 nA at tt (schematic).
+   oxide. test_mode_dc then finds at most 1.57 nA at tt (schematic). The POR's part was later
+   taken back (below), which leaves 3.68 nA.
 
 POR supply switch released reset early at ff with wcs passives
    With the POR's supply switch and thick-oxide pull-downs, por_ramp at ff with wcs passives

@@ -108,22 +108,25 @@ mux_en set, code 0, the meter of 10 Mohm and 10 pF on ATEST, and 125 nA into IRE
 | Current from V_L besides the meter, 0.35 to 1.2 V (test_mode_residual, own row, tt) | +-5 nA | 1.57 nA | 0.21 nA | 21.4 nA |
 | Test clamp's current at 1.2 V | | 0.2 pA | 0.003 pA | 24 pA |
 
-With hk_off, HKOFF also opens a thin-oxide pMOS switch in the supply of the whole POR and of the
-limiter's bias, amplifier, divider and protection mirrors, so that only the two shunts and the
-protection pair keep a drain on V_L. A second switch opens the reference's follower, whose 20 um
-cascode would otherwise leak into VREF's pull-down. The POR's and the reference's HKOFF pull-downs
-are thick oxide. The limiter's stay thin oxide, because a thick gate at 0.45 V and 0 C does not
-hold RAW, and the protection's tail then draws through the pair (Design failures, section Test
-mode). In field mode each switch is fully on, and the limiter's drops under 0.1 mV at 100 uA of
-clamp.
+With hk_off, HKOFF also opens a thin-oxide pMOS switch in the supply of the limiter's bias,
+amplifier, divider and protection mirrors, so that only the two shunts and the protection pair keep
+a drain on V_L. A second switch opens the reference's follower, whose 20 um cascode would otherwise
+leak into VREF's pull-down, and the reference's HKOFF pull-down is thick oxide. The limiter's
+pull-downs stay thin oxide, because a thick gate at 0.45 V and 0 C does not hold RAW, and the
+protection's tail then draws through the pair. The POR keeps its earlier form, because with a
+switch and thick pull-downs of its own it released reset at 0.342 V at ff with wcs passives (Design
+failures, section Test mode). In field mode each switch is fully on, and the limiter's drops under
+0.1 mV at 100 uA of clamp.
 
 The residual splits over the blocks as below, from a scratch copy of the deck with each block's VL
-pin behind its own 0 V source, V_L held at 1.2 V for 1.5 ms at tt.
+pin behind its own 0 V source, V_L held at 1.2 V for 1.5 ms at tt, with the POR's and the
+reference's switches both in place. The POR then went back to its earlier form, which draws about
+2 nA there, and test_mode_dc at tt finds 3.68 nA in all.
 
-| Block | Before the supply switches | Now |
+| Block | Before the supply switches | With them |
 |---|---|---|
 | limiter | 4.63 nA | 0.48 nA |
-| POR | 2.00 nA | 0.10 nA |
+| POR | 2.00 nA | 0.10 nA (not kept) |
 | testif (HKOFF into thin-oxide gates) | 0.89 nA | 0.51 nA |
 | reference | 0.81 nA | 0.17 nA |
 | mux | 0.18 nA | 0.18 nA |
