@@ -432,8 +432,13 @@ def main():
     write_sweep(sweep, points)
     rf_run.print_figures(window_summary(points))
 
-    # Fit
-    fit = fitter.fit_file(sweep)
+    # Fit; a sweep that the fitter refuses ends the bench with the sweep's figures printed and no
+    # model figure, so that the rows of the fit and the model find none
+    try:
+        fit = fitter.fit_file(sweep)
+    except fitter.SweepError as error:
+        print(f"model_agreement: the fitter refuses the sweep, so the model is not run: {error}", flush=True)
+        return
     print(f"i_s_na = {fit.i_s * 1e9:.6g}")
     print(f"n_phi_t_mv = {fit.n_phi_t * 1e3:.6g}")
     print(f"offset_na = {fit.offset * 1e9:.6g}")

@@ -154,7 +154,8 @@ transistors, all at the bench's corner:
    and 100 mV below the 1.22 V clamp, and the model (`model/field.py` on the fitted I_S and nphi_t)
    is taken at that load.
 
-The bench fails where the fit can't be made, with the sweep's figures printed first.
+Where the fitter refuses the sweep, the bench prints the sweep's figures and no model figure, so
+the rows of the model find none and fail.
 
 ## Planted faults
 
