@@ -28,12 +28,12 @@ C {lab_pin.sym} 780 200 0 0 {name=l16 lab=IB}
 C {lab_pin.sym} 820 200 0 1 {name=l17 lab=VSS}
 T {1/4 of IB} 760 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 200 0 0 {name=MPB l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 170 0 1 {name=l18 lab=SUPPLY}
+C {lab_pin.sym} 1120 170 0 1 {name=l18 lab=VL}
 C {lab_pin.sym} 1120 230 0 1 {name=l19 lab=PB}
 C {lab_pin.sym} 1080 200 0 0 {name=l20 lab=PB}
 C {lab_pin.sym} 1120 200 0 1 {name=l21 lab=VL}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 200 0 0 {name=MPT l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 170 0 1 {name=l22 lab=SUPPLY}
+C {lab_pin.sym} 1420 170 0 1 {name=l22 lab=VL}
 C {lab_pin.sym} 1420 230 0 1 {name=l23 lab=TAIL}
 C {lab_pin.sym} 1380 200 0 0 {name=l24 lab=PB}
 C {lab_pin.sym} 1420 200 0 1 {name=l25 lab=VL}
@@ -71,20 +71,20 @@ C {lab_pin.sym} 1420 480 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 1380 450 0 0 {name=l48 lab=NB}
 C {lab_pin.sym} 1420 450 0 1 {name=l49 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 450 0 0 {name=M7 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 420 0 1 {name=l50 lab=SUPPLY}
+C {lab_pin.sym} 1720 420 0 1 {name=l50 lab=VL}
 C {lab_pin.sym} 1720 480 0 1 {name=l51 lab=PD}
 C {lab_pin.sym} 1680 450 0 0 {name=l52 lab=PD}
 C {lab_pin.sym} 1720 450 0 1 {name=l53 lab=VL}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 700 0 0 {name=M8 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 670 0 1 {name=l54 lab=SUPPLY}
+C {lab_pin.sym} 220 670 0 1 {name=l54 lab=VL}
 C {lab_pin.sym} 220 730 0 1 {name=l55 lab=G}
 C {lab_pin.sym} 180 700 0 0 {name=l56 lab=PD}
 C {lab_pin.sym} 220 700 0 1 {name=l57 lab=VL}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 700 0 0 {name=MD1 l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 670 0 1 {name=l58 lab=SUPPLY}
+C {lab_pin.sym} 520 670 0 1 {name=l58 lab=VL}
 C {lab_pin.sym} 520 730 0 1 {name=l59 lab=N1}
 C {lab_pin.sym} 480 700 0 0 {name=l60 lab=N1}
-C {lab_pin.sym} 520 700 0 1 {name=l61 lab=SUPPLY}
+C {lab_pin.sym} 520 700 0 1 {name=l61 lab=VL}
 T {divider: six equal pMOS, own wells, N2 = 2/3 and DIV = 1/3 of VL} 460 750 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 700 0 0 {name=MD2 l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 670 0 1 {name=l62 lab=N1}
@@ -124,7 +124,7 @@ C {lab_pin.sym} 780 950 0 0 {name=l88 lab=HKOFF}
 C {lab_pin.sym} 820 950 0 1 {name=l89 lab=VSS}
 T {HKOFF pulls G down} 760 1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 950 0 0 {name=MGU l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 920 0 1 {name=l90 lab=SUPPLY}
+C {lab_pin.sym} 1120 920 0 1 {name=l90 lab=VL}
 C {lab_pin.sym} 1120 980 0 1 {name=l91 lab=RAWG}
 C {lab_pin.sym} 1080 950 0 0 {name=l92 lab=N1}
 C {lab_pin.sym} 1120 950 0 1 {name=l93 lab=VL}
@@ -141,7 +141,7 @@ C {lab_pin.sym} 1720 980 0 1 {name=l99 lab=VSS}
 C {lab_pin.sym} 1680 950 0 0 {name=l100 lab=RAWG}
 C {lab_pin.sym} 1720 950 0 1 {name=l101 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 1200 0 0 {name=MFT l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 1170 0 1 {name=l102 lab=SUPPLY}
+C {lab_pin.sym} 220 1170 0 1 {name=l102 lab=VL}
 C {lab_pin.sym} 220 1230 0 1 {name=l103 lab=FTAIL}
 C {lab_pin.sym} 180 1200 0 0 {name=l104 lab=PB}
 C {lab_pin.sym} 220 1200 0 1 {name=l105 lab=VL}
@@ -169,7 +169,7 @@ C {lab_pin.sym} 1380 1200 0 0 {name=l120 lab=FA}
 C {lab_pin.sym} 1420 1200 0 1 {name=l121 lab=VSS}
 T {pulls RAW down while the loop holds VL} 1360 1250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1200 0 0 {name=MFU l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 1170 0 1 {name=l122 lab=SUPPLY}
+C {lab_pin.sym} 1720 1170 0 1 {name=l122 lab=VL}
 C {lab_pin.sym} 1720 1230 0 1 {name=l123 lab=RAW}
 C {lab_pin.sym} 1680 1200 0 0 {name=l124 lab=N1}
 C {lab_pin.sym} 1720 1200 0 1 {name=l125 lab=VL}
@@ -205,13 +205,13 @@ C {lab_pin.sym} 1380 1450 0 0 {name=l144 lab=RAW}
 C {lab_pin.sym} 1420 1450 0 1 {name=l145 lab=VSS}
 T {tail fades with RAW: a switched hand-over rang against CFD} 1360 1500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1450 0 0 {name=MPD l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 1420 0 1 {name=l146 lab=SUPPLY}
+C {lab_pin.sym} 1720 1420 0 1 {name=l146 lab=VL}
 C {lab_pin.sym} 1720 1480 0 1 {name=l147 lab=PD1}
 C {lab_pin.sym} 1680 1450 0 0 {name=l148 lab=PD1}
 C {lab_pin.sym} 1720 1450 0 1 {name=l149 lab=VL}
 T {a diode at each node keeps the path proportional, so each pole follows the current} 1660 1500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 1700 0 0 {name=MPX l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 1670 0 1 {name=l150 lab=SUPPLY}
+C {lab_pin.sym} 220 1670 0 1 {name=l150 lab=VL}
 C {lab_pin.sym} 220 1730 0 1 {name=l151 lab=T2}
 C {lab_pin.sym} 180 1700 0 0 {name=l152 lab=PD1}
 C {lab_pin.sym} 220 1700 0 1 {name=l153 lab=VL}
@@ -238,12 +238,12 @@ C {lab_pin.sym} 1420 1730 0 1 {name=l167 lab=CS2}
 C {lab_pin.sym} 1380 1700 0 0 {name=l168 lab=N2}
 C {lab_pin.sym} 1420 1700 0 1 {name=l169 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1700 0 0 {name=MPD2 l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 1670 0 1 {name=l170 lab=SUPPLY}
+C {lab_pin.sym} 1720 1670 0 1 {name=l170 lab=VL}
 C {lab_pin.sym} 1720 1730 0 1 {name=l171 lab=PD2}
 C {lab_pin.sym} 1680 1700 0 0 {name=l172 lab=PD2}
 C {lab_pin.sym} 1720 1700 0 1 {name=l173 lab=VL}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 1950 0 0 {name=MPG l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 1920 0 1 {name=l174 lab=SUPPLY}
+C {lab_pin.sym} 220 1920 0 1 {name=l174 lab=VL}
 C {lab_pin.sym} 220 1980 0 1 {name=l175 lab=GP}
 C {lab_pin.sym} 180 1950 0 0 {name=l176 lab=PD2}
 C {lab_pin.sym} 220 1950 0 1 {name=l177 lab=VL}
@@ -287,9 +287,3 @@ C {sg13g2_pr/cap_cmim.sym} 1700 2200 0 0 {name=CGU model=cap_cmim w=2e-6 l=2e-6 
 C {lab_pin.sym} 1700 2170 0 0 {name=l196 lab=VL}
 C {lab_pin.sym} 1700 2230 0 0 {name=l197 lab=RAWG}
 T {6 fF: RAWG follows VL at power-up. Small, so a carrier step on a running tag moves RAWG less than MGI holds} 1740 2200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 2450 0 0 {name=MKS l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 2420 0 1 {name=l202 lab=VL}
-C {lab_pin.sym} 220 2480 0 1 {name=l203 lab=SUPPLY}
-C {lab_pin.sym} 180 2450 0 0 {name=l204 lab=HKOFF}
-C {lab_pin.sym} 220 2450 0 1 {name=l205 lab=VL}
-T {supply switch, off with HKOFF. Only the shunts and the protection pair keep a drain on VL. It drops under 0.1 mV at 100 uA of clamp} 160 2500 0 0 0.2 0.2 {}

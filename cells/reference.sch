@@ -77,7 +77,7 @@ C {lab_pin.sym} 180 600 0 0 {name=l51 lab=stack}
 C {lab_pin.sym} 220 600 0 1 {name=l52 lab=VSS}
 T {lifts the cascode gate above hvgate} 140 650 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 600 0 0 {name=M14 l=1u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 570 0 1 {name=l53 lab=follow_supply}
+C {lab_pin.sym} 480 570 0 1 {name=l53 lab=VL}
 C {lab_pin.sym} 480 630 0 1 {name=l54 lab=follow}
 C {lab_pin.sym} 440 600 0 0 {name=l55 lab=stack}
 C {lab_pin.sym} 480 600 0 1 {name=l56 lab=VSS}
@@ -117,7 +117,7 @@ C {lab_pin.sym} 480 770 0 1 {name=l77 lab=kick}
 C {lab_pin.sym} 480 830 0 1 {name=l78 lab=VSS}
 C {lab_pin.sym} 440 800 0 0 {name=l79 lab=started}
 C {lab_pin.sym} 480 800 0 1 {name=l80 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 800 0 0 {name=M21 l=0.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 800 0 0 {name=M21 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 770 0 1 {name=l81 lab=kick}
 C {lab_pin.sym} 740 830 0 1 {name=l82 lab=VSS}
 C {lab_pin.sym} 700 800 0 0 {name=l83 lab=HKOFF}
@@ -165,9 +165,3 @@ C {iopin.sym} -100 180 0 0 {name=l113 lab=HKOFF}
 C {iopin.sym} -100 220 0 0 {name=l114 lab=VREF}
 C {iopin.sym} -100 260 0 0 {name=l115 lab=IB_POR}
 C {iopin.sym} -100 300 0 0 {name=l116 lab=IB_LIM}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1200 0 0 {name=M28 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 1170 0 1 {name=l117 lab=VL}
-C {lab_pin.sym} 220 1230 0 1 {name=l118 lab=follow_supply}
-C {lab_pin.sym} 180 1200 0 0 {name=l119 lab=HKOFF}
-C {lab_pin.sym} 220 1200 0 1 {name=l120 lab=VL}
-T {follower switch, off with HKOFF. Without it the 20u of M14 leaks 0.6 nA into M26} 160 1250 0 0 0.15 0.15 {}

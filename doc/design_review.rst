@@ -75,10 +75,11 @@ has its item on ``signoff/pending``.
    * - R8
      - The housekeeping current on V_L biases the fit of I_S and nphi_t.
      - Medium
-     - The hk_off bit stops the reference, the reset comparator and the limiter's bias, and
-       opens a supply switch in the limiter and one in the reference's follower. At tt 3.68 nA is
-       left on V_L, and the fitter takes a fitted offset current besides the meter's.
-     - own row test_mode_residual; model_agreement
+     - The hk_off bit stops the reference, the reset comparator and the limiter's bias. At tt
+       8.53 nA is still left on V_L, most of it in the limiter and the POR, and the fitter takes a
+       fitted offset current besides the meter's. Supply switches on HKOFF that cut it to 1.57 nA
+       moved the POR at a crossing and stalled the -15 dBm solver, and were not kept.
+     - own row test_mode_residual (pending); model_agreement
    * - R9
      - The shunt's leakage at ff_hot eats the load budget.
      - High

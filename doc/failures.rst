@@ -757,7 +757,7 @@ Clamp oscillated at light current
    mirrors of 3 and 12 with a tail of eight bias units (about 5 uA from VDDT), which the scratch
    feed shows settled at every step from 0.15 to 50 uA at the three corners.
 
-Residual on V_L above 5 nA at tt
+Residual on V_L above 5 nA at tt (open)
    test_mode_dc at tt (schematic) finds 3.5 to 8.5 nA drawn from V_L besides the meter with
    hk_off, rising with V_L. A scratch copy of that deck with each block's VL pin behind its own
    0 V source gives, at 1.2 V, 4.6 nA in the limiter, 2.0 nA in the POR, 0.9 nA in the test
@@ -765,8 +765,9 @@ Residual on V_L above 5 nA at tt
    test clamp adds 0.3 pA. Fix: with HKOFF high a thin-oxide pMOS switch opens the supply of the
    whole POR and of the limiter's bias, amplifier, divider and protection mirrors, a second one
    opens the reference's follower, and the POR's and the reference's HKOFF pull-downs are thick
-   oxide. test_mode_dc then finds at most 1.57 nA at tt (schematic). The POR's part was later
-   taken back (below), which leaves 3.68 nA.
+   oxide. test_mode_dc then finds at most 1.57 nA at tt (schematic). The POR's part and then the
+   limiter's and the reference's were taken back (below), so the cells keep their earlier form and
+   test_mode_dc at tt finds 8.53 nA again.
 
 POR supply switch released reset early at ff with wcs passives
    With the POR's supply switch and thick-oxide pull-downs, por_ramp at ff with wcs passives
@@ -775,6 +776,15 @@ POR supply switch released reset early at ff with wcs passives
    back to thin oxide and the earlier reference it passed again, but not with the reference's own
    switch as well. Fix: the POR keeps its earlier form, the limiter and the reference keep their
    switches, and test_mode_dc at tt then finds 3.68 nA (schematic).
+
+Limiter's supply switch stalled the -15 dBm solver
+   With the POR back in its earlier form and the limiter's and the reference's switches kept
+   (test_mode_dc at tt 3.68 nA), the clean-clone CI run of 664ef52 found rf_m15dbm_residual at
+   18.0 nA at tt, a row met before at 4.4 nA. Its solver moved the preset by 0.1 mV and the
+   imbalance by 0.1 nA between two steps (15.4 and 15.5 nA) and stopped. A rf_m15dbm run at tt with
+   the earlier limiter and reference (schematic) took the earlier path, 17.8, 15.3 and 4.5 nA,
+   and one with the limiter's switch alone stalled as the CI run did. Fix: the limiter and the
+   reference keep their earlier form too, which leaves test_mode_residual at 8.53 nA at tt.
 
 Thick-oxide pull-downs left the shunt gate afloat at low V_L
    The first version of that fix also made the limiter's HKOFF pull-downs (MK1, MKG, MFK) thick

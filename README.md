@@ -105,28 +105,19 @@ mux_en set, code 0, the meter of 10 Mohm and 10 pF on ATEST, and 125 nA into IRE
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | Highest V_L over a DC feed of 0.1 to 25 uA (test_mode_clamp, own row) | <= 1.45 V | 1.337 V | 1.273 V | 1.417 V |
-| Current from V_L besides the meter, 0.35 to 1.2 V (test_mode_residual, own row, tt) | +-5 nA | 1.57 nA | 0.21 nA | 21.4 nA |
+| Current from V_L besides the meter, 0.35 to 1.2 V (test_mode_residual, own row, tt) | +-5 nA | 8.53 nA | 1.86 nA | 151 nA |
 | Test clamp's current at 1.2 V | | 0.2 pA | 0.003 pA | 24 pA |
 
-With hk_off, HKOFF also opens a thin-oxide pMOS switch in the supply of the limiter's bias,
-amplifier, divider and protection mirrors, so that only the two shunts and the protection pair keep
-a drain on V_L. A second switch opens the reference's follower, whose 20 um cascode would otherwise
-leak into VREF's pull-down, and the reference's HKOFF pull-down is thick oxide. The limiter's
-pull-downs stay thin oxide, because a thick gate at 0.45 V and 0 C does not hold RAW, and the
-protection's tail then draws through the pair. The POR keeps its earlier form, because with a
-switch and thick pull-downs of its own it released reset at 0.342 V at ff with wcs passives (Design
-failures, section Test mode). In field mode each switch is fully on, and the limiter's drops under
-0.1 mV at 100 uA of clamp.
+The residual at tt misses its row. A scratch copy of the deck with each block's VL pin behind its
+own 0 V source, V_L held at 1.2 V for 1.5 ms at tt, splits it as below. Supply switches on HKOFF
+in the POR, the limiter and the reference's follower brought it to 1.57 nA, but the POR's let
+reset rise early at ff with wcs passives and the limiter's stalled the -15 dBm preset solver at
+18 nA of residual, so the cells keep their earlier form (Design failures, section Test mode).
 
-The residual splits over the blocks as below, from a scratch copy of the deck with each block's VL
-pin behind its own 0 V source, V_L held at 1.2 V for 1.5 ms at tt, with the POR's and the
-reference's switches both in place. The POR then went back to its earlier form, which draws about
-2 nA there, and test_mode_dc at tt finds 3.68 nA in all.
-
-| Block | Before the supply switches | With them |
+| Block | Now | With the supply switches (not kept) |
 |---|---|---|
 | limiter | 4.63 nA | 0.48 nA |
-| POR | 2.00 nA | 0.10 nA (not kept) |
+| POR | 2.00 nA | 0.10 nA |
 | testif (HKOFF into thin-oxide gates) | 0.89 nA | 0.51 nA |
 | reference | 0.81 nA | 0.17 nA |
 | mux | 0.18 nA | 0.18 nA |
