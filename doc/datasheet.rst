@@ -134,7 +134,11 @@ neither RST_N nor the reference to clamp.
 Results
 -------
 
-The results table is filled from the last clean-clone CI run.
+The figures below are from the sign-off in the clean-clone CI run of commit 92b05d6. The
+multiplier is the extracted layout, the other cells are schematic netlists with estimated wire
+loads, and rows marked with 10 samples run mismatch. The reset fall (own row, 0.65 V) is met at
+ff_hot only, and the model's agreement with the extracted multiplier at -15 dBm (+-60 mV) is
++52.4 mV at tt, with no fit at ss_cold and ff_hot (README, section Results).
 
 .. list-table::
    :header-rows: 1
@@ -150,87 +154,101 @@ The results table is filled from the last clean-clone CI run.
    * - V_L with reset released
      - -15 dBm, 2 uA
      - >= 1.0 V
-     -
-     -
-     -
+     - 1.240 V
+     - 1.208 V
+     - 1.202 V
      - whole circuit, extracted multiplier
    * - V_L drift over the last 100 cycles
      - -15 dBm, 2 uA
      - +-2 mV
-     -
-     -
-     -
+     - 0.024 mV
+     - 0.012 mV
+     - 0.005 mV
      - whole circuit, extracted multiplier
    * - Efficiency at the best sink code
      - -15 dBm
      - >= 10 %
-     -
+     - 15.2 %
      -
      -
      - whole circuit, extracted multiplier
    * - V_L unloaded
      - 0 dBm
      - <= 1.45 V
-     -
-     -
-     -
+     - 1.255 V
+     - 1.223 V
+     - 1.220 V
      - whole circuit, extracted multiplier
    * - Peak V_L in a 0 dBm carrier step
      - settled at -15 dBm
      - <= 1.45 V
-     -
-     -
-     -
+     - 1.446 V
+     - 1.420 V
+     - 1.400 V
      - whole circuit, extracted multiplier
    * - Reset release, 10 samples
      - slow and fast ramps
      - 0.76 to 0.98 V
-     -
-     -
-     -
+     - 0.883 to 0.921 V
+     - 0.825 to 0.921 V
+     - 0.847 to 0.886 V
      - schematic block
    * - Reset hysteresis, 10 samples
      - slow ramp
      - >= 80 mV
-     -
-     -
-     -
+     - 231 mV least
+     - 448 mV least
+     - 183 mV least
      - schematic block
    * - Limiter phase margin
      - 0.1 to 100 uA
      - >= 45 deg
-     -
-     -
-     -
+     - 49.3 deg
+     - 60.4 deg
+     - 50.4 deg
      - schematic block
    * - Housekeeping current
      - V_L 1.2 V
      - <= 300 nA
-     -
+     - 160 nA
      -
      -
      - schematic block
    * - Sink code error, 10 samples
      - codes 1 to 31, 0.3 to 1.2 V
      - +-10 %
-     -
-     -
-     -
+     - -1.8 to 1.0 %
+     - -1.4 to 1.4 %
+     - -3.5 to 0.6 %
      - schematic block
    * - Mux error
      - 10 Mohm and 10 pF, 0.3 to 1.2 V
      - +-5 mV
-     -
-     -
-     -
+     - -0.26 to -0.09 mV
+     - -0.35 to -0.12 mV
+     - -0.18 to -0.05 mV
      - schematic block
    * - V_L (stretch)
      - -20 dBm, 1 uA
      - >= 1.0 V
-     -
-     -
-     -
+     - 0.946 V
+     - 0.186 V
+     - 1.189 V
      - whole circuit, extracted multiplier
+   * - Model V_L less the transistors'
+     - -15 dBm, load for 1.06 V
+     - +-60 mV
+     - +52.4 mV
+     - no fit
+     - no fit
+     - model on the fitted test sweep, against the extracted multiplier
+   * - Test sweep points in 0.35 to 1.2 V
+     - 100 MHz, 400 mV, hk_off
+     - >= 8
+     - 8
+     - 0
+     - 12
+     - whole circuit in test mode, extracted multiplier
 
 Test mode
 ---------

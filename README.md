@@ -163,53 +163,74 @@ it is a deliberate test bug.
 
 ## Results
 
-The figures below are from `signoff run signoff/junrect.toml` in `.ci/run` on a clean clone of
-commit dbd575b with an empty HOME: exit 0 in 1354 s of wall time on 8 cores, pytest 128 passed. A
-clean-clone run of 29cddee (1237 s) and a local run of the same cells gave the same figures. The multiplier is the extracted layout in every
-RF bench (rf_*), and the power-up benches take the chain's line from a short RF run of the
-extracted multiplier, although signoff labels the rows "on the schematic". Every other cell is a
-schematic netlist with estimated wire loads. The verdict was SIGNOFF OPEN, 32 of 41 items met, and
-every miss is on `signoff/pending` with its reason. `signoff/multiplier.toml` (DRC, LVS,
-extraction) gave SIGNOFF OPEN with its test-carrier row missed at ss_cold, and
-`signoff/multiplier_rules.toml` gave SIGNOFF PASS.
+The figures below are from `signoff run` in `.ci/run` on a clean clone of commit 92b05d6 with an
+empty HOME and a read-only copy of the shared folder: exit 0 in 1635 s of wall time on 8 cores,
+pytest 188 passed. The multiplier is the extracted layout in every RF bench (rf_*), in
+model_agreement and in the chain's line of the power-up benches, although signoff labels the rows
+"on the schematic". Every other cell is a schematic netlist with estimated wire loads, and the
+scan chain runs as RTL in Icarus. `signoff/junrect.toml` gave SIGNOFF OPEN, 37 of 47 items met,
+with every miss on `signoff/pending` and its reason, and its three planted faults caught.
+`signoff/multiplier.toml` (DRC, LVS, extraction) gave SIGNOFF OPEN with its test-carrier row
+missed at ss_cold, and `signoff/multiplier_rules.toml` gave SIGNOFF PASS. The datasheet repeats
+the main rows.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | V_L with reset released, -15 dBm, 2 uA (main_function, extracted multiplier) | >= 1 V | 1.240 V | 1.208 V | 1.202 V | met |
 | Drift over the last 100 cycles, -15 dBm | +-2 mV | 0.024 mV | 0.012 mV | 0.005 mV | met |
-| Residual C_L dV_L/dt, -15 / -20 / 0 dBm (own rows) | +-10 nA | 4.4 / 0.5 / 8.6 nA | 2.7 / -0.9 / 7.7 nA | 0.2 / 0.6 / 1.9 nA | met |
-| Efficiency, -15 dBm, best code | >= 10 % | 15.2 % | | | met; 20 % stretch missed |
-| V_L at 0 dBm, unloaded, reset released | <= 1.45 V | 1.255 V | 1.223 V | 1.221 V | met |
+| Residual C_L dV_L/dt, -15 dBm (own row) | +-10 nA | 4.3 nA | 2.7 nA | 0.2 nA | met |
+| Residual C_L dV_L/dt, -20 dBm (own row) | +-10 nA | 0.5 nA | -0.6 nA | 0.6 nA | met |
+| Residual C_L dV_L/dt, 0 dBm (own row) | +-10 nA | 8.6 nA | 8.3 nA | 1.4 nA | met |
+| Efficiency, -15 dBm, best code | >= 10 % | 15.2 % |  |  | met; 20 % stretch missed |
+| V_L at 0 dBm, unloaded | <= 1.45 V | 1.255 V | 1.223 V | 1.220 V | met |
 | 0 dBm carrier step onto the settled tag, peak (own row) | <= 1.45 V | 1.446 V | 1.420 V | 1.400 V | met |
 | RST_N high through the step (own row) | 1 | 1 | 1 | 1 | met |
-| Power-up along the -15 dBm line, 2 uA: released, V_L at the end (own rows) | 1, >= 1 V | 1, 1.241 V | 1, 1.208 V | 1, 1.200 V | met |
-| Power-up along the 0 dBm line: peak, released (own rows) | <= 1.45 V, 1 | 1.288 V, 1 | 1.304 V, 1 | 1.220 V, 1 | met |
+| Power-up along the -15 dBm line, 2 uA, V_L at the end (own row) | >= 1 V | 1.241 V | 1.208 V | 1.200 V | met |
+| Power-up along the 0 dBm line, peak (own row) | <= 1.45 V | 1.288 V | 1.305 V | 1.220 V | met |
 | Power-up along the -20 dBm line, 1 uA, released (stretch) | 1 | 0 | 0 | 1 | stretch missed at tt and ss_cold |
-| Brown-out: reset fall, re-entry peak, release after (own rows) | >= 0.65 V, <= 1.45 V, 1 | 0 V, none, 0 | 0 V, none, 0 | 0.436 V, 1.291 V, 1 | missed (reset fall) |
-| Reset release, 10 samples, three ramps | 0.76 to 0.98 V | 0.883 to 0.921 V | 0.825 to 0.921 V | 0.847 to 0.886 V | met |
+| Brown-out, reset fall (own row) | >= 0.65 V | 0.000 V | 0.000 V | 0.436 V | missed at every corner (pending) |
+| Reset release, 10 samples | 0.76 to 0.98 V | 0.883 to 0.921 V | 0.825 to 0.921 V | 0.847 to 0.886 V | met |
 | Reset hysteresis, 10 samples | >= 80 mV | 231 mV least | 448 mV least | 183 mV least | met |
-| Reset fall, 10 samples (own row) | >= 0.65 V | 0.645 to 0.687 V | 0 to 0.460 V | 0.663 to 0.685 V | missed at tt and ss_cold |
+| Reset fall, 10 samples (own row) | >= 0.65 V | 0.645 to 0.687 V | 0.000 to 0.460 V | 0.663 to 0.685 V | missed at tt and ss_cold (pending) |
 | Clamp at 0.1 uA in the shunts, 10 samples (own row) | >= 1.10 V | 1.213 V least | 1.185 V least | 1.162 V least | met |
 | Clamp up to 100 uA, 10 samples (own row) | <= 1.45 V | 1.297 V most | 1.274 V most | 1.265 V most | met |
-| Limiter phase margin, 0.1 to 100 uA | >= 45 deg | 49.3 deg | 60.4 deg | 50.4 deg | met |
+| Limiter phase margin, 0.1 to 100 uA | >= 45 deg | 49.3 deg least | 60.4 deg least | 50.4 deg least | met |
 | Reference starts | 1 | 1 | 1 | 1 | met |
-| Housekeeping at 1.2 V | <= 300 nA | 160 nA | | | met |
-| Housekeeping and shunts at 1.15 V, below the clamp (own row) | <= 500 nA | | | 351 nA | met |
+| Housekeeping at 1.2 V | <= 300 nA | 160 nA |  |  | met |
+| Housekeeping and shunts at 1.15 V (own row) | <= 500 nA |  |  | 351 nA | met |
 | Sink code error, 10 samples | +-10 % | -1.8 to 1.0 % | -1.4 to 1.4 % | -3.5 to 0.6 % | met |
 | Mux error into 10 Mohm and 10 pF | +-5 mV | -0.26 to -0.09 mV | -0.35 to -0.12 mV | -0.18 to -0.05 mV | met |
 | V_L at 1 uA, -20 dBm (stretch) | >= 1 V | 0.946 V | 0.186 V | 1.189 V | stretch missed at tt and ss_cold |
-| Unknown outputs after reset (Icarus) | 0 | 0 | | | met |
-| Model against transistors, scan bench, scan slack and routing | | | | | not built (pending) |
+| Test clamp, DC feed to 25 uA, hk_off (own row) | <= 1.45 V | 1.337 V | 1.273 V | 1.416 V | met |
+| Current left on V_L with hk_off, 0.35 to 1.2 V (own row, tt) | +-5 nA | 8.53 nA |  |  | missed (pending) |
+| Test sweep points in 0.35 to 1.2 V (own row) | >= 8 | 8 | 0 | 12 | missed at ss_cold (pending) |
+| Test sweep span of sink current (own row) | >= 8 | 8.0 | 0.0 | 6.2 | missed at ss_cold and ff_hot (pending) |
+| Test sweep drift, worst point (own row) | +-2 mV | -0.39 mV | none | 2.32 mV | missed at ss_cold and ff_hot (pending) |
+| Model V_L against the extracted multiplier, -15 dBm | +-60 mV | +52.4 mV | none | none | met at tt; no fit at ss_cold and ff_hot (pending) |
+| Scan bench failures | 0 | 0 |  |  | met |
+| Unknown outputs after reset (Icarus) | 0 | 0 |  |  | met |
+| Scan flow setup slack, slow and fast, 5 % derate | >= 0 ns | 78.96 ns |  |  | met |
+| Scan flow hold slack | >= 0 ns | 0.199 ns |  |  | met |
+| Scan flow route violations | 0 | 0 |  |  | met |
+
+model_agreement at tt fitted I_S = 0.734 nA, nphi_t = 34.6 mV and 37.9 nA of offset to 8 points
+(rms 1.2 mV), and the model gave 1.099 V against the extracted multiplier's 1.046 V at 5.295 uA
+and -15 dBm. At ss_cold no code falls in the fit window and at ff_hot the window's codes span 6.2,
+so the fitter refuses the sweep there and no model figure is printed.
+
+`signoff run signoff/junrect.toml --release` on the same commit printed RELEASE_VERDICT.
 
 The quiescent bench also holds V_L at 1.45 V from a stiff supply. There both shunts conduct 0.7 to
 1.0 mA, and the supply current less the shunts' channel current (housekeeping_top_na) is 9.3 uA at
 tt and ff_hot and 0.14 uA at ss_cold, all of it the clamps' drive. The tag reaches 1.45 V only
 with power to spare, so the leakage row is held below the clamp.
 
-`make crossings` (doc/records/crossings.txt, schematic, on the cells of this run) ran each block's
-shortest bench at four crossings. The POR releases too early at ff, 0 C and 1.0 V (0.485 V, with
-VREF at 0.248 V), the limiter's margin is 39.3 deg there and 43.5 deg at ff with wcs passives, and
-reset falls at 0.53 V at ss with bcs passives. These misses are listed on the pending list.
+`make crossings` (doc/records/crossings.txt, schematic, nominal devices) ran each block's shortest
+bench at four crossings, on the cells of commit 01d2171, whose limiter and reference still had the
+test-mode supply switches that this run's cells no longer have. The POR releases too early and does
+not hold reset from zero at ff, 0 C and 1.0 V (0.496 V, with the reference still starting), the
+limiter's margin is 36.5 deg there and 43.5 deg at ff with wcs passives, and reset falls at 0.53 V
+at ss with bcs passives. These misses are listed on the pending list.
 
 ## How the RF benches run
 
