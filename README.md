@@ -218,7 +218,11 @@ model_agreement at tt fitted I_S = 0.734 nA, nphi_t = 34.6 mV and 37.9 nA of off
 and -15 dBm. At ss_cold no code falls in the fit window and at ff_hot the window's codes span 6.2,
 so the fitter refuses the sweep there and no model figure is printed.
 
-`signoff run signoff/junrect.toml --release` on the same commit printed RELEASE_VERDICT.
+`signoff run signoff/junrect.toml --release` on the same commit, run once in the working checkout,
+printed SIGNOFF FAIL (exit 1): the same 37 of 47 items met, and the ten open rows of
+`signoff/pending` (model_agreement, test_sweep_points, test_sweep_span, test_sweep_settled,
+model_agreement_settled, test_mode_residual, por_fall and the three brown-out rows) count as
+failures under the release bars. Its three faults were caught.
 
 The quiescent bench also holds V_L at 1.45 V from a stiff supply. There both shunts conduct 0.7 to
 1.0 mA, and the supply current less the shunts' channel current (housekeeping_top_na) is 9.3 uA at
