@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Model against transistors"""
 import os
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -169,8 +168,8 @@ def pick_codes(presets, limit=SWEEP_MAX_CODES):
 
 
 def word_bits(code):
-    """Update word of a sweep point, first bit shifted first: hk_off, mux_en, mux_sel, sink_code[4:0]."""
-    return [1, 1, 0] + [(code >> k) & 1 for k in (4, 3, 2, 1, 0)]
+    """Update word of a sweep point: hk_off and mux_en set, mux_sel on VL, then the code."""
+    return rf_run.scan_word(code, hk_off=1, mux_en=1)
 
 
 def scan_sources(bits, vtest="{vtest}"):
@@ -238,9 +237,7 @@ def sweep_state(header, netlist, vvp, folder, code, volts):
     rf_run.run_ngspice(sweep_state_deck(header, netlist, vvp, code, volts, raw), folder, name, strict=False)
     text = raw.read_text()
     state = rf_run.last_point(text)
-    chain = "v(xdut.xcore.xmult."
-    nodes = {node: value for node, value in state.items()
-             if node.startswith("v(xdut.") and not node.startswith(chain) and "#" not in node}
+    nodes = rf_run.state_nodes(state, "v(xdut.", "v(xdut.xcore.xmult.")
     currents = rf_run.last_point(text, "current")
     if not nodes or "i(vhold)" not in currents:
         raise BenchError(f"{raw.name} holds no node of the IP or no current of the held V_L")
@@ -314,15 +311,6 @@ def window_summary(points):
         summary["sweep_drift_mv"] = worst([point["drift_mv"] for point in points])
         summary["sweep_step_mv"] = worst([point["step_mv"] for point in points])
     return summary
-
-
-def compile_chain(folder):
-    vvp = folder / "scan_chain.vvp"
-    done = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(ROOT / "spice" / "scan_chain_cosim.sv"),
-                           str(ROOT / "rtl" / "scan_chain.sv")], capture_output=True, text=True)
-    if done.returncode != 0 or not vvp.exists():
-        raise BenchError(f"iverilog failed: {done.stderr.strip()}")
-    return vvp
 
 
 def write_sweep(path, points):
@@ -416,7 +404,7 @@ def main():
     print(f"model_agreement: {inside} codes preset inside {WINDOW_V[0]} to {WINDOW_V[1]} V, running {chosen}", flush=True)
 
     # Sweep
-    vvp = compile_chain(folder)
+    vvp = rf_run.compile_scan_chain(folder / "scan_chain.vvp")
 
     def run(code):
         volts = presets[code]

@@ -17,7 +17,7 @@ TIME_STEP_S = 0.2e-6
 RAMP_POINTS = 5000
 HOLD_POINTS = 1000
 TAIL_POINTS = 500
-SAMPLE_EVERY = 20
+SAMPLE_EVERY = 100
 
 # RST_N counts as high once it is this far above V_L / 2
 HIGH_ABOVE_HALF_V = rf_run.HIGH_ABOVE_HALF_V

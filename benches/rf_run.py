@@ -194,22 +194,40 @@ def parse_deck(path, overrides):
     return lines[0], body, params
 
 
+def scan_word(code, hk_off=0, mux_en=0, mux_sel=0):
+    """Update word of the scan chain, first bit shifted first: hk_off, mux_en, mux_sel, then the
+    sink code MSB first."""
+    if not 0 <= code <= 31:
+        raise BenchError(f"sink code {code} is outside 0 to 31")
+    return [hk_off, mux_en, mux_sel] + [(code >> k) & 1 for k in (4, 3, 2, 1, 0)]
+
+
+def compile_scan_chain(vvp):
+    """The scan chain's RTL with its d_cosim wrapper, compiled by Icarus into vvp."""
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(ROOT / "spice" / "scan_chain_cosim.sv"),
+                           str(ROOT / "rtl" / "scan_chain.sv")], capture_output=True, text=True)
+    if done.returncode != 0 or not Path(vvp).exists():
+        raise BenchError(f"iverilog failed: {done.stderr.strip()}")
+    return vvp
+
+
 def scan_chain_body(body, params, folder, tag):
-    """Deck lines with the scan chain's compiled RTL and its word (hk_off, mux_en, mux_sel, then
-    the code MSB first) put in for $SCAN_VVP and $SCAN_WORD, where the deck has them."""
+    """Deck lines with the scan chain's compiled RTL and its word put in for $SCAN_VVP and
+    $SCAN_WORD, where the deck has them."""
     if not any("$SCAN_VVP" in line for line in body):
         return body
     vvp = folder / f"scan_chain{tag}.vvp"
     if not vvp.exists():
-        done = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(ROOT / "spice" / "scan_chain_cosim.sv"),
-                               str(ROOT / "rtl" / "scan_chain.sv")], capture_output=True, text=True)
-        if done.returncode != 0 or not vvp.exists():
-            raise BenchError(f"iverilog failed: {done.stderr.strip()}")
-    code = int(spice_number(params.get("code", "0")))
-    if not 0 <= code <= 31:
-        raise BenchError(f"sink code {code} is outside 0 to 31")
-    word = "000" + format(code, "05b")
+        compile_scan_chain(vvp)
+    word = "".join(map(str, scan_word(int(spice_number(params.get("code", "0"))))))
     return [line.replace("$SCAN_VVP", str(vvp)).replace("$SCAN_WORD", word) for line in body]
+
+
+def state_nodes(state, prefix, chain):
+    """Node voltages of a last point under prefix, less the multiplier's under chain and the
+    device-internal ones (#), which take no .ic."""
+    return {node: value for node, value in state.items()
+            if node.startswith(prefix) and not node.startswith(chain) and "#" not in node}
 
 
 def run_ngspice(deck_text, folder, name, strict=True):
@@ -382,8 +400,7 @@ def housekeeping_state(title, header, netlist, body, thevenin, folder, name, ext
     state = last_point(raw.read_text())
     if "v(vl)" not in state or "v(rst_n)" not in state:
         raise BenchError(f"{raw.name} holds no V_L or no RST_N")
-    nodes = {node: value for node, value in state.items()
-             if node.startswith(prefix) and not node.startswith(chain) and "#" not in node}
+    nodes = state_nodes(state, prefix, chain)
     _, (v_l, rst_n) = read_data(data, 2)
     moved = (v_l[-1] - v_l[0]) * 1e3
     released = bool(np.all(high(v_l, rst_n)))

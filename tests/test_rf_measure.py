@@ -323,3 +323,15 @@ def test_scan_chain_body_refuses_a_code_out_of_range(tmp_path):
     (tmp_path / "scan_chain_x.vvp").write_text("")
     with pytest.raises(rf_run.BenchError):
         rf_run.scan_chain_body(["$SCAN_VVP $SCAN_WORD"], {"code": "32"}, tmp_path, "_x")
+
+
+def test_scan_word_orders_the_bits():
+    assert rf_run.scan_word(19) == [0, 0, 0, 1, 0, 0, 1, 1]
+    assert rf_run.scan_word(6, hk_off=1, mux_en=1) == [1, 1, 0, 0, 0, 1, 1, 0]
+    with pytest.raises(rf_run.BenchError):
+        rf_run.scan_word(-1)
+
+
+def test_state_nodes_leave_out_the_chain_and_internal_nodes():
+    state = {"v(xdut.xhk.a)": 1.0, "v(xdut.xmult.n1)": 0.2, "v(xdut.xhk.x1#dint)": 0.5, "v(vl)": 1.2}
+    assert rf_run.state_nodes(state, "v(xdut.", "v(xdut.xmult.") == {"v(xdut.xhk.a)": 1.0}
