@@ -318,8 +318,9 @@ multiplier alone with the 10 Mohm meter and no housekeeping, and the points are 
 multiplier behind the L-match at tt from ``make vl-power`` (``doc/records/vl_power.txt``, commit
 ceba99e). The multiplier has no limiter, so the twelve points above 2 V are dropped, and
 the point at -20 dBm and 2 uA was not run, because the chain carries less than 2 uA even at
-0.05 V. Where both exist, the model lies about 0.1 V above the transistors (1.070 against
-0.975 V at -20 dBm and 1 uA, 1.607 against 1.490 V at -17.5 dBm and 2 uA).
+0.05 V. Where both exist, the model lies about 0.1 V above the transistors (1.074 against
+0.975 V at -20 dBm and 1 uA, 1.615 against 1.490 V at -17.5 dBm and 2 uA). The model counts no
+pump drop on the sine carrier (README, section Test sweep fit).
 
 .. image:: datasheet/efficiency_code.png
    :alt: Efficiency against the sink code
@@ -344,7 +345,7 @@ tenth of its step.
 
 The curves are the schematic reference and POR with nominal devices on 20 pF, ramped through
 1 kohm in 1 ms to the corner's supply (1.2, 1.0 and 1.45 V) and back, from ``make reset-curve``
-(``doc/records/reset_curve.txt``, commit e81fff9). Reset is released at 0.870 to 0.901 V.
+(``doc/records/reset_curve.txt``, commit adc136c). Reset is released at 0.870 to 0.901 V.
 It falls at 0.667 V (tt) and 0.676 V (ff_hot), but at ss_cold only at 0.436 V, below the
 specification's 0.65 V, which is an open item.
 
