@@ -28,6 +28,13 @@ FALL_S = 15e-6
 REENTRY_BELOW_V = 0.1
 AFTER_REENTRY_S = 200e-6
 
+# Carrier gap: the -15 dBm power-up, the gap line for each gap, then the step line, each edge in
+# 20 RF cycles. Reset is judged wherever it was released and V_L stayed above GAP_FLOOR_V, which
+# is the highest release less the hysteresis, so a fall of V_L to that level never asks for reset.
+GAP_EDGE_S = 20 / FREQUENCY
+AFTER_GAP_STEP_S = 100e-6
+GAP_FLOOR_V = 0.90
+
 # The tag's load fades out below LOAD_KNEE_V, as its logic draws nothing without a supply; a
 # constant current would pull V_L below ground before the line is up and after it goes
 LOAD_KNEE_V = 0.1
@@ -127,6 +134,53 @@ def brownout_deck(header, netlist, first, second, load, off_at, back_at, data_fi
     return housekeeping_deck("housekeeping brown-out along the chain's lines", header, netlist, feed, load, data_file, stop, step)
 
 
+def gap_deck(header, netlist, lines, load, gap_at, gap_s, data_file, stop, step=STEPS_S[0]):
+    """The -15 dBm line until gap_at, the gap line for gap_s, then the step line. Each envelope is
+    a PWL source, so that ngspice lands on its edges; no line draws current from V_L, where the
+    chain's diodes block."""
+    first, gap, second = lines
+    rise_at = gap_at + gap_s
+    envelopes = {
+        "first": [(0, 0), (LINE_EDGE_S, 1), (gap_at, 1), (gap_at + GAP_EDGE_S, 0)],
+        "gap": [(0, 0), (gap_at, 0), (gap_at + GAP_EDGE_S, 1), (rise_at, 1), (rise_at + GAP_EDGE_S, 0)],
+        "second": [(0, 0), (rise_at, 0), (rise_at + GAP_EDGE_S, 1)],
+    }
+    feed = []
+    for (name, corners), (volts, ohms) in zip(envelopes.items(), (first, gap, second)):
+        points = " ".join(f"{when:.9e} {level:g}" for when, level in corners)
+        feed += [f"venv_{name} env_{name} 0 pwl({points})",
+                 f"b{name} 0 vl i={{v(env_{name})*max(0, {volts:.6f}-v(vl))/{ohms:.6g}}}"]
+    return housekeeping_deck("housekeeping through a carrier gap along the chain's lines", header, netlist, feed, load, data_file, stop, step)
+
+
+def gap_figures(t, v_l, rst_n, gap_at, rise_at, floor=GAP_FLOOR_V):
+    """Reset through one carrier gap: whether it was released before the gap, whether RST_N then
+    stayed high to the end, and from the gap on the lowest V_L, the least RST_N over V_L / 2, V_L
+    when the step line arrives and the peak after it."""
+    t, v_l, rst_n = (np.asarray(array, float) for array in (t, v_l, rst_n))
+    if t.size < 2 or t[-1] <= rise_at:
+        raise BenchError("the run ends before the step line arrives")
+    before, gap = t <= gap_at, t >= gap_at
+    released, _, when = release(t[before], v_l[before], rst_n[before])
+    vl_min = float(np.min(v_l[gap]))
+    figures = {"released": int(released), "vl_min_v": vl_min, "vl_rise_v": float(np.interp(rise_at, t, v_l)),
+               "vl_peak_v": float(np.max(v_l[t >= rise_at])), "rst_margin_v": float(np.min(rst_n[gap] - 0.5 * v_l[gap]))}
+    if not released:
+        return figures | {"judged": 0, "rst_high": 0}
+    after = t >= when
+    return figures | {"judged": int(vl_min >= floor), "rst_high": int(bool(np.all(rf_run.high(v_l[after], rst_n[after]))))}
+
+
+def gap_verdict(results):
+    """1 where every gap was released and every judged gap kept RST_N high, and at least one gap
+    was judged."""
+    if not results:
+        raise BenchError("no gap was run")
+    held = all(result["released"] and (not result["judged"] or result["rst_high"]) for result in results)
+    judged = sum(result["judged"] for result in results)
+    return {"judged": judged, "rst_high": int(held and judged > 0)}
+
+
 def control(stop, step, data_file):
     return [".options method=gear reltol=1e-4", ".control", "set num_threads=1", "set filetype=ascii", "save v(vl) v(rst_n)",
             f"tran {step:.3e} {stop:.6e} 0 {step:.3e} uic", f"wrdata {data_file} v(vl) v(rst_n)", ".endc"]
@@ -192,12 +246,37 @@ def brownout(case, header, netlist, folder):
     return figures
 
 
+def carrier_gap(case, header, netlist, folder):
+    """One power-up along the first line for each gap. The row holds every gap where reset was
+    released and V_L stayed above the floor, and at least one gap must be held to it."""
+    lines = [rf_run.chain_line(header, netlist, case[key], FREQUENCY, folder, f"line_{key}")[1]
+             for key in ("pin_dbm", "gap_dbm", "step_dbm")]
+    figures, results = {}, []
+    for gap_us in case["gaps_us"]:
+        gap_s, name = gap_us * 1e-6, f"gap{gap_us:g}us"
+        stop = STOP_S + gap_s + AFTER_GAP_STEP_S
+        t, v_l, rst_n = simulate(lambda step: gap_deck(header, netlist, lines, case["load_a"], STOP_S, gap_s, folder / f"{name}.txt", stop, step),
+                                 folder, name)
+        result = gap_figures(t, v_l, rst_n, STOP_S, STOP_S + gap_s)
+        print(f"powerup: {name}: V_L {result['vl_rise_v']:.3f} V when the {case['step_dbm']:g} dBm line arrives, "
+              f"RST_N {'high throughout' if result['rst_high'] else 'low after the release'}"
+              f"{'' if result['judged'] else ', not judged'}", flush=True)
+        results.append(result)
+        figures |= {f"{name}_{key}": value for key, value in result.items()}
+    return figures | gap_verdict(results)
+
+
 def main(bench):
     case = conditions.of(bench)
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     print(f"powerup: {bench} at {os.environ.get('SIGNOFF_CORNER', 'tt')}, {case['pin_dbm']:g} dBm, {case['load_a'] * 1e6:g} uA", flush=True)
-    figures = brownout(case, header, netlist, folder) if "reentry_dbm" in case else powerup(case, header, netlist, folder)
+    if "gaps_us" in case:
+        figures = carrier_gap(case, header, netlist, folder)
+    elif "reentry_dbm" in case:
+        figures = brownout(case, header, netlist, folder)
+    else:
+        figures = powerup(case, header, netlist, folder)
     rf_run.print_figures(figures)
 
 

@@ -27,3 +27,14 @@ def test_the_project_table_holds_the_benches():
     assert conditions.of("rf_m15dbm")["load_a"] == pytest.approx(2e-6)
     assert conditions.of("brownout")["reentry_dbm"] == 0
     assert presets.bench_conditions("rf_m20dbm") == (-20.0, 1e-6)
+
+
+def test_gap_list_must_hold_positive_numbers(tmp_path):
+    table = tmp_path / "gaps.toml"
+    table.write_text("[gap]\npin_dbm = -15\nload_a = 2e-6\ngaps_us = [1, 0]\n")
+    with pytest.raises(ValueError):
+        conditions.of("gap", table)
+    table.write_text("[gap]\npin_dbm = -15\nload_a = 2e-6\ngaps_us = 3\n")
+    with pytest.raises(ValueError):
+        conditions.of("gap", table)
+    assert conditions.of("carrier_gap")["gaps_us"] == [1, 3, 6]

@@ -155,3 +155,92 @@ def test_rf_powerup_reset_that_falls_again_is_not_released():
     v_l = 1.2 + 0.002 * np.sin(2 * np.pi * t / period)
     rst_n = np.where((t > 150 * period) & (t < 300 * period), 1.2, 0.0)
     assert powerup_rf.figures(t, v_l, rst_n, period)["released"] == 0
+
+
+def gap_waveform(low=(), dip=1.2, level=1.2, stop=120e-6, points=12001):
+    """V_L ramps to level in 10 us, dips linearly to dip from 50 to 53 us, jumps to 1.45 V at
+    53.1 us for 1 us, then returns to level; RST_N rises at 20 us and follows V_L, except over the
+    given (start, end) spans."""
+    t = np.linspace(0, stop, points)
+    v_l = np.minimum(level, t / 10e-6 * level)
+    gap = (t >= 50e-6) & (t < 53.1e-6)
+    v_l[gap] = level + (dip - level) * np.minimum(t[gap] - 50e-6, 3e-6) / 3e-6
+    v_l[(t >= 53.1e-6) & (t < 54.1e-6)] = 1.45
+    rst_n = np.where(t >= 20e-6, v_l, 0.0)
+    for start, end in low:
+        rst_n[(t >= start) & (t < end)] = 0.0
+    return t, v_l, rst_n
+
+
+def test_gap_figures_hold_and_miss():
+    held = powerup.gap_figures(*gap_waveform(), 50e-6, 53e-6)
+    assert held["released"] == 1 and held["judged"] == 1 and held["rst_high"] == 1
+    # RST_N follows V_L, so its least margin over V_L/2 is half of the lowest V_L
+    assert held["rst_margin_v"] == pytest.approx(0.6, abs=1e-3)
+    assert held["vl_peak_v"] == pytest.approx(1.45) and held["vl_min_v"] == pytest.approx(1.2, abs=1e-3)
+    missed = powerup.gap_figures(*gap_waveform(low=[(60e-6, 80e-6)]), 50e-6, 53e-6)
+    assert missed["rst_high"] == 0 and missed["judged"] == 1
+    assert missed["rst_margin_v"] == pytest.approx(-0.6, abs=1e-3)
+    # a fall of RST_N between the release and the gap counts, though the margin is taken from the gap on
+    early = powerup.gap_figures(*gap_waveform(low=[(30e-6, 40e-6)]), 50e-6, 53e-6)
+    assert early["rst_high"] == 0 and early["rst_margin_v"] == pytest.approx(0.6, abs=1e-3)
+
+
+def test_gap_figures_judge_only_above_the_floor():
+    # the dip to 0.85 V lies below the 0.90 V floor, so a fall of reset there is not judged
+    dipped = powerup.gap_figures(*gap_waveform(low=[(52e-6, 80e-6)], dip=0.85), 50e-6, 53e-6)
+    assert dipped["judged"] == 0 and dipped["rst_high"] == 0
+    assert dipped["vl_rise_v"] == pytest.approx(0.85, abs=2e-3) and dipped["vl_min_v"] == pytest.approx(0.85, abs=2e-3)
+    kept = powerup.gap_figures(*gap_waveform(dip=0.95), 50e-6, 53e-6)
+    assert kept["judged"] == 1 and kept["vl_rise_v"] == pytest.approx(0.95, abs=2e-3)
+
+
+def test_gap_figures_without_a_release():
+    t, v_l, rst_n = gap_waveform()
+    late = np.where(t >= 55e-6, v_l, 0.0)
+    figures = powerup.gap_figures(t, v_l, late, 50e-6, 53e-6)
+    assert figures["released"] == 0 and figures["rst_high"] == 0 and figures["judged"] == 0
+    # RST_N is still 0 V while V_L is at 1.45 V after the step
+    assert figures["rst_margin_v"] == pytest.approx(-0.725, abs=1e-3)
+
+
+def test_gap_peak_is_taken_after_the_step_alone():
+    t, v_l, rst_n = gap_waveform()
+    early = v_l.copy()
+    early[(t >= 30e-6) & (t < 31e-6)] = 1.6
+    assert powerup.gap_figures(t, early, rst_n, 50e-6, 53e-6)["vl_peak_v"] == pytest.approx(1.45)
+    late = v_l.copy()
+    late[(t >= 90e-6) & (t < 91e-6)] = 1.6
+    assert powerup.gap_figures(t, late, rst_n, 50e-6, 53e-6)["vl_peak_v"] == pytest.approx(1.6)
+
+
+def test_gap_run_that_ends_early_fails():
+    t, v_l, rst_n = gap_waveform(stop=52e-6, points=5201)
+    with pytest.raises(rf_run.BenchError):
+        powerup.gap_figures(t, v_l, rst_n, 50e-6, 53e-6)
+
+
+def test_gap_verdict_in_both_orders():
+    held = {"released": 1, "judged": 1, "rst_high": 1}
+    missed = {"released": 1, "judged": 1, "rst_high": 0}
+    excused = {"released": 1, "judged": 0, "rst_high": 0}
+    unreleased = {"released": 0, "judged": 0, "rst_high": 0}
+    assert powerup.gap_verdict([held, excused]) == {"judged": 1, "rst_high": 1}
+    assert powerup.gap_verdict([held, missed])["rst_high"] == 0
+    assert powerup.gap_verdict([missed, held])["rst_high"] == 0
+    assert powerup.gap_verdict([held, unreleased])["rst_high"] == 0
+    assert powerup.gap_verdict([excused, excused]) == {"judged": 0, "rst_high": 0}
+    with pytest.raises(rf_run.BenchError):
+        powerup.gap_verdict([])
+
+
+def test_gap_deck_switches_three_lines_on_their_edges(tmp_path):
+    lines = [(4.7, 7.8e5), (1.98, 1.2e6), (26.4, 4.5e5)]
+    deck = powerup.gap_deck("h.spice", "n.spice", lines, 2e-6, 300e-6, 3e-6, tmp_path / "d.txt", 403e-6)
+    edge = 20 / 915e6
+    assert f"{300e-6 + edge:.9e} 0)" in deck and f"{303e-6:.9e} 1 {303e-6 + edge:.9e} 0)" in deck
+    assert f"{303e-6:.9e} 0 {303e-6 + edge:.9e} 1)" in deck
+    assert "i={v(env_first)*max(0, 4.700000-v(vl))/780000}" in deck
+    assert "i={v(env_gap)*max(0, 1.980000-v(vl))/1.2e+06}" in deck
+    assert "i={v(env_second)*max(0, 26.400000-v(vl))/450000}" in deck
+    assert "junrect_housekeeping" in deck and " uic" in deck
