@@ -99,18 +99,18 @@ C {lab_pin.sym} 1420 700 0 1 {name=l74 lab=div1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 700 0 0 {name=M18 l=4u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 670 0 1 {name=l75 lab=VL}
 C {lab_pin.sym} 1720 730 0 1 {name=l76 lab=div16}
-C {lab_pin.sym} 1680 700 0 0 {name=l77 lab=reset}
+C {lab_pin.sym} 1680 700 0 0 {name=l77 lab=hysteresis}
 C {lab_pin.sym} 1720 700 0 1 {name=l78 lab=VL}
-T {M18..M20 short M1..M3 after release, one switch per node so that none floats} 1660 750 0 0 0.2 0.2 {}
+T {M18..M20 short M1..M3 after release, one switch per node so that none floats. Their gates hang on their own inverter, M62 and M63, because a carrier step couples them up by about 0.2 V} 1660 750 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 950 0 0 {name=M19 l=4u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 920 0 1 {name=l79 lab=VL}
 C {lab_pin.sym} 220 980 0 1 {name=l80 lab=div15}
-C {lab_pin.sym} 180 950 0 0 {name=l81 lab=reset}
+C {lab_pin.sym} 180 950 0 0 {name=l81 lab=hysteresis}
 C {lab_pin.sym} 220 950 0 1 {name=l82 lab=VL}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 950 0 0 {name=M20 l=4u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 920 0 1 {name=l83 lab=VL}
 C {lab_pin.sym} 520 980 0 1 {name=l84 lab=div14}
-C {lab_pin.sym} 480 950 0 0 {name=l85 lab=reset}
+C {lab_pin.sym} 480 950 0 0 {name=l85 lab=hysteresis}
 C {lab_pin.sym} 520 950 0 1 {name=l86 lab=VL}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 950 0 0 {name=M21 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 920 0 1 {name=l87 lab=IB}
@@ -128,10 +128,10 @@ C {lab_pin.sym} 1420 980 0 1 {name=l96 lab=VSS}
 C {lab_pin.sym} 1380 950 0 0 {name=l97 lab=IB}
 C {lab_pin.sym} 1420 950 0 1 {name=l98 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 950 0 0 {name=M24 l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 920 0 1 {name=l99 lab=VL}
+C {lab_pin.sym} 1720 920 0 1 {name=l99 lab=vl_filtered}
 C {lab_pin.sym} 1720 980 0 1 {name=l100 lab=pbias}
 C {lab_pin.sym} 1680 950 0 0 {name=l101 lab=pbias}
-C {lab_pin.sym} 1720 950 0 1 {name=l102 lab=VL}
+C {lab_pin.sym} 1720 950 0 1 {name=l102 lab=vl_filtered}
 T {pbias: every pull-up of the logic is limited from here} 1660 1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1200 0 0 {name=M25 l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 1170 0 1 {name=l103 lab=tail}
@@ -165,10 +165,10 @@ C {lab_pin.sym} 1720 1230 0 1 {name=l124 lab=VSS}
 C {lab_pin.sym} 1680 1200 0 0 {name=l125 lab=HKOFF}
 C {lab_pin.sym} 1720 1200 0 1 {name=l126 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 1450 0 0 {name=M31 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 1420 0 1 {name=l127 lab=VL}
+C {lab_pin.sym} 220 1420 0 1 {name=l127 lab=vl_filtered}
 C {lab_pin.sym} 220 1480 0 1 {name=l128 lab=low}
 C {lab_pin.sym} 180 1450 0 0 {name=l129 lab=compare}
-C {lab_pin.sym} 220 1450 0 1 {name=l130 lab=VL}
+C {lab_pin.sym} 220 1450 0 1 {name=l130 lab=vl_filtered}
 T {second stage: the first stage cannot pull compare below its tail} 160 1500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 1450 0 0 {name=M32 l=8u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 1420 0 1 {name=l131 lab=low}
@@ -212,21 +212,20 @@ C {lab_pin.sym} 820 1730 0 1 {name=l160 lab=VSS}
 C {lab_pin.sym} 780 1700 0 0 {name=l161 lab=IB}
 C {lab_pin.sym} 820 1700 0 1 {name=l162 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1700 0 0 {name=M40 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 1670 0 1 {name=l163 lab=VL}
+C {lab_pin.sym} 1120 1670 0 1 {name=l163 lab=vl_filtered}
 C {lab_pin.sym} 1120 1730 0 1 {name=l164 lab=good_top}
 C {lab_pin.sym} 1080 1700 0 0 {name=l165 lab=pbias}
-C {lab_pin.sym} 1120 1700 0 1 {name=l166 lab=VL}
+C {lab_pin.sym} 1120 1700 0 1 {name=l166 lab=vl_filtered}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1700 0 0 {name=M41 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 1670 0 1 {name=l167 lab=good_top}
 C {lab_pin.sym} 1420 1730 0 1 {name=l168 lab=good}
 C {lab_pin.sym} 1380 1700 0 0 {name=l169 lab=low}
-C {lab_pin.sym} 1420 1700 0 1 {name=l170 lab=VL}
+C {lab_pin.sym} 1420 1700 0 1 {name=l170 lab=vl_filtered}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1700 0 0 {name=M42 l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 1670 0 1 {name=l171 lab=good}
 C {lab_pin.sym} 1720 1730 0 1 {name=l172 lab=VSS}
 C {lab_pin.sym} 1680 1700 0 0 {name=l173 lab=low}
 C {lab_pin.sym} 1720 1700 0 1 {name=l174 lab=VSS}
-T {L=2u: C8 lifts low by about 0.2 V in a carrier step} 1660 1750 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 1950 0 0 {name=M43 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 1920 0 1 {name=l175 lab=VL}
 C {lab_pin.sym} 220 1980 0 1 {name=l176 lab=ok_top}
@@ -243,10 +242,10 @@ C {lab_pin.sym} 820 1980 0 1 {name=l184 lab=VSS}
 C {lab_pin.sym} 780 1950 0 0 {name=l185 lab=vref_low}
 C {lab_pin.sym} 820 1950 0 1 {name=l186 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1950 0 0 {name=M46 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 1920 0 1 {name=l187 lab=VL}
+C {lab_pin.sym} 1120 1920 0 1 {name=l187 lab=vl_filtered}
 C {lab_pin.sym} 1120 1980 0 1 {name=l188 lab=timer}
 C {lab_pin.sym} 1080 1950 0 0 {name=l189 lab=good}
-C {lab_pin.sym} 1120 1950 0 1 {name=l190 lab=VL}
+C {lab_pin.sym} 1120 1950 0 1 {name=l190 lab=vl_filtered}
 T {rearms the timer while V_L is below the threshold} 1060 2000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1950 0 0 {name=M47 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 1920 0 1 {name=l191 lab=timer}
@@ -266,31 +265,30 @@ C {lab_pin.sym} 180 2200 0 0 {name=l201 lab=IB}
 C {lab_pin.sym} 220 2200 0 1 {name=l202 lab=VSS}
 T {about IB/3} 160 2250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 2200 0 0 {name=M50 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 2170 0 1 {name=l203 lab=VL}
+C {lab_pin.sym} 520 2170 0 1 {name=l203 lab=vl_filtered}
 C {lab_pin.sym} 520 2230 0 1 {name=l204 lab=done_top}
 C {lab_pin.sym} 480 2200 0 0 {name=l205 lab=pbias}
-C {lab_pin.sym} 520 2200 0 1 {name=l206 lab=VL}
+C {lab_pin.sym} 520 2200 0 1 {name=l206 lab=vl_filtered}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 2200 0 0 {name=M51 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 2170 0 1 {name=l207 lab=done_top}
 C {lab_pin.sym} 820 2230 0 1 {name=l208 lab=timer_done}
 C {lab_pin.sym} 780 2200 0 0 {name=l209 lab=timer}
-C {lab_pin.sym} 820 2200 0 1 {name=l210 lab=VL}
+C {lab_pin.sym} 820 2200 0 1 {name=l210 lab=vl_filtered}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 2200 0 0 {name=M52 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 2170 0 1 {name=l211 lab=timer_done}
 C {lab_pin.sym} 1120 2230 0 1 {name=l212 lab=VSS}
 C {lab_pin.sym} 1080 2200 0 0 {name=l213 lab=timer}
 C {lab_pin.sym} 1120 2200 0 1 {name=l214 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 2200 0 0 {name=M53 l=2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 2170 0 1 {name=l215 lab=VL}
+C {lab_pin.sym} 1420 2170 0 1 {name=l215 lab=vl_filtered}
 C {lab_pin.sym} 1420 2230 0 1 {name=l216 lab=reset}
 C {lab_pin.sym} 1380 2200 0 0 {name=l217 lab=good}
-C {lab_pin.sym} 1420 2200 0 1 {name=l218 lab=VL}
-T {L=2u: good lags a carrier step by up to 0.3 V at ff_hot} 1360 2250 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1420 2200 0 1 {name=l218 lab=vl_filtered}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 2200 0 0 {name=M54 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 2170 0 1 {name=l219 lab=VL}
+C {lab_pin.sym} 1720 2170 0 1 {name=l219 lab=vl_filtered}
 C {lab_pin.sym} 1720 2230 0 1 {name=l220 lab=reset}
 C {lab_pin.sym} 1680 2200 0 0 {name=l221 lab=timer_done}
-C {lab_pin.sym} 1720 2200 0 1 {name=l222 lab=VL}
+C {lab_pin.sym} 1720 2200 0 1 {name=l222 lab=vl_filtered}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 2450 0 0 {name=M55 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 2420 0 1 {name=l223 lab=reset}
 C {lab_pin.sym} 220 2480 0 1 {name=l224 lab=nand_mid}
@@ -307,27 +305,36 @@ C {lab_pin.sym} 820 2480 0 1 {name=l232 lab=VSS}
 C {lab_pin.sym} 780 2450 0 0 {name=l233 lab=IB}
 C {lab_pin.sym} 820 2450 0 1 {name=l234 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 2450 0 0 {name=M58 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 2420 0 1 {name=l235 lab=VL}
+C {lab_pin.sym} 1120 2420 0 1 {name=l235 lab=vl_filtered}
 C {lab_pin.sym} 1120 2480 0 1 {name=l236 lab=out_top}
 C {lab_pin.sym} 1080 2450 0 0 {name=l237 lab=pbias}
-C {lab_pin.sym} 1120 2450 0 1 {name=l238 lab=VL}
+C {lab_pin.sym} 1120 2450 0 1 {name=l238 lab=vl_filtered}
 T {RST_N rises only through pbias: without IB, or with HKOFF high, it cannot leave VSS} 1060 2500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 2450 0 0 {name=M59 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 2420 0 1 {name=l239 lab=out_top}
 C {lab_pin.sym} 1420 2480 0 1 {name=l240 lab=RST_N}
 C {lab_pin.sym} 1380 2450 0 0 {name=l241 lab=reset}
-C {lab_pin.sym} 1420 2450 0 1 {name=l242 lab=VL}
+C {lab_pin.sym} 1420 2450 0 1 {name=l242 lab=vl_filtered}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 2450 0 0 {name=M60 l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1720 2420 0 1 {name=l243 lab=RST_N}
 C {lab_pin.sym} 1720 2480 0 1 {name=l244 lab=VSS}
 C {lab_pin.sym} 1680 2450 0 0 {name=l245 lab=reset}
 C {lab_pin.sym} 1720 2450 0 1 {name=l246 lab=VSS}
-T {L=2u: C9 lifts reset by about 0.2 V in a carrier step} 1660 2500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 2700 0 0 {name=M61 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 2670 0 1 {name=l247 lab=RST_N}
 C {lab_pin.sym} 220 2730 0 1 {name=l248 lab=VSS}
 C {lab_pin.sym} 180 2700 0 0 {name=l249 lab=HKOFF}
 C {lab_pin.sym} 220 2700 0 1 {name=l250 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 2700 0 0 {name=M62 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 2670 0 1 {name=l305 lab=vl_filtered}
+C {lab_pin.sym} 520 2730 0 1 {name=l306 lab=hysteresis}
+C {lab_pin.sym} 480 2700 0 0 {name=l307 lab=RST_N}
+C {lab_pin.sym} 520 2700 0 1 {name=l308 lab=vl_filtered}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2700 0 0 {name=M63 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 2670 0 1 {name=l309 lab=hysteresis}
+C {lab_pin.sym} 820 2730 0 1 {name=l310 lab=VSS}
+C {lab_pin.sym} 780 2700 0 0 {name=l311 lab=RST_N}
+C {lab_pin.sym} 820 2700 0 1 {name=l312 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 200 2950 0 0 {name=C1 model=cap_cmim w=10e-6 l=10e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 200 2920 0 0 {name=l251 lab=VL}
 C {lab_pin.sym} 200 2980 0 0 {name=l252 lab=div14}
@@ -354,10 +361,10 @@ C {lab_pin.sym} 200 3170 0 0 {name=l263 lab=VL}
 C {lab_pin.sym} 200 3230 0 0 {name=l264 lab=mirror}
 T {C7..C17: each decision node starts at the rail that keeps RST_N low} 160 3250 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 500 3200 0 0 {name=C8 model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 500 3170 0 0 {name=l265 lab=VL}
+C {lab_pin.sym} 500 3170 0 0 {name=l265 lab=vl_filtered}
 C {lab_pin.sym} 500 3230 0 0 {name=l266 lab=low}
 C {sg13g2_pr/cap_cmim.sym} 800 3200 0 0 {name=C9 model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 800 3170 0 0 {name=l267 lab=VL}
+C {lab_pin.sym} 800 3170 0 0 {name=l267 lab=vl_filtered}
 C {lab_pin.sym} 800 3230 0 0 {name=l268 lab=reset}
 C {sg13g2_pr/cap_cmim.sym} 1100 3200 0 0 {name=C10 model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1100 3170 0 0 {name=l269 lab=compare}
@@ -383,3 +390,10 @@ C {lab_pin.sym} 1100 3480 0 0 {name=l282 lab=vref_low}
 C {sg13g2_pr/cap_cmim.sym} 1400 3450 0 0 {name=C17 model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 3420 0 0 {name=l283 lab=vref_ok}
 C {lab_pin.sym} 1400 3480 0 0 {name=l284 lab=VSS}
+C {sg13g2_pr/rhigh.sym} 200 3700 0 0 {name=R1 w=0.5e-6 l=33.5e-6 model=rhigh body=VSS spiceprefix=X b=9 m=1}
+C {lab_pin.sym} 200 3670 0 0 {name=l301 lab=VL}
+C {lab_pin.sym} 200 3730 0 0 {name=l302 lab=vl_filtered}
+C {sg13g2_pr/cap_cmim.sym} 500 3700 0 0 {name=C18 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 500 3670 0 0 {name=l303 lab=vl_filtered}
+C {lab_pin.sym} 500 3730 0 0 {name=l304 lab=VSS}
+T {R1, C18: the reset logic's supply follows V_L over about 1 us, so a carrier step cannot move it. The divider, the comparators and the VREF check see V_L itself} 160 3780 0 0 0.2 0.2 {}

@@ -128,8 +128,11 @@ Normal operation
 In the field you leave VDDT open. The test interface's pull-downs then hold every scan input and
 every test bit low, so the sink and the mux are off and the housekeeping runs from V_L. RST_N is
 held low from V_L = 0 V, rises once V_L passes the release threshold and a timer of about 20 us
-has run, and is asserted again when V_L falls slowly below the fall threshold. The limiter needs
-neither RST_N nor the reference to clamp.
+has run, and is asserted again when V_L falls slowly below the fall threshold. A fast rise of V_L,
+such as a 0 dBm carrier that arrives after a weak spell, leaves RST_N high, because the reset
+logic runs from V_L through a filter of about 1 us. RST_N's high level is that filtered supply,
+10 mV below V_L at tt and 1.2 V, and 42 mV below at ff_hot and 1.45 V (quiescent bench,
+schematic). The limiter needs neither RST_N nor the reference to clamp.
 
 Results
 -------

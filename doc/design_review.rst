@@ -322,4 +322,8 @@ has its item on ``signoff/pending``.
      - None
      - The test interface's pull-down holds VDDT low in the field.
      - quiescent
-
+   * - G1
+     - After a -20 dBm gap, 0 dBm lifts V_L 0.4 V in 0.2 us, and the logic re-arms the timer.
+     - High
+     - The reset logic runs on V_L through 1 Mohm and 1 pF.
+     - carrier_gap (own row)

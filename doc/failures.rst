@@ -475,6 +475,44 @@ Re-arm cut off by RST_N or by timer_done
    2 V/us release edge. The cell keeps the timer of the sign-off corners. A re-arm needs a VREF
    check that does not move with the switched divider, because 4/14 of V_L exceeds VREF at ff_hot.
 
+Reset fell when V_L rose fast from below the clamp
+   The carrier_gap bench powers the housekeeping up along the chain's -15 dBm line with 2 uA,
+   drops to the -20 dBm line for 1, 3 or 6 us and brings the 0 dBm line in over 20 cycles. With
+   the earlier cell (signoff sim, schematic, nominal devices) RST_N fell for 20 to 40 us after
+   the rise at tt and ss_cold after the 3 us gap (V_L 1.010 and 0.935 V when 0 dBm arrived) and
+   at ff_hot after every gap (1.116, 1.049 and 0.969 V). At tt after 3 us, 0.2 us into the rise
+   V_L was 1.48 V and good 0.74 V: C8 lifted low, compare lagged V_L on its mirror current so
+   that M31 pulled low further up, and good lagged on its pbias-limited pull-up. M46 then charged
+   the timer to V_L, and reset stayed up until the timer ran down through its IB/3 sink. Each
+   decision node's capacitor sits on the rail that keeps reset asserted at power-up, so a fast
+   rise from the released state looks like a power-up to the logic. The earlier fix (timer on
+   VSS, 2 um pull-downs) held only for the 0.2 V rise from the clamp.
+
+Whole cell on a filtered supply
+   Attempt 1 fed the whole POR from V_L through 1 Mohm of rhigh with 1 pF of cap_cmim. In a
+   scratch deck of carrier_gap (schematic, nominal) RST_N stayed high at every corner, but the
+   cell's own current (about 30 nA at tt and 80 nA at ff_hot) dropped 30 to 61 mV across the
+   resistor, which moved both thresholds with that current.
+
+Logic alone on the filtered supply
+   Attempt 2 kept the divider and both comparators on V_L and moved only the stages after them to
+   the filtered supply. In por_ramp (10 samples, schematic) tt and ss_cold met every locked row,
+   but 6 of 10 ff_hot runs stopped with "timestep too small" near a V_L of 1.38 V, where 4/14 of
+   V_L passes VREF and the VREF check's stages on the filtered supply switch. With an ideal
+   resistor in place of rhigh the run stopped at the same point. In carrier_gap at ff_hot RST_N
+   still fell after the 3 and 6 us gaps (least RST_N less V_L/2 of 0.085 and -0.359 V), because
+   the gates of M18 to M20 coupled reset up by about 0.2 V and M60 conducts there at 70 C.
+
+   Fix: the stages from M31 through good, the timer and reset to RST_N run on vl_filtered (R1,
+   1 Mohm of rhigh, and C18, 1 pF), which follows V_L over about 1 us. The divider, both
+   comparators and the VREF check stay on V_L, where the check only gates the timer's sink, which
+   RST_N holds after release. M18 to M20 take their gate from their own inverter on RST_N (M62,
+   M63), so their coupling no longer reaches reset (22 mV at ff_hot after the 6 us gap, against
+   0.18 V). In signoff sim (schematic) carrier_gap held RST_N after every gap at every corner,
+   at least 0.25 V above V_L/2 from the gap on wherever the row judges it, and also after the
+   6 us gaps at tt and ss_cold, where V_L fell below 0.90 V. por_ramp ran all 30 samples with
+   release 0.813 to 0.916 V and hysteresis 177 mV or more. Its fall is unchanged (0.645 to
+   0.687 V at tt).
 
 Sink, mux and test interface
 ----------------------------

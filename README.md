@@ -75,9 +75,12 @@ the test sweep.
 
 The power-on reset compares 8/17 of V_L with VREF, and after release 8/14, so it releases at 0.82
 to 0.92 V with at least 180 mV of hysteresis. Release waits for VREF above 4/17 of V_L and for a
-timer of about 20 us. The timer's capacitor is on VSS, and the plain devices driven from low, good
-and reset are 2 um long, so the 0 dBm carrier step on a running tag, which moves those nodes by
-about 0.2 V, leaves RST_N high. Because the reference sags below a V_L of about 0.9 V at ss_cold,
+timer of about 20 us. The divider, both comparators and the VREF check run from V_L, and the
+logic after them, from the comparator's second stage through the timer to RST_N, runs from V_L
+through 1 Mohm of rhigh and 1 pF of cap_cmim, so it follows a rise of V_L over about 1 us. A
+0 dBm carrier that arrives after a gap lifts V_L by up to 0.5 V in 0.2 us and leaves RST_N high
+(carrier_gap). RST_N's high level is that filtered supply, which sits below V_L by the logic's
+bias current times 1 Mohm. Because the reference sags below a V_L of about 0.9 V at ss_cold,
 reset falls again only at 0.41 to 0.46 V there, which misses the 0.65 V row (pending, with the
 attempts in doc/failures.rst).
 
@@ -279,12 +282,20 @@ high while it is more than 0.1 V above V_L/2.
 | powerup_0dbm | 0 dBm | none | vl_peak, released, drift_mv |
 | powerup_m20dbm | -20 dBm | 1 uA | released (stretch) |
 | brownout | -15 dBm, then 0 dBm | 2 uA | fall_v, reentry_peak_v, released_after |
+| carrier_gap | -15 dBm, -20 dBm for 1, 3 and 6 us, then 0 dBm | 2 uA | rst_high, and per gap vl_rise_v, vl_min_v, rst_margin_v, vl_peak_v |
 
 released is 1 where RST_N rose and did not fall again before the end. The brownout bench powers up
 along the -15 dBm line for 300 us, then turns the carrier off, so V_L falls under the load. A first
 run finds V_L where RST_N falls, and a second run brings the 0 dBm line back where V_L is 0.1 V
 below that. Both lines are current sources set by the carrier's envelope times (volts - V_L)/ohms,
 because a resistor would drain V_L once its source falls, where the chain's diodes block.
+
+The carrier_gap bench powers up along the -15 dBm line for 300 us, moves to the -20 dBm line for
+the gap and then to the 0 dBm line, each change over 20 RF cycles (22 ns), and runs 100 us past
+the last one. No line draws current from V_L. Each gap is a run of its own. rst_high is 1 where
+reset was released before every gap, RST_N then stayed high to the end in every gap where V_L
+stayed above 0.90 V (the highest allowed release less the hysteresis), and at least one gap was
+judged that way.
 
 `make powerup-rf` runs the whole circuit from 0 V under the 915 MHz source at -15 dBm with 2 uA at
 tt, ss_cold and ff_hot side by side (bench powerup_rf, which no row asks for). Each run is now
