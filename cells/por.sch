@@ -164,12 +164,12 @@ C {lab_pin.sym} 1720 1170 0 1 {name=l123 lab=compare}
 C {lab_pin.sym} 1720 1230 0 1 {name=l124 lab=VSS}
 C {lab_pin.sym} 1680 1200 0 0 {name=l125 lab=HKOFF}
 C {lab_pin.sym} 1720 1200 0 1 {name=l126 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1450 0 0 {name=M31 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1450 0 0 {name=M31 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 1420 0 1 {name=l127 lab=vl_filtered}
 C {lab_pin.sym} 220 1480 0 1 {name=l128 lab=low}
 C {lab_pin.sym} 180 1450 0 0 {name=l129 lab=compare}
 C {lab_pin.sym} 220 1450 0 1 {name=l130 lab=vl_filtered}
-T {second stage: the first stage cannot pull compare below its tail} 160 1500 0 0 0.2 0.2 {}
+T {second stage: the first stage cannot pull compare below its tail. W=1u keeps low up while V_L falls below 0.3 V, where IB and VREF fade} 160 1500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 1450 0 0 {name=M32 l=8u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 1420 0 1 {name=l131 lab=low}
 C {lab_pin.sym} 520 1480 0 1 {name=l132 lab=VSS}

@@ -514,6 +514,14 @@ Logic alone on the filtered supply
    release 0.813 to 0.916 V and hysteresis 177 mV or more. Its fall is unchanged (0.645 to
    0.687 V at tt).
 
+RST_N rose again below 0.3 V on the falling ramp
+   With the logic on vl_filtered, make reset-curve at tt (schematic, nominal) showed RST_N
+   following V_L again from 0.29 V down to 0.19 V, above V_L/2 + 0.1 V. There IB and VREF fade,
+   M31 can no longer hold low against its IB sink, good rises and the timer runs out. The earlier
+   cell did the same only below 0.19 V, where RST_N stayed under V_L/2 + 0.1 V. M31's source now
+   sits a few mV below V_L, which moved the collapse up. Fix: M31 is 1 um wide, which in the same
+   scratch run held low up and RST_N at 0 V down to a V_L of 0.14 V.
+
 Sink, mux and test interface
 ----------------------------
 
