@@ -348,8 +348,8 @@ tenth of its step.
 
 The curves are the schematic reference and POR with nominal devices on 20 pF, ramped through
 1 kohm in 1 ms to the corner's supply (1.2, 1.0 and 1.45 V) and back, from ``make reset-curve``
-(``doc/records/reset_curve.txt``, commit dff004f). Reset is released at 0.861 to 0.896 V.
-It falls at 0.666 V (tt) and 0.673 V (ff_hot), but at ss_cold only at 0.435 V, below the
+(``doc/records/reset_curve.txt``, commit 086bf2a). Reset is released at 0.865 to 0.900 V.
+It falls at 0.670 V (tt) and 0.676 V (ff_hot), but at ss_cold only at 0.448 V, below the
 specification's 0.65 V, which is an open item.
 
 .. image:: datasheet/layout.png
