@@ -233,9 +233,9 @@ tt and ff_hot and 0.14 uA at ss_cold, all of it the clamps' drive. The tag reach
 with power to spare, so the leakage row is held below the clamp.
 
 `make crossings` (doc/records/crossings.txt, schematic, nominal devices) ran each block's shortest
-bench at four crossings, on the cells of commit dff004f. The POR releases too early and does not
+bench at four crossings, on the cells of commit 086bf2a. The POR releases too early and does not
 hold reset from zero at ff, 0 C and 1.0 V (0.483 V, with the reference still starting), the
-limiter's margin is 39.3 deg there and 43.5 deg at ff with wcs passives, and reset falls at 0.530 V
+limiter's margin is 39.3 deg there and 43.5 deg at ff with wcs passives, and reset falls at 0.539 V
 at ss with bcs passives. These misses are listed on the pending list.
 
 ## How the RF benches run
