@@ -131,17 +131,17 @@ held low from V_L = 0 V, rises once V_L passes the release threshold and a timer
 has run, and is asserted again when V_L falls slowly below the fall threshold. A fast rise of V_L,
 such as a 0 dBm carrier that arrives after a weak spell, leaves RST_N high, because the reset
 logic runs from V_L through a filter of about 1 us. RST_N's high level is that filtered supply,
-10 mV below V_L at tt and 1.2 V, and 42 mV below at ff_hot and 1.45 V (quiescent bench,
-schematic). The limiter needs neither RST_N nor the reference to clamp.
+10 mV below V_L at tt and 1.2 V, and 42 mV below at ff_hot and 1.45 V (quiescent bench in the
+CI run of commit 440c34c, schematic). The limiter needs neither RST_N nor the reference to clamp.
 
 Results
 -------
 
-The figures below are from the sign-off in the clean-clone CI run of commit 92b05d6. The
+The figures below are from the sign-off in the clean-clone CI run of commit 440c34c. The
 multiplier is the extracted layout, the other cells are schematic netlists with estimated wire
 loads, and rows marked with 10 samples run mismatch. The reset fall (own row, 0.65 V) is met at
-ff_hot only, and the model's agreement with the extracted multiplier at -15 dBm (+-60 mV) is
-+52.4 mV at tt, with no fit at ss_cold and ff_hot (README, section Results).
+tt and ff_hot but not at ss_cold, and the model's agreement with the extracted multiplier at
+-15 dBm (+-60 mV) is +53.4 mV at tt, with no fit at ss_cold and ff_hot (README, section Results).
 
 .. list-table::
    :header-rows: 1
@@ -158,15 +158,15 @@ ff_hot only, and the model's agreement with the extracted multiplier at -15 dBm 
      - -15 dBm, 2 uA
      - >= 1.0 V
      - 1.240 V
-     - 1.208 V
+     - 1.209 V
      - 1.202 V
      - whole circuit, extracted multiplier
    * - V_L drift over the last 100 cycles
      - -15 dBm, 2 uA
      - +-2 mV
-     - 0.024 mV
-     - 0.012 mV
-     - 0.005 mV
+     - 0.006 mV
+     - 0.020 mV
+     - 0.014 mV
      - whole circuit, extracted multiplier
    * - Efficiency at the best sink code
      - -15 dBm
@@ -180,28 +180,35 @@ ff_hot only, and the model's agreement with the extracted multiplier at -15 dBm 
      - <= 1.45 V
      - 1.255 V
      - 1.223 V
-     - 1.220 V
+     - 1.221 V
      - whole circuit, extracted multiplier
    * - Peak V_L in a 0 dBm carrier step
      - settled at -15 dBm
      - <= 1.45 V
-     - 1.446 V
-     - 1.420 V
-     - 1.400 V
+     - 1.445 V
+     - 1.419 V
+     - 1.399 V
      - whole circuit, extracted multiplier
+   * - RST_N high when 0 dBm follows a -20 dBm gap of 1, 3 or 6 us
+     - settled at -15 dBm, 2 uA
+     - high while V_L >= 0.90 V
+     - high
+     - high
+     - high
+     - housekeeping on the extracted chain's lines
    * - Reset release, 10 samples
      - slow and fast ramps
      - 0.76 to 0.98 V
-     - 0.883 to 0.921 V
-     - 0.825 to 0.921 V
-     - 0.847 to 0.886 V
+     - 0.881 to 0.919 V
+     - 0.829 to 0.921 V
+     - 0.842 to 0.881 V
      - schematic block
    * - Reset hysteresis, 10 samples
      - slow ramp
      - >= 80 mV
-     - 231 mV least
-     - 448 mV least
-     - 183 mV least
+     - 227 mV least
+     - 396 mV least
+     - 178 mV least
      - schematic block
    * - Limiter phase margin
      - 0.1 to 100 uA
@@ -234,14 +241,14 @@ ff_hot only, and the model's agreement with the extracted multiplier at -15 dBm 
    * - V_L (stretch)
      - -20 dBm, 1 uA
      - >= 1.0 V
-     - 0.946 V
-     - 0.186 V
+     - 0.967 V
+     - 0.203 V
      - 1.189 V
      - whole circuit, extracted multiplier
    * - Model V_L less the transistors'
      - -15 dBm, load for 1.06 V
      - +-60 mV
-     - +52.4 mV
+     - +53.4 mV
      - no fit
      - no fit
      - model on the fitted test sweep, against the extracted multiplier

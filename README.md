@@ -73,15 +73,15 @@ ff_hot, which that shunt would multiply into most of a 0.1 uA clamp, so a copy o
 diode also holds that gate low while the loop is in control. HKOFF turns the protection off for
 the test sweep.
 
-The power-on reset compares 8/17 of V_L with VREF, and after release 8/14, so it releases at 0.82
-to 0.92 V with at least 180 mV of hysteresis. Release waits for VREF above 4/17 of V_L and for a
+The power-on reset compares 8/17 of V_L with VREF, and after release 8/14, so it releases at 0.83
+to 0.92 V with at least 178 mV of hysteresis. Release waits for VREF above 4/17 of V_L and for a
 timer of about 20 us. The divider, both comparators and the VREF check run from V_L, and the
 logic after them, from the comparator's second stage through the timer to RST_N, runs from V_L
 through 1 Mohm of rhigh and 1 pF of cap_cmim, so it follows a rise of V_L over about 1 us. A
-0 dBm carrier that arrives after a gap lifts V_L by up to 0.5 V in 0.2 us and leaves RST_N high
+0 dBm carrier that arrives after a gap lifts V_L by 0.4 to 0.7 V in about 0.2 us and leaves RST_N high
 (carrier_gap). RST_N's high level is that filtered supply, which sits below V_L by the logic's
 bias current times 1 Mohm. Because the reference sags below a V_L of about 0.9 V at ss_cold,
-reset falls again only at 0.41 to 0.46 V there, which misses the 0.65 V row (pending, with the
+reset falls again only at 0.43 to 0.47 V there, which misses the 0.65 V row (pending, with the
 attempts in doc/failures.rst).
 
 ## Test-mode clamp
@@ -101,23 +101,24 @@ clamp only on a gate, so below the threshold the clamp draws the shunt's leakage
 that the threshold follows VDDT, which is 1.14 to 1.26 V over the corners. Larger mirror ratios
 made the loop oscillate at light clamp current (Design failures, section Test mode).
 
-The figures below are from `signoff sim` runs of test_mode_dc on the schematic netlists with
-estimated wire loads: the housekeeping without the multiplier, VDDT behind 100 ohm, hk_off and
+The figures below are from test_mode_dc in the CI run of commit 440c34c (Results), on the
+schematic netlists with estimated wire loads: the housekeeping without the multiplier, VDDT behind 100 ohm, hk_off and
 mux_en set, code 0, the meter of 10 Mohm and 10 pF on ATEST, and 125 nA into IREF.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Highest V_L over a DC feed of 0.1 to 25 uA (test_mode_clamp, own row) | <= 1.45 V | 1.337 V | 1.273 V | 1.417 V |
-| Current from V_L besides the meter, 0.35 to 1.2 V (test_mode_residual, own row, tt) | +-5 nA | 8.53 nA | 1.86 nA | 151 nA |
+| Highest V_L over a DC feed of 0.1 to 25 uA (test_mode_clamp, own row) | <= 1.45 V | 1.337 V | 1.273 V | 1.416 V |
+| Current from V_L besides the meter, 0.35 to 1.2 V (test_mode_residual, own row, tt) | +-5 nA | 8.63 nA | 1.87 nA | 154 nA |
 | Test clamp's current at 1.2 V | | 0.2 pA | 0.003 pA | 24 pA |
 
 The residual at tt misses its row. A scratch copy of the deck with each block's VL pin behind its
-own 0 V source, V_L held at 1.2 V for 1.5 ms at tt, splits it as below. Supply switches on HKOFF
+own 0 V source, V_L held at 1.2 V for 1.5 ms at tt, split it as below on the cells of commit
+92b05d6, before the POR's filtered supply (8.53 nA then). The split was not run again. Supply switches on HKOFF
 in the POR, the limiter and the reference's follower brought it to 1.57 nA, but the POR's let
 reset rise early at ff with wcs passives and the limiter's stalled the -15 dBm preset solver at
 18 nA of residual, so the cells keep their earlier form (Design failures, section Test mode).
 
-| Block | Now | With the supply switches (not kept) |
+| Block | Cells of 92b05d6 | With the supply switches (not kept) |
 |---|---|---|
 | limiter | 4.63 nA | 0.48 nA |
 | POR | 2.00 nA | 0.10 nA |
@@ -166,12 +167,14 @@ it is a deliberate test bug.
 
 ## Results
 
-The figures below are from `signoff run` in `.ci/run` on a clean clone of commit 92b05d6 with an
-empty HOME and a read-only copy of the shared folder: exit 0 in 1635 s of wall time on 8 cores,
-pytest 188 passed. The multiplier is the extracted layout in every RF bench (rf_*), in
+The figures below are from `signoff run` in `.ci/run` on a clean clone of commit 440c34c with an
+empty HOME and a read-only copy of the shared folder: exit 0 in 2532 s of wall time on 8 cores,
+pytest 198 passed. That is over the 30-minute aim. The longest run was rf_m20dbm at ss_cold (a
+stretch row), whose preset solver took nine secant steps and 1324 s, and which began only after
+1010 s, when a slot came free. The multiplier is the extracted layout in every RF bench (rf_*), in
 model_agreement and in the chain's line of the power-up benches, although signoff labels the rows
 "on the schematic". Every other cell is a schematic netlist with estimated wire loads, and the
-scan chain runs as RTL in Icarus. `signoff/junrect.toml` gave SIGNOFF OPEN, 37 of 47 items met,
+scan chain runs as RTL in Icarus. `signoff/junrect.toml` gave SIGNOFF OPEN, 38 of 48 items met,
 with every miss on `signoff/pending` and its reason, and its three planted faults caught.
 `signoff/multiplier.toml` (DRC, LVS, extraction) gave SIGNOFF OPEN with its test-carrier row
 missed at ss_cold, and `signoff/multiplier_rules.toml` gave SIGNOFF PASS. The datasheet repeats
@@ -179,22 +182,24 @@ the main rows.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| V_L with reset released, -15 dBm, 2 uA (main_function, extracted multiplier) | >= 1 V | 1.240 V | 1.208 V | 1.202 V | met |
-| Drift over the last 100 cycles, -15 dBm | +-2 mV | 0.024 mV | 0.012 mV | 0.005 mV | met |
-| Residual C_L dV_L/dt, -15 dBm (own row) | +-10 nA | 4.3 nA | 2.7 nA | 0.2 nA | met |
-| Residual C_L dV_L/dt, -20 dBm (own row) | +-10 nA | 0.5 nA | -0.6 nA | 0.6 nA | met |
-| Residual C_L dV_L/dt, 0 dBm (own row) | +-10 nA | 8.6 nA | 8.3 nA | 1.4 nA | met |
+| V_L with reset released, -15 dBm, 2 uA (main_function, extracted multiplier) | >= 1 V | 1.240 V | 1.209 V | 1.202 V | met |
+| Drift over the last 100 cycles, -15 dBm | +-2 mV | 0.006 mV | 0.020 mV | 0.014 mV | met |
+| Residual C_L dV_L/dt, -15 dBm (own row) | +-10 nA | 1.1 nA | 4.0 nA | 2.2 nA | met |
+| Residual C_L dV_L/dt, -20 dBm (own row) | +-10 nA | -1.4 nA | -0.6 nA | -3.0 nA | met |
+| Residual C_L dV_L/dt, 0 dBm (own row) | +-10 nA | 7.5 nA | 2.5 nA | -0.2 nA | met |
 | Efficiency, -15 dBm, best code | >= 10 % | 15.2 % |  |  | met; 20 % stretch missed |
-| V_L at 0 dBm, unloaded | <= 1.45 V | 1.255 V | 1.223 V | 1.220 V | met |
-| 0 dBm carrier step onto the settled tag, peak (own row) | <= 1.45 V | 1.446 V | 1.420 V | 1.400 V | met |
+| V_L at 0 dBm, unloaded | <= 1.45 V | 1.255 V | 1.223 V | 1.221 V | met |
+| 0 dBm carrier step onto the settled tag, peak (own row) | <= 1.45 V | 1.445 V | 1.419 V | 1.399 V | met |
 | RST_N high through the step (own row) | 1 | 1 | 1 | 1 | met |
+| RST_N high after a -20 dBm gap of 1, 3 and 6 us and 0 dBm in 20 cycles (carrier_gap_reset, own row) | 1 | 1 | 1 | 1 | met |
+| Least RST_N over V_L/2 from the gap on, 1 / 3 / 6 us gap | | 0.447 / 0.349 / 0.207 V | 0.453 / 0.350 / 0.173 V | 0.398 / 0.323 / 0.253 V | the 6 us gap is not judged at tt and ss_cold, where V_L fell to 0.850 and 0.705 V |
 | Power-up along the -15 dBm line, 2 uA, V_L at the end (own row) | >= 1 V | 1.241 V | 1.208 V | 1.200 V | met |
-| Power-up along the 0 dBm line, peak (own row) | <= 1.45 V | 1.288 V | 1.305 V | 1.220 V | met |
+| Power-up along the 0 dBm line, peak (own row) | <= 1.45 V | 1.286 V | 1.304 V | 1.220 V | met |
 | Power-up along the -20 dBm line, 1 uA, released (stretch) | 1 | 0 | 0 | 1 | stretch missed at tt and ss_cold |
-| Brown-out, reset fall (own row) | >= 0.65 V | 0.000 V | 0.000 V | 0.436 V | missed at every corner (pending) |
-| Reset release, 10 samples | 0.76 to 0.98 V | 0.883 to 0.921 V | 0.825 to 0.921 V | 0.847 to 0.886 V | met |
-| Reset hysteresis, 10 samples | >= 80 mV | 231 mV least | 448 mV least | 183 mV least | met |
-| Reset fall, 10 samples (own row) | >= 0.65 V | 0.645 to 0.687 V | 0.000 to 0.460 V | 0.663 to 0.685 V | missed at tt and ss_cold (pending) |
+| Brown-out, reset fall (own row) | >= 0.65 V | 0.290 V | 0.000 V | 0.518 V | missed at every corner (pending) |
+| Reset release, 10 samples | 0.76 to 0.98 V | 0.881 to 0.919 V | 0.829 to 0.921 V | 0.842 to 0.881 V | met |
+| Reset hysteresis, 10 samples | >= 80 mV | 227 mV least | 396 mV least | 178 mV least | met |
+| Reset fall, 10 samples (own row) | >= 0.65 V | 0.651 to 0.690 V | 0.432 to 0.465 V | 0.664 to 0.684 V | missed at ss_cold (pending) |
 | Clamp at 0.1 uA in the shunts, 10 samples (own row) | >= 1.10 V | 1.213 V least | 1.185 V least | 1.162 V least | met |
 | Clamp up to 100 uA, 10 samples (own row) | <= 1.45 V | 1.297 V most | 1.274 V most | 1.265 V most | met |
 | Limiter phase margin, 0.1 to 100 uA | >= 45 deg | 49.3 deg least | 60.4 deg least | 50.4 deg least | met |
@@ -203,29 +208,29 @@ the main rows.
 | Housekeeping and shunts at 1.15 V (own row) | <= 500 nA |  |  | 351 nA | met |
 | Sink code error, 10 samples | +-10 % | -1.8 to 1.0 % | -1.4 to 1.4 % | -3.5 to 0.6 % | met |
 | Mux error into 10 Mohm and 10 pF | +-5 mV | -0.26 to -0.09 mV | -0.35 to -0.12 mV | -0.18 to -0.05 mV | met |
-| V_L at 1 uA, -20 dBm (stretch) | >= 1 V | 0.946 V | 0.186 V | 1.189 V | stretch missed at tt and ss_cold |
+| V_L at 1 uA, -20 dBm (stretch) | >= 1 V | 0.967 V | 0.203 V | 1.189 V | stretch missed at tt and ss_cold |
 | Test clamp, DC feed to 25 uA, hk_off (own row) | <= 1.45 V | 1.337 V | 1.273 V | 1.416 V | met |
-| Current left on V_L with hk_off, 0.35 to 1.2 V (own row, tt) | +-5 nA | 8.53 nA |  |  | missed (pending) |
+| Current left on V_L with hk_off, 0.35 to 1.2 V (own row, tt) | +-5 nA | 8.63 nA |  |  | missed (pending) |
 | Test sweep points in 0.35 to 1.2 V (own row) | >= 8 | 8 | 0 | 12 | missed at ss_cold (pending) |
 | Test sweep span of sink current (own row) | >= 8 | 8.0 | 0.0 | 6.2 | missed at ss_cold and ff_hot (pending) |
-| Test sweep drift, worst point (own row) | +-2 mV | -0.39 mV | none | 2.32 mV | missed at ss_cold and ff_hot (pending) |
-| Model V_L against the extracted multiplier, -15 dBm | +-60 mV | +52.4 mV | none | none | met at tt; no fit at ss_cold and ff_hot (pending) |
+| Test sweep drift, worst point (own row) | +-2 mV | -0.32 mV | none | 3.14 mV | missed at ss_cold and ff_hot (pending) |
+| Model V_L against the extracted multiplier, -15 dBm | +-60 mV | +53.4 mV | none | none | met at tt; no fit at ss_cold and ff_hot (pending) |
 | Scan bench failures | 0 | 0 |  |  | met |
 | Unknown outputs after reset (Icarus) | 0 | 0 |  |  | met |
 | Scan flow setup slack, slow and fast, 5 % derate | >= 0 ns | 78.96 ns |  |  | met |
 | Scan flow hold slack | >= 0 ns | 0.199 ns |  |  | met |
 | Scan flow route violations | 0 | 0 |  |  | met |
 
-model_agreement at tt fitted I_S = 0.734 nA, nphi_t = 34.6 mV and 37.9 nA of offset to 8 points
-(rms 1.2 mV), and the model gave 1.099 V against the extracted multiplier's 1.046 V at 5.295 uA
+model_agreement at tt fitted I_S = 0.685 nA, nphi_t = 34.3 mV and 30.9 nA of offset to 8 points
+(rms 1.3 mV), and the model gave 1.099 V against the extracted multiplier's 1.046 V at 5.295 uA
 and -15 dBm. At ss_cold no code falls in the fit window and at ff_hot the window's codes span 6.2,
 so the fitter refuses the sweep there and no model figure is printed.
 
-`signoff run signoff/junrect.toml --release` on the same commit, run once in the working checkout,
-printed SIGNOFF FAIL (exit 1): the same 37 of 47 items met, and the ten open rows of
-`signoff/pending` (model_agreement, test_sweep_points, test_sweep_span, test_sweep_settled,
-model_agreement_settled, test_mode_residual, por_fall and the three brown-out rows) count as
-failures under the release bars. Its three faults were caught.
+`signoff run signoff/junrect.toml --release` was last run on commit 92b05d6, in the working
+checkout, and printed SIGNOFF FAIL (exit 1), because the open rows of `signoff/pending` count as
+failures under the release bars. It was not run on 440c34c, whose open rows are the same ten
+(model_agreement, test_sweep_points, test_sweep_span, test_sweep_settled, model_agreement_settled,
+test_mode_residual, por_fall and the three brown-out rows).
 
 The quiescent bench also holds V_L at 1.45 V from a stiff supply. There both shunts conduct 0.7 to
 1.0 mA, and the supply current less the shunts' channel current (housekeeping_top_na) is 9.3 uA at
