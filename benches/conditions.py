@@ -14,8 +14,8 @@ def load(path=TABLE):
         for key in ("pin_dbm", "load_a", "step_dbm", "reentry_dbm", "gap_dbm"):
             if key in entry and not isinstance(entry[key], (int, float)):
                 raise ValueError(f"{path}: {name}.{key} is not a number")
-        gaps = entry.get("gaps_us", [1])
-        if not isinstance(gaps, list) or not gaps or not all(isinstance(gap, (int, float)) and gap > 0 for gap in gaps):
+        gaps = entry.get("gaps_us")
+        if gaps is not None and not (isinstance(gaps, list) and gaps and all(isinstance(gap, (int, float)) and gap > 0 for gap in gaps)):
             raise ValueError(f"{path}: {name}.gaps_us is not a list of positive numbers")
     return table
 
