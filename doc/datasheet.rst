@@ -279,8 +279,11 @@ sweep point as follows:
 For a sweep of V_L the word sets hk_off and mux_en and leaves mux_sel at 0 (VL), so it is the sink
 code plus 0xC0. Apply the carrier only after the first word is loaded. While VDDT ramps with the
 chain out of reset, random update bits can set hk_off before VDDT biases the test clamp, and at
-ff_hot V_L can then pass 1.45 V. Give V_L time to settle at each code, because it settles on 30 pF
-behind the chain's output resistance, over tens of microseconds at the light codes.
+ff_hot V_L can then pass 1.45 V. Wait 300 us after each update before you read ATEST, because
+V_L and the sink's mirror both settle over tens of microseconds. V_L settles on 30 pF behind the
+chain's output resistance, and the sink's current settles as IREF charges the gates of every
+mirror pair. The test sweep bench of the Results gives the housekeeping and the sink the same
+300 us after each update, with V_L held, before its RF run.
 
 A change of the mux channel takes two updates. mux_sel is accepted only by an update that finds
 mux_en low and leaves it low, so you first load the new channel with mux_en low and then enable

@@ -113,6 +113,15 @@ Efficiency bench ran past its time-out
    their bound can beat the best (V_L falls as the load rises, so V_L at the nearest code run
    below bounds a code), four codes at most.
 
+RF benches near the run time-out
+   A clean-clone CI run of commit d69bf03 ended in SIGNOFF FAIL for spec after 2872 s, where the
+   same cells had passed in 2532 s on this machine. The printed tail of that run names no item.
+   On this machine rf_m15dbm took 1442 to 1503 s a corner, rf_m20dbm 1324 s at ss_cold and
+   rf_efficiency 1319 s, within 300 s of the 30-minute limit that signoff sets on a run, and the
+   carrier step's final run alone takes 880 to 970 s. A machine 20 % slower runs them out.
+   Fix: the four RF benches have a 60-minute limit. Their work by count (cycles, points a cycle
+   and solver steps) is unchanged.
+
 Limiter
 -------
 
