@@ -14,8 +14,10 @@ limiter loop gain over clamp current
 * iteration limit lets gmin stepping finish on the 0 dBm line.
 .options itl1=500
 
-* Chain as its Norton source: 64 kohm on the -15 dBm line, 25 kohm at 0 dBm
-.param rnorton=64k
+* Chain as its Norton source, behind the resistance of the chain's own line at the corner.
+* benches/limiter_loop.py takes that line from the multiplier at -15 dBm for the light currents
+* and at 0 dBm for the heavy ones, and puts it in for the two placeholders.
+.param rnorton=$CHAIN_OHMS_LIGHT
 .param iload=2u
 Inorton 0 vx dc 4u
 Rnorton vx 0 {rnorton}
@@ -62,12 +64,12 @@ save all @n.xdut.xms.nsg13_hv_nmos[ids] @n.xdut.xmsp.nsg13_hv_nmos[ids]
 
 * Light clamp currents on the -15 dBm line with the tag's load, 0 dBm currents unloaded
 set index = 0
-foreach target 0.1u 0.3u 1u 10u 30u 100u
+foreach target 0.1u 0.3u 1u 3u 10u 30u 100u
   if $target < 5u
-    alter @rnorton[resistance] = 64k
+    alter @rnorton[resistance] = $CHAIN_OHMS_LIGHT
     alter @iload[dc] = 2u
   else
-    alter @rnorton[resistance] = 25k
+    alter @rnorton[resistance] = $CHAIN_OHMS_FULL
     alter @iload[dc] = 0
   end
   * Start above the clamp, from where the steps converge fastest
@@ -90,7 +92,7 @@ foreach target 0.1u 0.3u 1u 10u 30u 100u
   let vrefop = v(vref)
   echo "target $target A: shunts $&ishunt A at V_L $&vclamp V, gate $&vgate V, VREF $&vrefop V"
   echo "clamp_v = $&vclamp"
-  echo "shunt_ua = $&ishunt"
+  echo "shunt_a = $&ishunt"
 
   * Loop gain for the post script
   ac dec 40 1 1g
