@@ -59,7 +59,7 @@ C {lab_pin.sym} 820 420 0 1 {name=l38 lab=G}
 C {lab_pin.sym} 820 480 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 780 450 0 0 {name=l40 lab=NA}
 C {lab_pin.sym} 820 450 0 1 {name=l41 lab=VSS}
-T {output mirrors about 8x: G slews 80 nA for a carrier step. L=1u keeps the gate area and its tunnelling small} 760 500 0 0 0.2 0.2 {}
+T {output mirrors about 8x, 80 nA into G. L=1u keeps the gate area and its tunnelling small} 760 500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 450 0 0 {name=M5 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 420 0 1 {name=l42 lab=NB}
 C {lab_pin.sym} 1120 480 0 1 {name=l43 lab=VSS}
@@ -111,12 +111,12 @@ C {lab_pin.sym} 220 920 0 1 {name=l78 lab=N5}
 C {lab_pin.sym} 220 980 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 180 950 0 0 {name=l80 lab=VSS}
 C {lab_pin.sym} 220 950 0 1 {name=l81 lab=N5}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 950 0 0 {name=MS l=0.5u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 950 0 0 {name=MS l=0.5u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 920 0 1 {name=l82 lab=VL}
 C {lab_pin.sym} 520 980 0 1 {name=l83 lab=VSS}
 C {lab_pin.sym} 480 950 0 0 {name=l84 lab=G}
 C {lab_pin.sym} 520 950 0 1 {name=l85 lab=VSS}
-T {shunt, thick oxide: G sits near 0.4 V with 0.1 uA, where M4 still has gain, and leaks pA at ff_hot} 460 1000 0 0 0.2 0.2 {}
+T {shunt 40/0.5 um, thick oxide: wide, so that G moves only about 0.15 V from the -15 dBm clamp to the 0 dBm current, which CF alone can give. G sits at 0.32 to 0.54 V with 0.1 uA} 460 1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 950 0 0 {name=MKG l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 920 0 1 {name=l86 lab=G}
 C {lab_pin.sym} 820 980 0 1 {name=l87 lab=VSS}
@@ -275,10 +275,10 @@ C {lab_pin.sym} 500 2230 0 0 {name=l189 lab=DIV}
 C {sg13g2_pr/cap_cmim.sym} 800 2200 0 0 {name=CD3 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 2170 0 0 {name=l190 lab=DIV}
 C {lab_pin.sym} 800 2230 0 0 {name=l191 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1100 2200 0 0 {name=CF model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1100 2200 0 0 {name=CF model=cap_cmim w=23.1e-6 l=23.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1100 2170 0 0 {name=l192 lab=VL}
 C {lab_pin.sym} 1100 2230 0 0 {name=l193 lab=G}
-T {CF 0.1 pF: proportional path, G follows a carrier step} 1140 2200 0 0 0.2 0.2 {}
+T {CF 0.8 pF: the loop's zero lies below its crossover at 0.1 uA, and G follows V_L through a carrier gap and step. The amplifier slews G only at 0.1 V/us} 1140 2200 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 2200 0 0 {name=CFD model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 2170 0 0 {name=l194 lab=VL}
 C {lab_pin.sym} 1400 2230 0 0 {name=l195 lab=RAW}

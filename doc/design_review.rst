@@ -56,9 +56,9 @@ has its item on ``signoff/pending``.
      - A fixed nA detector with a slow gate pole makes the clamp loop ring or oscillate.
      - High
      - The detector integrates the error and the V_L-to-gate capacitor adds the proportional
-       path, so the loop is stable over the clamp current range, with at least 49.3 deg at every
-       corner (see P5 for the light current at ff_hot).
-     - limiter_loop at 0.1, 0.3, 1, 10, 30 and 100 uA, every corner
+       path, so the loop is stable over the clamp current range, with at least 55.0 deg at every
+       corner (see P5).
+     - limiter_loop at 0.1, 0.3, 1, 3, 10, 30 and 100 uA, every corner
    * - R6
      - The mux loads nA nodes, dumps the pad's charge into them, and can make before break.
      - High
@@ -189,13 +189,13 @@ has its item on ``signoff/pending``.
      - The limiter loop is open at light clamp current at ff_hot, and its bench idealised the loop.
      - High
      - The shunt is a thick-oxide nMOS, and a copy of the hand-over comparator's diode holds the
-       faded protection's shunt gate low, so MS carries the whole 0.1 uA and its gate sits at
-       0.38 V at ff_hot. The loop gain there is 1.35, and the worst margin 50.4 deg at ff_hot
-       (49.3 deg at tt, 60.4 deg at ss_cold). The loop bench takes VREF and IB from the
+       faded protection's shunt gate low, so MS carries the whole 0.1 uA. The loop bench takes
+       the chain's resistance from the chain's own line at the corner, VREF and IB from the
        reference, runs unloaded at the 0 dBm currents, and computes the margin in a script with a
-       known-answer test. Hints on the amplifier's nodes keep its operating points from falling
-       back to a pseudo-transient. A thick-oxide pull-down mirror also gave the gain, but the
-       -15 dBm run at ff_hot then drifted.
+       known-answer test. Behind 0.4 to 0.8 Mohm the reservoir is an integrator at the crossover,
+       so CF is 0.8 pF, which puts the zero below it. The worst margin is 55.0 deg at tt, 61.9 deg
+       at ss_cold and 59.7 deg at ff_hot, all at 0.1 uA. Hints on the amplifier's nodes keep its
+       operating points from falling back to a pseudo-transient.
      - limiter_phase_margin at every corner, rf_m15dbm_residual
    * - P6
      - The coupling capacitors hung their bottom plates on RF.
@@ -251,7 +251,7 @@ has its item on ``signoff/pending``.
        loop has a negative margin at 100 uA.
      - High
      - 150 fF of cap_cmim across each pair of divider diodes.
-     - limiter_phase_margin (60.4 deg at ss_cold)
+     - limiter_phase_margin at 100 uA, every corner
    * - Q4
      - A 6/14 tap puts the release up to 1.01 V with the plan's own budget.
      - Medium
@@ -327,3 +327,9 @@ has its item on ``signoff/pending``.
      - High
      - The reset logic runs on V_L through 1 Mohm and 1 pF.
      - carrier_gap (own row)
+   * - G2
+     - After such a gap the amplifier has pulled the shunt gate low, and 0 dBm takes V_L past
+       1.45 V before the shunt carries 55 uA.
+     - High
+     - CF is 0.8 pF and the shunt 40/0.5 um, so the rise itself lifts the gate far enough.
+     - own rows carrier_gap_peak_1us, _3us and _6us

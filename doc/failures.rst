@@ -210,6 +210,40 @@ Floating detector stalled the loop bench
    fallback left the cell unpowered behind the loop-break inductor (clamp_v 1.51 V, no margin).
    Fix: an nMOS on RELEASE grounds TOP once the clamp opens.
 
+Loop bench modelled an earlier chain
+   benches/limiter_loop.sp took the chain as 64 kohm on the -15 dBm line and 25 kohm at 0 dBm,
+   where the chain's own line is now 0.4 to 0.8 Mohm. The 64 kohm pole at 124 kHz gave the loop
+   about 25 deg that the chain does not, so the row read 49.3 deg at tt. With the chain's line
+   taken at the corner (limiter_loop.py, on the cells of f5087c8) the margin was 26.3 deg at
+   0.3 uA at tt, and in a scratch deck of the same loop 27.8 deg at ss_cold and 30.3 deg at
+   ff_hot, at 0.3 to 1 uA. There the reservoir is an integrator at the crossover, and the
+   amplifier's zero (its gm over CF) lay above the crossover. Fix: CF 0.8 pF (below).
+
+0 dBm arriving below the clamp passed 1.45 V
+   When the carrier fell to -20 dBm for 1 or 3 us and then rose to 0 dBm in 20 cycles, V_L rose
+   at about 2.8 V/us from 1.0 to 1.15 V. The amplifier had pulled G down to 0.1 to 0.5 V during
+   the gap, CF (0.1 pF against about 20 fF at G) lifted it by only 0.85 of the rise, and the
+   mirrors slew it at 80 nA. The shunt reached the chain's 55 uA after V_L had passed 1.45 V
+   (carrier_gap in the CI run of 440c34c: 1.514 and 1.489 V at tt, 1.471 and 1.464 V at ss_cold).
+
+   Attempts, in a scratch deck of the reference and the limiter alone on 20 pF, fed by the
+   chain's lines as current sources (schematic, nominal devices; it reads 1 to 23 mV above
+   carrier_gap):
+
+   - CF 0.4 pF: worst margin 43.8 deg (tt, 0.1 uA), gap peaks 1.470 V (tt, 1 us) and 1.453 V
+     (ss_cold, 1 us).
+   - CF 0.8 pF: margin 53.9 deg least, but gap peaks 1.457 V (tt, 1 us) and 1.445 V (ss_cold),
+     because G must still rise by 0.38 V, where CF gives 0.30 V and the amplifier slews G at only
+     0.1 V/us on 0.8 pF.
+   - CF 0.8 pF and 0.1 pF from PD to VSS, so that a fast rise pulls the pull-up mirror's gate
+     and M8 drives G with 8 times the displaced current: gap peaks 1.443 V at most, but the
+     margin fell to 16.1 deg at tt and 0.5 deg at ss_cold at 0.1 uA, because the capacitor puts
+     a pole at about 250 kHz into the amplifier's pull-up path.
+
+   Fix: CF 0.8 pF and a shunt of 40/0.5 um in place of 10/0.5 um. The wider shunt needs only
+   about 0.15 V more on G from the -15 dBm clamp to 55 uA, which the coupling of the rise gives.
+   The scratch deck gave gap peaks of 1.428 V at most and 55.0 deg least.
+
 Reference and power-on reset
 ----------------------------
 

@@ -44,6 +44,12 @@ def write_config():
         lines += ["params = {vtest = 1.2}", ""]
     lines += ["[library]", f"cells = {toml_value(config['library']['cells'])}",
               f"schematic = {toml_value(config['library']['schematic'])}", ""]
+
+    # Keep the drawn multiplier, so that the chain's line comes from its extracted layout
+    for cell in config.get("cell", []):
+        lines.append("[[cell]]")
+        lines += [f"{key} = {toml_value(value)}" for key, value in cell.items()]
+        lines.append("")
     for bench in config["bench"]:
         if bench["name"] in BENCHES:
             lines.append("[[bench]]")

@@ -62,8 +62,12 @@ of the CI run in the Results.
 | Gate hold | while IB is absent | holds the regulated shunt's gate low |
 
 The regulated loop is a pMOS pair biased from IB, with output mirrors of 8 times the branch current
-into the gate of a thick-oxide shunt (10/0.5 um). A 0.1 pF cap_cmim from V_L to the gate gives the
-loop a proportional path for a carrier step. The protection needs no reference. Each of its two
+into the gate of a thick-oxide shunt (40/0.5 um). A 0.8 pF cap_cmim from V_L to the gate gives the
+loop its proportional path. It puts the loop's zero below the crossover at the lightest clamp
+current, where the reservoir behind the chain's 0.4 to 0.8 Mohm is an integrator, and it carries
+G with V_L through a carrier gap and a 0 dBm arrival faster than the mirrors' 80 nA can slew it
+(about 0.1 V/us). The wide shunt needs only about 0.15 V more on G from the -15 dBm clamp to the
+0 dBm current, which that coupling gives. The protection needs no reference. Each of its two
 stages is a pair of a thick-oxide gate on V_L against a thin-oxide gate on 2/3 V_L, whose
 threshold tracks like VREF over process and temperature, and the second stage's tail is the first
 stage's output. Its tail current comes from V_L itself and fades while a comparator of V_L/3
@@ -299,7 +303,19 @@ the gap and then to the 0 dBm line, each change over 20 RF cycles (22 ns), and r
 the last one. No line draws current from V_L. Each gap is a run of its own. rst_high is 1 where
 reset was released before every gap, RST_N then stayed high to the end in every gap where V_L
 stayed above 0.90 V (the highest allowed release less the hysteresis), and at least one gap was
-judged that way.
+judged that way. Each gap's vl_peak_v, the highest V_L after the 0 dBm line arrives, is held to
+1.45 V by its own row (carrier_gap_peak_1us, _3us and _6us).
+
+## Limiter loop bench
+
+`benches/limiter_loop.py` takes the chain's line at -15 dBm and at 0 dBm as the RF benches do, and
+runs `benches/limiter_loop.sp` with the chain as a Norton source behind the line's resistance, in
+parallel with the 20 pF reservoir. The reference and the limiter sit on VL, where a 1 GH inductor
+breaks the loop for AC while it carries the operating point. For each clamp current the Norton
+current is stepped until the shunts carry it (0.1, 0.3, 1 and 3 uA on the -15 dBm line with the
+tag's 2 uA, and 10, 30 and 100 uA on the 0 dBm line unloaded), and the return ratio at VL gives
+phase_margin_deg and ugf_hz. The bench also prints clamp_v, shunt_ua and both resistances
+(chain_m15dbm_kohm, chain_0dbm_kohm).
 
 `make powerup-rf` runs the whole circuit from 0 V under the 915 MHz source at -15 dBm with 2 uA at
 tt, ss_cold and ff_hot side by side (bench powerup_rf, which no row asks for). Each run is now
