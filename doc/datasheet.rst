@@ -348,7 +348,7 @@ dbd575b (``doc/records/efficiency_codes.txt``).
 
 The curves are the schematic limiter and reference on 20 pF with nominal devices, fed by a DC
 current stepped from 0.1 to 100 uA after a start at 2 uA, from ``make clamp-curve``
-(``doc/records/clamp_curve.txt``, commit 46ee57f). Below 0.15 uA at tt and 0.3 uA at ff_hot
+(``doc/records/clamp_curve.txt``, commit d99f616). Below 0.15 uA at tt and 0.3 uA at ff_hot
 the housekeeping takes the whole feed, so V_L settles below the clamp where the housekeeping's
 current has fallen to the feed. A hollow point still moved by more than 0.1 mV over the last
 tenth of its step.

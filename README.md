@@ -242,10 +242,11 @@ tt and ff_hot and 0.14 uA at ss_cold, all of it the clamps' drive. The tag reach
 with power to spare, so the leakage row is held below the clamp.
 
 `make crossings` (doc/records/crossings.txt, schematic, nominal devices) ran each block's shortest
-bench at four crossings, on the cells of commit 086bf2a. The POR releases too early and does not
-hold reset from zero at ff, 0 C and 1.0 V (0.483 V, with the reference still starting), the
-limiter's margin is 39.3 deg there and 43.5 deg at ff with wcs passives, and reset falls at 0.539 V
-at ss with bcs passives. These misses are listed on the pending list.
+bench at four crossings, on the cells of commit d99f616. The POR releases too early and does not
+hold reset from zero at ff, 0 C and 1.0 V (0.483 V, with the reference still starting), and reset
+falls at 0.539 V at ss with bcs passives. These misses are listed on the pending list. The
+limiter's margin, behind the chain's own line at each crossing, is 47.9 deg at ff, 0 C and 1.0 V
+and 49.7 deg at ff with wcs passives, its least.
 
 ## How the RF benches run
 
