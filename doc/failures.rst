@@ -230,15 +230,15 @@ Loop bench modelled an earlier chain
    chain's lines as current sources (schematic, nominal devices; it reads 1 to 23 mV above
    carrier_gap):
 
-   - CF 0.4 pF: worst margin 43.8 deg (tt, 0.1 uA), gap peaks 1.470 V (tt, 1 us) and 1.453 V
-     (ss_cold, 1 us).
+   - CF 0.4 pF: worst margin 43.8 deg (tt, 0.1 uA), gap peaks up to 1.471 V (tt, 3 us) and
+     1.453 V (ss_cold, 1 us).
    - CF 0.8 pF: margin 53.9 deg least, but gap peaks 1.457 V (tt, 1 us) and 1.445 V (ss_cold),
-     because G must still rise by 0.38 V, where CF gives 0.30 V and the amplifier slews G at only
-     0.1 V/us on 0.8 pF.
+     because G must still rise by about 0.38 V, where CF gives about 0.30 V and the amplifier
+     slews G at only 0.1 V/us on 0.8 pF.
    - CF 0.8 pF and 0.1 pF from PD to VSS, so that a fast rise pulls the pull-up mirror's gate
      and M8 drives G with 8 times the displaced current: gap peaks 1.443 V at most, but the
-     margin fell to 16.1 deg at tt and 0.5 deg at ss_cold at 0.1 uA, because the capacitor puts
-     a pole at about 250 kHz into the amplifier's pull-up path.
+     margin fell to 16.1 deg at tt and 0.5 deg at ss_cold at 0.1 uA. The capacitor adds a pole
+     to the amplifier's pull-up path, by hand near 250 kHz at its 5 nA.
 
    Fix: CF 0.8 pF and a shunt of 40/0.5 um in place of 10/0.5 um. The wider shunt needs only
    about 0.15 V more on G from the -15 dBm clamp to 55 uA, which the coupling of the rise gives.

@@ -171,74 +171,74 @@ it is a deliberate test bug.
 
 ## Results
 
-The figures below are from `signoff run` in `.ci/run` on a clean clone of commit 440c34c with an
-empty HOME and a read-only copy of the shared folder: exit 0 in 2532 s of wall time on 8 cores,
-pytest 198 passed. That is over the 30-minute aim. The longest run was rf_m20dbm at ss_cold (a
-stretch row), whose preset solver took nine secant steps and 1324 s, and which began only after
-1010 s, when a slot came free. The multiplier is the extracted layout in every RF bench (rf_*), in
-model_agreement and in the chain's line of the power-up benches, although signoff labels the rows
-"on the schematic". Every other cell is a schematic netlist with estimated wire loads, and the
-scan chain runs as RTL in Icarus. `signoff/junrect.toml` gave SIGNOFF OPEN, 38 of 48 items met,
-with every miss on `signoff/pending` and its reason, and its three planted faults caught.
-`signoff/multiplier.toml` (DRC, LVS, extraction) gave SIGNOFF OPEN with its test-carrier row
-missed at ss_cold, and `signoff/multiplier_rules.toml` gave SIGNOFF PASS. The datasheet repeats
-the main rows.
+The figures below are from `signoff run` in `.ci/run` on a clean clone of commit 533da04 with an
+empty HOME and a read-only copy of the shared folder: exit 0 in 1816 s of wall time on 8 cores,
+pytest 219 passed. That is just over the 30-minute aim. The multiplier is the extracted layout in
+every RF bench (rf_*), in model_agreement and in the chain's line of the power-up and loop benches,
+although signoff labels the rows "on the schematic". Every other cell is a schematic netlist with
+estimated wire loads, and the scan chain runs as RTL in Icarus. `signoff/junrect.toml` gave
+SIGNOFF OPEN, 41 of 51 items met, with every miss on `signoff/pending` and its reason, and its
+three planted faults caught. `signoff/multiplier.toml` (DRC, LVS, extraction) gave SIGNOFF OPEN
+with its test-carrier row missed at ss_cold, and `signoff/multiplier_rules.toml` gave SIGNOFF PASS.
+The datasheet repeats the main rows.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| V_L with reset released, -15 dBm, 2 uA (main_function, extracted multiplier) | >= 1 V | 1.240 V | 1.209 V | 1.202 V | met |
-| Drift over the last 100 cycles, -15 dBm | +-2 mV | 0.006 mV | 0.020 mV | 0.014 mV | met |
-| Residual C_L dV_L/dt, -15 dBm (own row) | +-10 nA | 1.1 nA | 4.0 nA | 2.2 nA | met |
-| Residual C_L dV_L/dt, -20 dBm (own row) | +-10 nA | -1.4 nA | -0.6 nA | -3.0 nA | met |
-| Residual C_L dV_L/dt, 0 dBm (own row) | +-10 nA | 7.5 nA | 2.5 nA | -0.2 nA | met |
-| Efficiency, -15 dBm, best code | >= 10 % | 15.2 % |  |  | met; 20 % stretch missed |
-| V_L at 0 dBm, unloaded | <= 1.45 V | 1.255 V | 1.223 V | 1.221 V | met |
-| 0 dBm carrier step onto the settled tag, peak (own row) | <= 1.45 V | 1.445 V | 1.419 V | 1.399 V | met |
+| V_L with reset released, -15 dBm, 2 uA (main_function, extracted multiplier) | >= 1 V | 1.237 V | 1.204 V | 1.193 V | met |
+| Drift over the last 100 cycles, -15 dBm | +-2 mV | 0.022 mV | 0.016 mV | 0.020 mV | met |
+| Residual C_L dV_L/dt, -15 dBm (own row) | +-10 nA | 4.0 nA | 3.3 nA | 3.3 nA | met |
+| Residual C_L dV_L/dt, -20 dBm (own row) | +-10 nA | 0.9 nA | -0.8 nA | -4.3 nA | met |
+| Residual C_L dV_L/dt, 0 dBm (own row) | +-10 nA | -3.2 nA | -1.6 nA | -5.0 nA | met |
+| Efficiency, -15 dBm, best code | >= 10 % | 15.1 % |  |  | met; 20 % stretch missed |
+| V_L at 0 dBm, unloaded | <= 1.45 V | 1.248 V | 1.216 V | 1.209 V | met |
+| 0 dBm carrier step onto the settled tag, peak (own row) | <= 1.45 V | 1.381 V | 1.351 V | 1.343 V | met |
 | RST_N high through the step (own row) | 1 | 1 | 1 | 1 | met |
 | RST_N high after a -20 dBm gap of 1, 3 and 6 us and 0 dBm in 20 cycles (carrier_gap_reset, own row) | 1 | 1 | 1 | 1 | met |
-| Least RST_N over V_L/2 from the gap on, 1 / 3 / 6 us gap | | 0.447 / 0.349 / 0.207 V | 0.453 / 0.350 / 0.173 V | 0.398 / 0.323 / 0.253 V | the 6 us gap is not judged at tt and ss_cold, where V_L fell to 0.850 and 0.705 V |
-| Power-up along the -15 dBm line, 2 uA, V_L at the end (own row) | >= 1 V | 1.241 V | 1.208 V | 1.200 V | met |
-| Power-up along the 0 dBm line, peak (own row) | <= 1.45 V | 1.286 V | 1.304 V | 1.220 V | met |
+| Least RST_N over V_L/2 from the gap on, 1 / 3 / 6 us gap | | 0.500 / 0.374 / 0.205 V | 0.499 / 0.387 / 0.182 V | 0.436 / 0.329 / 0.238 V | the 6 us gap is not judged at tt and ss_cold, where V_L fell to 0.842 and 0.700 V |
+| Peak V_L after those gaps, 1 / 3 / 6 us (carrier_gap_peak_*, own rows) | <= 1.45 V | 1.400 / 1.427 / 1.425 V | 1.366 / 1.381 / 1.367 V | 1.363 / 1.405 / 1.416 V | met |
+| Power-up along the -15 dBm line, 2 uA, V_L at the end (own row) | >= 1 V | 1.237 V | 1.203 V | 1.193 V | met |
+| Power-up along the 0 dBm line, peak (own row) | <= 1.45 V | 1.255 V | 1.297 V | 1.209 V | met |
 | Power-up along the -20 dBm line, 1 uA, released (stretch) | 1 | 0 | 0 | 1 | stretch missed at tt and ss_cold |
-| Brown-out, reset fall (own row) | >= 0.65 V | 0.290 V | 0.000 V | 0.518 V | missed at every corner (pending) |
+| Brown-out, reset fall (own row) | >= 0.65 V | 0.315 V | 0.000 V | 0.521 V | missed at every corner (pending) |
 | Reset release, 10 samples | 0.76 to 0.98 V | 0.881 to 0.919 V | 0.829 to 0.921 V | 0.842 to 0.881 V | met |
 | Reset hysteresis, 10 samples | >= 80 mV | 227 mV least | 396 mV least | 178 mV least | met |
 | Reset fall, 10 samples (own row) | >= 0.65 V | 0.651 to 0.690 V | 0.432 to 0.465 V | 0.664 to 0.684 V | missed at ss_cold (pending) |
-| Clamp at 0.1 uA in the shunts, 10 samples (own row) | >= 1.10 V | 1.213 V least | 1.185 V least | 1.162 V least | met |
-| Clamp up to 100 uA, 10 samples (own row) | <= 1.45 V | 1.297 V most | 1.274 V most | 1.265 V most | met |
-| Limiter phase margin, 0.1 to 100 uA | >= 45 deg | 49.3 deg least | 60.4 deg least | 50.4 deg least | met |
+| Clamp at 0.1 uA in the shunts, 10 samples (own row) | >= 1.10 V | 1.208 V least | 1.180 V least | 1.155 V least | met |
+| Clamp up to 100 uA, 10 samples (own row) | <= 1.45 V | 1.288 V most | 1.265 V most | 1.252 V most | met |
+| Limiter phase margin, 0.1 to 100 uA, chain's own line | >= 45 deg | 55.0 deg least | 61.9 deg least | 59.7 deg least | met |
 | Reference starts | 1 | 1 | 1 | 1 | met |
 | Housekeeping at 1.2 V | <= 300 nA | 160 nA |  |  | met |
-| Housekeeping and shunts at 1.15 V (own row) | <= 500 nA |  |  | 351 nA | met |
+| Housekeeping and shunts at 1.15 V (own row) | <= 500 nA |  |  | 353 nA | met |
 | Sink code error, 10 samples | +-10 % | -1.8 to 1.0 % | -1.4 to 1.4 % | -3.5 to 0.6 % | met |
 | Mux error into 10 Mohm and 10 pF | +-5 mV | -0.26 to -0.09 mV | -0.35 to -0.12 mV | -0.18 to -0.05 mV | met |
-| V_L at 1 uA, -20 dBm (stretch) | >= 1 V | 0.967 V | 0.203 V | 1.189 V | stretch missed at tt and ss_cold |
+| V_L at 1 uA, -20 dBm (stretch) | >= 1 V | 0.964 V | 0.203 V | 1.182 V | stretch missed at tt and ss_cold |
 | Test clamp, DC feed to 25 uA, hk_off (own row) | <= 1.45 V | 1.337 V | 1.273 V | 1.416 V | met |
 | Current left on V_L with hk_off, 0.35 to 1.2 V (own row, tt) | +-5 nA | 8.63 nA |  |  | missed (pending) |
 | Test sweep points in 0.35 to 1.2 V (own row) | >= 8 | 8 | 0 | 12 | missed at ss_cold (pending) |
 | Test sweep span of sink current (own row) | >= 8 | 8.0 | 0.0 | 6.2 | missed at ss_cold and ff_hot (pending) |
-| Test sweep drift, worst point (own row) | +-2 mV | -0.32 mV | none | 3.14 mV | missed at ss_cold and ff_hot (pending) |
-| Model V_L against the extracted multiplier, -15 dBm | +-60 mV | +53.4 mV | none | none | met at tt; no fit at ss_cold and ff_hot (pending) |
+| Test sweep drift, worst point (own row) | +-2 mV | -0.33 mV | none | 2.93 mV | missed at ss_cold and ff_hot (pending) |
+| Model V_L against the extracted multiplier, -15 dBm | +-60 mV | +52.9 mV | none | none | met at tt; no fit at ss_cold and ff_hot (pending) |
 | Scan bench failures | 0 | 0 |  |  | met |
 | Unknown outputs after reset (Icarus) | 0 | 0 |  |  | met |
 | Scan flow setup slack, slow and fast, 5 % derate | >= 0 ns | 78.96 ns |  |  | met |
 | Scan flow hold slack | >= 0 ns | 0.199 ns |  |  | met |
 | Scan flow route violations | 0 | 0 |  |  | met |
 
-model_agreement at tt fitted I_S = 0.685 nA, nphi_t = 34.3 mV and 30.9 nA of offset to 8 points
+model_agreement at tt fitted I_S = 0.697 nA, nphi_t = 34.4 mV and 31.7 nA of offset to 8 points
 (rms 1.3 mV), and the model gave 1.099 V against the extracted multiplier's 1.046 V at 5.295 uA
 and -15 dBm. At ss_cold no code falls in the fit window and at ff_hot the window's codes span 6.2,
 so the fitter refuses the sweep there and no model figure is printed.
 
 `signoff run signoff/junrect.toml --release` was last run on commit 92b05d6, in the working
 checkout, and printed SIGNOFF FAIL (exit 1), because the open rows of `signoff/pending` count as
-failures under the release bars. It was not run on 440c34c, whose open rows are the same ten
+failures under the release bars. It was not run on 533da04, whose open rows are the same ten
 (model_agreement, test_sweep_points, test_sweep_span, test_sweep_settled, model_agreement_settled,
 test_mode_residual, por_fall and the three brown-out rows).
 
-The quiescent bench also holds V_L at 1.45 V from a stiff supply. There both shunts conduct 0.7 to
-1.0 mA, and the supply current less the shunts' channel current (housekeeping_top_na) is 9.3 uA at
-tt and ff_hot and 0.14 uA at ss_cold, all of it the clamps' drive. The tag reaches 1.45 V only
+The quiescent bench also holds V_L at 1.45 V from a stiff supply. There both shunts conduct 3.4 mA
+at tt and 3.6 mA at ff_hot, and the supply current less the shunts' channel current
+(housekeeping_top_na) is 9.2 uA at both, all of it the clamps' drive (CI run above). A signoff sim
+of the same bench and cells at ss_cold gave 2.9 mA and 0.14 uA. The tag reaches 1.45 V only
 with power to spare, so the leakage row is held below the clamp.
 
 `make crossings` (doc/records/crossings.txt, schematic, nominal devices) ran each block's shortest
