@@ -11,7 +11,7 @@ def load(path=TABLE):
     for name, entry in table.items():
         if not isinstance(entry, dict) or not {"pin_dbm", "load_a"} <= entry.keys():
             raise ValueError(f"{path}: bench {name} needs pin_dbm and load_a")
-        for key in ("pin_dbm", "load_a", "step_dbm", "reentry_dbm", "gap_dbm"):
+        for key in ("pin_dbm", "load_a", "step_dbm", "reentry_dbm", "gap_dbm", "hold_dbm", "hold_v"):
             if key in entry and not isinstance(entry[key], (int, float)):
                 raise ValueError(f"{path}: {name}.{key} is not a number")
         gaps = entry.get("gaps_us")

@@ -35,6 +35,15 @@ GAP_EDGE_S = 20 / FREQUENCY
 AFTER_GAP_STEP_S = 100e-6
 GAP_FLOOR_V = 0.90
 
+# Carrier arrival: the tag settles for ARRIVAL_SETTLE_S along a line, then its load goes and the
+# arrival line takes over, each in 20 RF cycles. The run goes on for AFTER_GAP_STEP_S. The hold
+# case's load is the line's current at hold_v less what the housekeeping draws there, taken from
+# HOLD_STOP_S with V_L held, averaged over the last HOLD_MEAN_S.
+ARRIVAL_SETTLE_S = 350e-6
+HOLD_STOP_S = 200e-6
+HOLD_MEAN_S = 50e-6
+PEAK_LIMIT_V = 1.45
+
 # The tag's load fades out below LOAD_KNEE_V, as its logic draws nothing without a supply; a
 # constant current would pull V_L below ground before the line is up and after it goes
 LOAD_KNEE_V = 0.1
@@ -100,17 +109,17 @@ def peak_in_tail(values, share=0.05):
     return bool(np.argmax(values) >= (1 - share) * values.size)
 
 
-def housekeeping_deck(title, header, netlist, feed, load, data_file, stop, step):
+def housekeeping_deck(title, header, netlist, feed, load, data_file, stop, step, probes=("v(vl)", "v(rst_n)"), load_envelope=None):
     """The housekeeping on the reservoir and the tag's load, fed by the given source lines."""
     body = [
         title,
         f".include {header}", f".include {netlist}", f".include {ROOT / 'spice' / 'junrect.spice'}",
         *feed,
         *RESERVOIR,
-        load_line(load),
+        load_line(load, load_envelope),
         *HOUSEKEEPING,
     ]
-    return "\n".join([*body, *control(stop, step, data_file), ".end", ""])
+    return "\n".join([*body, *control(stop, step, data_file, probes), ".end", ""])
 
 
 def powerup_deck(header, netlist, line, load, data_file, stop=STOP_S, step=STEPS_S[0]):
@@ -119,8 +128,9 @@ def powerup_deck(header, netlist, line, load, data_file, stop=STOP_S, step=STEPS
     return housekeeping_deck("housekeeping power-up along the chain's line", header, netlist, feed, load, data_file, stop, step)
 
 
-def load_line(load):
-    return f"bload vl 0 i={{{load:.6g}*max(0, min(1, v(vl)/{LOAD_KNEE_V:g}))}}"
+def load_line(load, envelope=None):
+    scale = "" if envelope is None else f"v({envelope})*"
+    return f"bload vl 0 i={{{scale}{load:.6g}*max(0, min(1, v(vl)/{LOAD_KNEE_V:g}))}}"
 
 
 def brownout_deck(header, netlist, first, second, load, off_at, back_at, data_file, stop, step=STEPS_S[0]):
@@ -181,15 +191,82 @@ def gap_verdict(results):
     return {"judged": judged, "rst_high": int(held and judged > 0)}
 
 
-def control(stop, step, data_file):
-    return [".options method=gear reltol=1e-4", ".control", "set num_threads=1", "set filetype=ascii", "save v(vl) v(rst_n)",
-            f"tran {step:.3e} {stop:.6e} 0 {step:.3e} uic", f"wrdata {data_file} v(vl) v(rst_n)", ".endc"]
+def hold_deck(header, netlist, volts, data_file, step=STEPS_S[0]):
+    """The housekeeping with V_L ramped to the given level in 10 us and held there."""
+    feed = [f"vsup sup 0 pwl(0 0 10e-6 {volts:.6f})", "rsup sup vl 1"]
+    return housekeeping_deck("housekeeping current with V_L held", header, netlist, feed, 0.0, data_file, HOLD_STOP_S, step,
+                             probes=("v(vl)", "i(vsup)"))
+
+
+def held_current(t, amps, mean_s=HOLD_MEAN_S):
+    """Mean current drawn from the holding supply over the last mean_s; a supply's current is
+    positive into its plus node, so the draw is its negative."""
+    t, amps = np.asarray(t, float), np.asarray(amps, float)
+    if t.size < 2 or t.size != amps.size or not np.all(np.isfinite(amps)) or t[-1] - t[0] < 2 * mean_s:
+        raise BenchError("the held run is too short, uneven or not finite")
+    tail = t >= t[-1] - mean_s
+    return float(-np.trapezoid(amps[tail], t[tail]) / (t[tail][-1] - t[tail][0]))
+
+
+def hold_load(line, volts, housekeeping_a):
+    """The load under which the line settles at the given V_L beside the housekeeping."""
+    line_volts, ohms = line
+    load = (line_volts - volts) / ohms - housekeeping_a
+    if load <= 0:
+        raise BenchError(f"the line ({line_volts:.3f} V behind {ohms:.4g} ohm) can't hold {volts:.3f} V beside "
+                         f"{housekeeping_a * 1e9:.1f} nA of housekeeping")
+    return load
+
+
+def arrival_deck(header, netlist, lines, load, arrive_at, data_file, stop, step=STEPS_S[0]):
+    """The settling line with the load until arrive_at; then the load goes and the arrival line
+    takes over, each in 20 RF cycles."""
+    first, second = lines
+    envelopes = {
+        "first": [(0, 0), (LINE_EDGE_S, 1), (arrive_at, 1), (arrive_at + GAP_EDGE_S, 0)],
+        "second": [(0, 0), (arrive_at, 0), (arrive_at + GAP_EDGE_S, 1)],
+        "load": [(0, 1), (arrive_at, 1), (arrive_at + GAP_EDGE_S, 0)],
+    }
+    feed = []
+    for name, corners in envelopes.items():
+        points = " ".join(f"{when:.9e} {level:g}" for when, level in corners)
+        feed.append(f"venv_{name} env_{name} 0 pwl({points})")
+    for name, (volts, ohms) in zip(("first", "second"), (first, second)):
+        feed.append(f"b{name} 0 vl i={{v(env_{name})*max(0, {volts:.6f}-v(vl))/{ohms:.6g}}}")
+    return housekeeping_deck("housekeeping when a carrier arrives on a settled tag", header, netlist, feed, load, data_file, stop, step,
+                             probes=("v(vl)", "v(rst_n)", "v(xhk.xlim.g)"), load_envelope="env_load")
+
+
+def arrival_figures(t, v_l, gate, arrive_at, limit=PEAK_LIMIT_V, settle_s=20e-6):
+    """V_L and the shunt gate when the line arrives, V_L's drift over the settle_s before it, and
+    after it the peak of V_L and the time that V_L spends above the limit."""
+    t, v_l, gate = (np.asarray(array, float) for array in (t, v_l, gate))
+    if t.size < 2 or t.size != v_l.size or t.size != gate.size or not np.all(np.isfinite(v_l)) or not np.all(np.isfinite(gate)):
+        raise BenchError("the waveform is too short, uneven or not finite")
+    if t[0] > arrive_at - settle_s or t[-1] <= arrive_at:
+        raise BenchError("the run does not span the arrival")
+    after = t >= arrive_at
+    above = (v_l[after] > limit).astype(float)
+    return {"vl_arrival_v": float(np.interp(arrive_at, t, v_l)), "g_arrival_v": float(np.interp(arrive_at, t, gate)),
+            "settle_drift_mv": float((np.interp(arrive_at, t, v_l) - np.interp(arrive_at - settle_s, t, v_l)) * 1e3),
+            "vl_peak_v": float(np.max(v_l[after])), "above_us": float(np.trapezoid(above, t[after]) * 1e6)}
+
+
+def control(stop, step, data_file, probes=("v(vl)", "v(rst_n)")):
+    names = " ".join(probes)
+    return [".options method=gear reltol=1e-4", ".control", "set num_threads=1", "set filetype=ascii", f"save {names}",
+            f"tran {step:.3e} {stop:.6e} 0 {step:.3e} uic", f"wrdata {data_file} {names}", ".endc"]
+
+
+def simulate_probes(deck_for, folder, name, columns):
+    points, seconds = rf_run.run_smaller(deck_for, STEPS_S, folder, name, strict=False)
+    t, values = rf_run.read_data(folder / f"{name}.txt", columns)
+    print(f"powerup: {name} ran {t[-1] * 1e6:.0f} us in {points} points, {seconds:.1f} s", flush=True)
+    return t, values
 
 
 def simulate(deck_for, folder, name):
-    points, seconds = rf_run.run_smaller(deck_for, STEPS_S, folder, name, strict=False)
-    t, (v_l, rst_n) = rf_run.read_data(folder / f"{name}.txt", 2)
-    print(f"powerup: {name} ran {t[-1] * 1e6:.0f} us in {points} points, {seconds:.1f} s", flush=True)
+    t, (v_l, rst_n) = simulate_probes(deck_for, folder, name, 2)
     return t, v_l, rst_n
 
 
@@ -266,6 +343,30 @@ def carrier_gap(case, header, netlist, folder):
     return figures | gap_verdict(results)
 
 
+def carrier_arrival(case, header, netlist, folder):
+    """The light case settles at pin_dbm with load_a, the hold case at hold_dbm with the load that
+    holds V_L at hold_v; each then loses its load as the step line arrives."""
+    step_line = rf_run.chain_line(header, netlist, case["step_dbm"], FREQUENCY, folder, "line_step")[1]
+    light_line = rf_run.chain_line(header, netlist, case["pin_dbm"], FREQUENCY, folder, "line_light")[1]
+    hold_line = rf_run.chain_line(header, netlist, case["hold_dbm"], FREQUENCY, folder, "line_hold")[1]
+    t, (_, amps) = simulate_probes(lambda step: hold_deck(header, netlist, case["hold_v"], folder / "held.txt", step), folder, "held", 2)
+    housekeeping_a = held_current(t, amps)
+    hold_a = hold_load(hold_line, case["hold_v"], housekeeping_a)
+    print(f"powerup: housekeeping draws {housekeeping_a * 1e9:.1f} nA at {case['hold_v']:.3f} V; "
+          f"{hold_a * 1e6:.3f} uA holds the {case['hold_dbm']:g} dBm line there", flush=True)
+    figures = {"housekeeping_hold_na": housekeeping_a * 1e9, "hold_load_ua": hold_a * 1e6}
+    stop = ARRIVAL_SETTLE_S + AFTER_GAP_STEP_S
+    for name, line, load in (("light", light_line, case["load_a"]), ("hold", hold_line, hold_a)):
+        t, (v_l, _, gate) = simulate_probes(lambda step: arrival_deck(header, netlist, (line, step_line), load, ARRIVAL_SETTLE_S,
+                                                                       folder / f"{name}.txt", stop, step), folder, name, 3)
+        result = arrival_figures(t, v_l, gate, ARRIVAL_SETTLE_S)
+        print(f"powerup: {name}: V_L {result['vl_arrival_v']:.3f} V and G {result['g_arrival_v']:.3f} V when the "
+              f"{case['step_dbm']:g} dBm line arrives; peak {result['vl_peak_v']:.3f} V, {result['above_us']:.2f} us above "
+              f"{PEAK_LIMIT_V:g} V", flush=True)
+        figures |= {f"{name}_{key}": value for key, value in result.items()}
+    return figures
+
+
 def main(bench):
     case = conditions.of(bench)
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -273,6 +374,8 @@ def main(bench):
     print(f"powerup: {bench} at {os.environ.get('SIGNOFF_CORNER', 'tt')}, {case['pin_dbm']:g} dBm, {case['load_a'] * 1e6:g} uA", flush=True)
     if "gaps_us" in case:
         figures = carrier_gap(case, header, netlist, folder)
+    elif "hold_v" in case:
+        figures = carrier_arrival(case, header, netlist, folder)
     elif "reentry_dbm" in case:
         figures = brownout(case, header, netlist, folder)
     else:

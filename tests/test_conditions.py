@@ -38,3 +38,12 @@ def test_gap_list_must_hold_positive_numbers(tmp_path):
     with pytest.raises(ValueError):
         conditions.of("gap", table)
     assert conditions.of("carrier_gap")["gaps_us"] == [1, 3, 6]
+
+
+def test_arrival_entry_holds_numbers(tmp_path):
+    arrival = conditions.of("carrier_arrival")
+    assert (arrival["pin_dbm"], arrival["hold_dbm"], arrival["hold_v"], arrival["step_dbm"]) == (-18, -15, 1.15, 0)
+    table = tmp_path / "arrival.toml"
+    table.write_text('[arrival]\npin_dbm = -18\nload_a = 2e-6\nhold_v = "1.15"\n')
+    with pytest.raises(ValueError):
+        conditions.of("arrival", table)

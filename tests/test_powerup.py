@@ -244,3 +244,97 @@ def test_gap_deck_switches_three_lines_on_their_edges(tmp_path):
     assert "i={v(env_gap)*max(0, 1.980000-v(vl))/1.2e+06}" in deck
     assert "i={v(env_second)*max(0, 26.400000-v(vl))/450000}" in deck
     assert "junrect_housekeeping" in deck and " uic" in deck
+
+
+def arrival_waveform(rest=1.15, peak=1.5, gate=0.03, stop=120e-6, points=120001):
+    """V_L at rest to 100 us, then a triangle to the peak at 100.2 us and back to 1.25 V at
+    100.6 us; G at its rest until 100.1 us, then 0.7 V."""
+    t = np.linspace(0, stop, points)
+    v_l = np.full_like(t, rest)
+    v_l[t < 10e-6] = rest * t[t < 10e-6] / 10e-6
+    rise = (t >= 100e-6) & (t < 100.2e-6)
+    v_l[rise] = rest + (peak - rest) * (t[rise] - 100e-6) / 0.2e-6
+    fall = (t >= 100.2e-6) & (t < 100.6e-6)
+    v_l[fall] = peak + (1.25 - peak) * (t[fall] - 100.2e-6) / 0.4e-6
+    v_l[t >= 100.6e-6] = 1.25
+    g = np.where(t < 100.1e-6, gate, 0.7)
+    return t, v_l, g
+
+
+def test_arrival_figures_known_answer():
+    figures = powerup.arrival_figures(*arrival_waveform(), 100e-6)
+    assert figures["vl_arrival_v"] == pytest.approx(1.15, abs=1e-6)
+    assert figures["g_arrival_v"] == pytest.approx(0.03, abs=1e-6)
+    assert figures["vl_peak_v"] == pytest.approx(1.5, abs=1e-3)
+    assert figures["settle_drift_mv"] == pytest.approx(0.0, abs=1e-6)
+    # above 1.45 V from 100.171 us to 100.28 us: 0.109 us
+    assert figures["above_us"] == pytest.approx(0.2 * 0.05 / 0.35 + 0.4 * 0.05 / 0.25, abs=2e-3)
+
+
+def test_arrival_peak_is_taken_after_the_arrival_alone():
+    t, v_l, g = arrival_waveform(peak=1.4)
+    early = v_l.copy()
+    early[(t >= 50e-6) & (t < 51e-6)] = 1.6
+    figures = powerup.arrival_figures(t, early, g, 100e-6)
+    assert figures["vl_peak_v"] == pytest.approx(1.4, abs=1e-3) and figures["above_us"] == 0
+    late = v_l.copy()
+    late[(t >= 110e-6) & (t < 111e-6)] = 1.6
+    assert powerup.arrival_figures(t, late, g, 100e-6)["vl_peak_v"] == pytest.approx(1.6)
+
+
+def test_arrival_drift_sign():
+    t, v_l, g = arrival_waveform()
+    rising = v_l + np.where(t > 80e-6, (t - 80e-6) * 100, 0.0)
+    assert powerup.arrival_figures(t, rising, g, 100e-6)["settle_drift_mv"] == pytest.approx(2.0, abs=1e-3)
+    falling = v_l - np.where(t > 80e-6, (t - 80e-6) * 100, 0.0)
+    assert powerup.arrival_figures(t, falling, g, 100e-6)["settle_drift_mv"] == pytest.approx(-2.0, abs=1e-3)
+
+
+def test_arrival_run_that_misses_the_arrival_fails():
+    t, v_l, g = arrival_waveform(stop=99e-6, points=9901)
+    with pytest.raises(rf_run.BenchError):
+        powerup.arrival_figures(t, v_l, g, 100e-6)
+    t, v_l, g = arrival_waveform()
+    v_l[5000] = np.nan
+    with pytest.raises(rf_run.BenchError):
+        powerup.arrival_figures(t, v_l, g, 100e-6)
+    with pytest.raises(rf_run.BenchError):
+        powerup.arrival_figures(t, v_l[:-1], g, 100e-6)
+
+
+def test_held_current_is_the_supply_draw():
+    t = np.linspace(0, 200e-6, 2001)
+    # the supply's current is negative while it feeds V_L: 150 nA over the last 50 us
+    amps = np.where(t < 150e-6, -400e-9, -150e-9)
+    assert powerup.held_current(t, amps) == pytest.approx(150e-9, rel=1e-3)
+    assert powerup.held_current(t, -amps) == pytest.approx(-150e-9, rel=1e-3)
+    with pytest.raises(rf_run.BenchError):
+        powerup.held_current(t[:500], amps[:500])
+    with pytest.raises(rf_run.BenchError):
+        powerup.held_current(t, np.full_like(t, np.nan))
+
+
+def test_hold_load_known_answer():
+    # 4.7 V behind 784 kohm gives 4.528 uA at 1.15 V, of which 150 nA feeds the housekeeping
+    assert powerup.hold_load((4.7, 784e3), 1.15, 150e-9) == pytest.approx((4.7 - 1.15) / 784e3 - 150e-9, rel=1e-9)
+    assert powerup.hold_load((4.7, 784e3), 1.25, 150e-9) < powerup.hold_load((4.7, 784e3), 1.15, 150e-9)
+    with pytest.raises(rf_run.BenchError):
+        powerup.hold_load((1.1, 784e3), 1.15, 150e-9)
+
+
+def test_arrival_deck_drops_the_load_as_the_line_arrives(tmp_path):
+    lines = [(4.7, 7.8e5), (26.4, 4.5e5)]
+    deck = powerup.arrival_deck("h.spice", "n.spice", lines, 4.4e-6, 350e-6, tmp_path / "d.txt", 450e-6)
+    edge = 20 / 915e6
+    assert f"venv_load env_load 0 pwl(0.000000000e+00 1 {350e-6:.9e} 1 {350e-6 + edge:.9e} 0)" in deck
+    assert f"{350e-6:.9e} 1 {350e-6 + edge:.9e} 0)" in deck and f"{350e-6:.9e} 0 {350e-6 + edge:.9e} 1)" in deck
+    assert "i={v(env_first)*max(0, 4.700000-v(vl))/780000}" in deck
+    assert "i={v(env_second)*max(0, 26.400000-v(vl))/450000}" in deck
+    assert "bload vl 0 i={v(env_load)*4.4e-06*max(0, min(1, v(vl)/0.1))}" in deck
+    assert "v(xhk.xlim.g)" in deck and " uic" in deck
+
+
+def test_hold_deck_holds_the_level(tmp_path):
+    deck = powerup.hold_deck("h.spice", "n.spice", 1.15, tmp_path / "d.txt")
+    assert "vsup sup 0 pwl(0 0 10e-6 1.150000)" in deck and "i(vsup)" in deck
+    assert "bload vl 0 i={0*max(0, min(1, v(vl)/0.1))}" in deck
