@@ -278,7 +278,7 @@ C {lab_pin.sym} 800 2230 0 0 {name=l191 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1100 2200 0 0 {name=CF model=cap_cmim w=23.1e-6 l=23.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1100 2170 0 0 {name=l192 lab=VL}
 C {lab_pin.sym} 1100 2230 0 0 {name=l193 lab=G}
-T {CF 0.8 pF: the loop's zero lies below its crossover at 0.1 uA, and G follows V_L through a carrier gap and step. The amplifier slews G only at 0.1 V/us} 1140 2200 0 0 0.2 0.2 {}
+T {CF 0.8 pF: the loop's zero lies below its crossover at 0.1 uA, and G follows V_L through a carrier gap and step} 1140 2200 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 2200 0 0 {name=CFD model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 2170 0 0 {name=l194 lab=VL}
 C {lab_pin.sym} 1400 2230 0 0 {name=l195 lab=RAW}
@@ -287,3 +287,48 @@ C {sg13g2_pr/cap_cmim.sym} 1700 2200 0 0 {name=CGU model=cap_cmim w=2e-6 l=2e-6 
 C {lab_pin.sym} 1700 2170 0 0 {name=l196 lab=VL}
 C {lab_pin.sym} 1700 2230 0 0 {name=l197 lab=RAWG}
 T {6 fF: RAWG follows VL at power-up. Small, so a carrier step on a running tag moves RAWG less than MGI holds} 1740 2200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 2450 0 0 {name=MWB l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 2420 0 1 {name=l202 lab=VL}
+C {lab_pin.sym} 220 2480 0 1 {name=l203 lab=Y}
+C {lab_pin.sym} 180 2450 0 0 {name=l204 lab=PB}
+C {lab_pin.sym} 220 2450 0 1 {name=l205 lab=VL}
+T {gate floor: 5 nA from PB, so the floor goes with the loop's bias} 160 2500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 2450 0 0 {name=MWD l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 2420 0 1 {name=l206 lab=Y}
+C {lab_pin.sym} 520 2480 0 1 {name=l207 lab=R}
+C {lab_pin.sym} 480 2450 0 0 {name=l208 lab=Y}
+C {lab_pin.sym} 520 2450 0 1 {name=l209 lab=VSS}
+T {MWD and MWF matched: G rests near R while the amplifier sinks a few nA} 460 2500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 2450 0 0 {name=MWR l=0.5u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 2420 0 1 {name=l210 lab=R}
+C {lab_pin.sym} 820 2480 0 1 {name=l211 lab=VSS}
+C {lab_pin.sym} 780 2450 0 0 {name=l212 lab=R}
+C {lab_pin.sym} 820 2450 0 1 {name=l213 lab=VSS}
+T {replica: four of the shunt's eight fingers at 5 nA, so on the floor the shunt draws 10 to 30 nA over the corners} 760 2500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 2450 0 0 {name=MWF l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 2420 0 1 {name=l214 lab=TAIL}
+C {lab_pin.sym} 1120 2480 0 1 {name=l215 lab=G}
+C {lab_pin.sym} 1080 2450 0 0 {name=l216 lab=Y}
+C {lab_pin.sym} 1120 2450 0 1 {name=l217 lab=VSS}
+T {follower holds G up: a 0 dBm arrival needs G within about 0.3 V of its 0 dBm level, which CF and CPD can add. Drain on TAIL: what it gives G comes out of the pair, so M4 then sinks no more than that and the floor draws no supply current} 1060 2500 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 2450 0 0 {name=CPD model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 2420 0 0 {name=l218 lab=PD}
+C {lab_pin.sym} 1400 2480 0 0 {name=l219 lab=PC}
+T {0.25 pF: PD lags a fast rise of VL, so M8 pushes uA into G. A slow rise or mV of ripple moves PD with VL} 1440 2450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 2450 0 0 {name=MWK l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 2420 0 1 {name=l220 lab=Y}
+C {lab_pin.sym} 1720 2480 0 1 {name=l221 lab=VSS}
+C {lab_pin.sym} 1680 2450 0 0 {name=l222 lab=HKOFF}
+C {lab_pin.sym} 1720 2450 0 1 {name=l223 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 2700 0 0 {name=MWG l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 2670 0 1 {name=l224 lab=Y}
+C {lab_pin.sym} 220 2730 0 1 {name=l225 lab=VSS}
+C {lab_pin.sym} 180 2700 0 0 {name=l226 lab=RAWG}
+C {lab_pin.sym} 220 2700 0 1 {name=l227 lab=VSS}
+T {HKOFF and the bias detector pull Y down, so the follower stays off wherever MKG or MGD holds G low} 160 2750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 2700 0 0 {name=MWS l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 2670 0 1 {name=l228 lab=PC}
+C {lab_pin.sym} 520 2730 0 1 {name=l229 lab=VSS}
+C {lab_pin.sym} 480 2700 0 0 {name=l230 lab=Y}
+C {lab_pin.sym} 520 2700 0 1 {name=l231 lab=VSS}
+T {CPD acts only once the floor has its bias: without IB the amplifier's output is not valid and a held PD would push G up during start-up} 460 2750 0 0 0.2 0.2 {}

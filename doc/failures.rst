@@ -244,6 +244,48 @@ Loop bench modelled an earlier chain
    about 0.15 V more on G from the -15 dBm clamp to 55 uA, which the coupling of the rise gives.
    The scratch deck gave gap peaks of 1.428 V at most and 55.0 deg least.
 
+0 dBm on a tag settled below its clamp passed 1.45 V
+   On a tag that runs below its clamp the amplifier integrates G down to VSS, and the shunt then
+   needs 0.6 V more on G to carry the chain's 55 uA. CF lifts G by about 0.95 of the rise of V_L,
+   and V_L may rise only 0.23 to 0.3 V. The new carrier_arrival bench (schematic, extracted
+   chain's lines) settles the tag for 350 us at -15 dBm with the load that holds V_L at 1.15 V,
+   then drops the load as the 0 dBm line arrives in 20 cycles: on the cells of a41fb27 V_L peaked
+   at 1.550 V at tt, 1.581 V at ss_cold and 1.478 V at ff_hot. The protection caught V_L only
+   above 1.5 V, because RAW, lifted by CFD alone, had reached only 0.3 V on MTS's gate.
+
+   Attempts, in a scratch copy of that deck with V_L held at 1.15 or 1.20 V through 1 kohm until
+   the line arrives (schematic; each names the change to the cells of a41fb27):
+
+   - 0.25 and 0.5 pF from PD to VSS alone: 1.540 and 1.524 V at tt from 1.15 V. M8 rests at a
+     few nA below the clamp, and its current must grow three decades before it counts.
+   - Protection armed earlier, MTS 20/0.5 um: 1.496 V at tt and 1.542 V at ss_cold, and at
+     ff_hot its tail drew about 0.2 uA at 1.15 V. With MTS always on it caught V_L at 1.36 V,
+     but its tail drew microamps and pulled the held-load tag down to 0.75 V.
+   - A floor on G alone: an ideal follower holding G at 0.42 V at tt, where the shunt draws
+     51 nA, gave 1.393 V from 1.10 V, and from 1.20 V at 0.45 V (135 nA) it still gave 1.454 V;
+     at ss_cold G at 0.39 V (1 nA) gave 1.528 V. A replica floor of 44 nA gave 1.445 and 1.466 V at tt, and
+     its 93 nA at 1.2 V would leave little of the 300 nA housekeeping row.
+   - A replica floor of about 10 nA and 0.25 pF from PD to VSS: 1.404 V at tt, 1.385 V at
+     ss_cold and 1.384 V at ff_hot from 1.15 V, and 1.430 V at tt from 1.20 V. But in test mode
+     the follower drew 397 nA at tt (test_mode_dc), since MKG holds G low and the follower
+     multiplied its bias by exp((R - G)/nUt). And at ss_cold the -15 dBm power-up released at
+     242 us instead of 98 us and missed powerup_m15dbm_settled (2.30 mV). Before IB flows, the
+     tail's residual current goes to M8's side and nothing sinks G, so the shunt holds V_L near
+     0.65 V until the reference starts; with PD held by the capacitor that stall sat at 0.642 V
+     instead of 0.671 V, where the reference starts later.
+
+   - The same with the follower's drain on V_L: met, but the follower supplied all that M4
+     sank below the clamp, up to 80 nA, so the housekeeping drew 202 nA at 1.2 V at tt and
+     401 nA at 1.15 V at ff_hot (quiescent), against 160 and 353 nA.
+
+   Fix: the replica floor (MWB, MWD, MWR, MWF), with the follower's drain on the pair's tail and
+   MWK and MWG pulling its gate down under HKOFF and without IB, and CPD switched to VSS by MWS
+   only once the floor has its bias. The -15 dBm power-up along the chain's line then releases
+   at 146, 207 and 49 us at tt, ss_cold and ff_hot, against 100, 160 and 45 us on the cells of
+   a41fb27 (signoff sim, schematic). Before the reference starts, the amplifier keeps the shunt
+   on and V_L stalls near 0.6 V; with CPD in place that stall sits 15 to 20 mV lower (scratch
+   runs at tt), where the reference starts later. Every power-up row still holds.
+
 Reference and power-on reset
 ----------------------------
 

@@ -58,6 +58,7 @@ of the CI run in the Results.
 | Path | Works | Sets |
 |---|---|---|
 | Regulated loop | whenever the reference's IB flows | V_L/3 against VREF, 1.19 to 1.24 V over the corners |
+| Gate floor | whenever IB flows | keeps the regulated shunt's gate where the shunt draws 10 to 30 nA |
 | Protection | from the first edge of V_L, and again above about 3 VREF plus 50 mV | about 1.4 V at the 0 dBm current |
 | Gate hold | while IB is absent | holds the regulated shunt's gate low |
 
@@ -66,8 +67,19 @@ into the gate of a thick-oxide shunt (40/0.5 um). A 0.8 pF cap_cmim from V_L to 
 loop its proportional path. It puts the loop's zero below the crossover at the lightest clamp
 current, where the reservoir behind the chain's 0.4 to 0.8 Mohm is an integrator, and it carries
 G with V_L through a carrier gap and a 0 dBm arrival faster than the mirrors' 80 nA can slew it
-(about 0.1 V/us). The wide shunt needs only about 0.15 V more on G from the -15 dBm clamp to the
-0 dBm current, which that coupling gives. The protection needs no reference. Each of its two
+(about 0.1 V/us).
+
+Below the clamp the amplifier would pull G to VSS, and the shunt then needs 0.6 V more on G to
+carry the 0 dBm current, while V_L may rise only about 0.25 V. Two parts close that gap. A source
+follower holds G at a replica of four of the shunt's eight fingers biased at 5 nA from the loop's
+bias, so the shunt draws 10 to 30 nA there over the corners. The follower's drain is the pair's
+tail, so what it gives G comes out of the amplifier's own current, and M4 then sinks no more
+than that. And 0.25 pF from the pull-up mirror's gate PD to VSS makes PD lag a fast rise of V_L,
+so that M8 drives microamps into G while CF carries it with the rise. A slow rise, and the
+carrier's millivolts of ripple, move PD with V_L. The capacitor is switched in by the floor's
+bias, because before IB flows the amplifier's output is not valid and a held PD would keep the
+shunt on during start-up. HKOFF and the bias detector pull the follower's gate down, so it stays
+off wherever MKG or MGD holds G low. The protection needs no reference. Each of its two
 stages is a pair of a thick-oxide gate on V_L against a thin-oxide gate on 2/3 V_L, whose
 threshold tracks like VREF over process and temperature, and the second stage's tail is the first
 stage's output. Its tail current comes from V_L itself and fades while a comparator of V_L/3
