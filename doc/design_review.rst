@@ -331,5 +331,12 @@ has its item on ``signoff/pending``.
      - After such a gap the amplifier has pulled the shunt gate low, and 0 dBm takes V_L past
        1.45 V before the shunt carries 55 uA.
      - High
-     - CF is 0.8 pF and the shunt 40/0.5 um, so the rise itself lifts the gate far enough.
+     - CF is 0.8 pF and the shunt 40/0.5 um.
      - own rows carrier_gap_peak_1us, _3us and _6us
+   * - G3
+     - Settled below its clamp, the shunt gate sits at VSS; 0 dBm then peaks V_L at 1.55 to
+       1.58 V.
+     - High
+     - A follower floors the gate at a half-shunt replica; a switched 0.25 pF on PD lets M8 lift
+       it fast.
+     - carrier_arrival (own rows)

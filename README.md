@@ -304,6 +304,7 @@ high while it is more than 0.1 V above V_L/2.
 | powerup_m20dbm | -20 dBm | 1 uA | released (stretch) |
 | brownout | -15 dBm, then 0 dBm | 2 uA | fall_v, reentry_peak_v, released_after |
 | carrier_gap | -15 dBm, -20 dBm for 1, 3 and 6 us, then 0 dBm | 2 uA | rst_high, and per gap vl_rise_v, vl_min_v, rst_margin_v, vl_peak_v |
+| carrier_arrival | -18 dBm, or -15 dBm held at 1.15 V; then 0 dBm | 2 uA, or the load for 1.15 V; none from the arrival | per case vl_arrival_v, g_arrival_v, settle_drift_mv, vl_peak_v, above_us |
 
 released is 1 where RST_N rose and did not fall again before the end. The brownout bench powers up
 along the -15 dBm line for 300 us, then turns the carrier off, so V_L falls under the load. A first
@@ -318,6 +319,13 @@ reset was released before every gap, RST_N then stayed high to the end in every 
 stayed above 0.90 V (the highest allowed release less the hysteresis), and at least one gap was
 judged that way. Each gap's vl_peak_v, the highest V_L after the 0 dBm line arrives, is held to
 1.45 V by its own row (carrier_gap_peak_1us, _3us and _6us).
+
+The carrier_arrival bench settles the tag for 350 us, then drops its load and moves to the 0 dBm
+line over 20 RF cycles, and runs 100 us past that. The light case settles at -18 dBm with 2 uA.
+The hold case settles at -15 dBm with the load that holds V_L at 1.15 V: the line's current at
+1.15 V less what the housekeeping draws with V_L held at 1.15 V for 200 us (mean of the last
+50 us, printed as housekeeping_hold_na). Its peaks are held to 1.45 V by own rows
+(carrier_arrival_light_peak and _hold_peak); above_us is the time V_L spends above 1.45 V.
 
 ## Limiter loop bench
 
