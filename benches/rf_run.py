@@ -457,12 +457,12 @@ def nearest_balance(runs):
 
 
 def stalled(history):
-    """The last step moved neither the preset nor the imbalance; history holds (preset, imbalance
-    in nA) of each run."""
+    """The last step moved neither the preset, the imbalance nor the state run's extra current;
+    history holds (preset, imbalance in nA, extra in nA) of each run."""
     if len(history) < 2:
         return False
-    (before, was), (now, imbalance) = history[-2], history[-1]
-    return abs(now - before) < STALL_V and abs(imbalance - was) < STALL_NA
+    (before, was, extra_before), (now, imbalance, extra) = history[-2], history[-1]
+    return abs(now - before) < STALL_V and abs(imbalance - was) < STALL_NA and abs(extra - extra_before) < STALL_NA
 
 
 def check_start(v_l, preset, name):
@@ -584,7 +584,7 @@ def solve(bench, overrides=None, tag="", start_offset=0.0, start_v=None):
         end = t >= t[-1] - 20 * period
         runs.append((abs(current), vl, state, [float(np.mean(stage[end]) / np.mean(v_l[end])) for stage in stages], figures))
         points.append((figures["vl"], chain))
-        history.append((vl, current))
+        history.append((vl, current, extra * 1e9))
 
         # Start the next run from the stage ratios of the run nearest balance
         ratios = nearest_balance(runs)[3]

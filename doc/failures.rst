@@ -113,6 +113,14 @@ Efficiency bench ran past its time-out
    their bound can beat the best (V_L falls as the load rises, so V_L at the nearest code run
    below bounds a code), four codes at most.
 
+Solver stopped while its extra current still moved
+   In the clean-clone CI run of a3dd51a, rf_m15dbm at tt stopped after step 2 with 10.3 nA of
+   imbalance and its residual row read 10.271 nA: the state run's extra current had moved from 0
+   to 11.1 nA, but the imbalance only from 11.1 to 10.3 nA, and the preset not at all, which the
+   solver took for a stall. In a signoff sim run of the same limiter with the follower's drain on
+   V_L (uncommitted) the same step moved the imbalance by 1.0 nA, and the next secant step reached
+   3.5 nA. Fix: a step that moves the extra current is not a stall.
+
 RF benches near the run time-out
    A clean-clone CI run of commit d69bf03 ended in SIGNOFF FAIL for spec after 2872 s, where the
    same cells had passed in 2532 s on this machine. The printed tail of that run names no item.

@@ -188,12 +188,15 @@ def test_nearest_balance_in_both_orders():
         rf_run.nearest_balance([])
 
 
-def test_stall_needs_both_preset_and_imbalance_still():
-    assert not rf_run.stalled([(1.2, 10.0)])
-    assert rf_run.stalled([(1.2, 10.0), (1.20005, 10.5)])
-    assert not rf_run.stalled([(1.2, 10.0), (1.2002, 10.5)])
-    assert not rf_run.stalled([(1.2, 10.0), (1.20005, 12.0)])
-    assert not rf_run.stalled([(1.2, 12.0), (1.20005, 10.0)])
+def test_stall_needs_preset_imbalance_and_extra_still():
+    assert not rf_run.stalled([(1.2, 10.0, 0.0)])
+    assert rf_run.stalled([(1.2, 10.0, 0.0), (1.20005, 10.5, 0.5)])
+    assert not rf_run.stalled([(1.2, 10.0, 0.0), (1.2002, 10.5, 0.0)])
+    assert not rf_run.stalled([(1.2, 10.0, 0.0), (1.20005, 12.0, 0.0)])
+    assert not rf_run.stalled([(1.2, 12.0, 0.0), (1.20005, 10.0, 0.0)])
+    # a new extra current is a move, even where the imbalance hardly answers it
+    assert not rf_run.stalled([(1.2, 11.1, 0.0), (1.2, 10.3, 11.1)])
+    assert not rf_run.stalled([(1.2, 10.3, 11.1), (1.2, 11.1, 0.0)])
 
 
 PERIOD_STEP = 1 / 915e6

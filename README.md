@@ -273,8 +273,10 @@ gives a line (volts behind ohms). A state run then powers the whole circuit up f
 0 V along that line with the carrier off, so that RST_N and every latch come from the circuit's
 own start-up. Its last point starts the RF run, which settles 400 cycles and measures C_L dV_L/dt
 and the chain's current over the next 100. From the second run on, the line through the last two
-such points drives the next state run. The solver stops within 5 nA, or when a step moves neither
-the preset nor the imbalance, and the run nearest balance gives the figures. vl_ready is V_L only
+such points drives the next state run. Near balance the state run also takes an extra current
+into V_L, moved by secant steps on the imbalance. The solver stops within 5 nA, after 10 steps,
+or when a step moves neither the preset, the imbalance nor that extra current, and the run
+nearest balance gives the figures. vl_ready is V_L only
 where reset was released in the state run and stays released over the measured cycles.
 
 rf_m15dbm then repeats the run nearest balance and switches the carrier to 0 dBm over 20 cycles
