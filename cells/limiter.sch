@@ -304,7 +304,7 @@ C {lab_pin.sym} 820 2420 0 1 {name=l210 lab=R}
 C {lab_pin.sym} 820 2480 0 1 {name=l211 lab=VSS}
 C {lab_pin.sym} 780 2450 0 0 {name=l212 lab=R}
 C {lab_pin.sym} 820 2450 0 1 {name=l213 lab=VSS}
-T {replica: four of the shunt's eight fingers at 5 nA, so on the floor the shunt draws 10 to 30 nA over the corners} 760 2500 0 0 0.2 0.2 {}
+T {replica: four of the shunt's eight fingers at 5 nA, so on the floor the shunt draws 12 to 32 nA over the corners} 760 2500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 2450 0 0 {name=MWF l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 2420 0 1 {name=l214 lab=TAIL}
 C {lab_pin.sym} 1120 2480 0 1 {name=l215 lab=G}

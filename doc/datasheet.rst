@@ -130,18 +130,20 @@ every test bit low, so the sink and the mux are off and the housekeeping runs fr
 held low from V_L = 0 V, rises once V_L passes the release threshold and a timer of about 20 us
 has run, and is asserted again when V_L falls slowly below the fall threshold. A fast rise of V_L,
 such as a 0 dBm carrier that arrives after a weak spell, leaves RST_N high, because the reset
-logic runs from V_L through a filter of about 1 us. RST_N's high level is that filtered supply,
+logic runs from V_L through a filter of about 1 us. Such a carrier keeps V_L below 1.45 V also
+when your tag has run below the clamp for long: the limiter keeps its shunt's gate near the
+shunt's onset there, at a cost of 12 to 32 nA. RST_N's high level is that filtered supply,
 10 mV below V_L at tt and 1.2 V, and 42 mV below at ff_hot and 1.45 V (quiescent bench in the
-CI run of commit 533da04, schematic). The limiter needs neither RST_N nor the reference to clamp.
+CI run of commit 4fb91c1, schematic). The limiter needs neither RST_N nor the reference to clamp.
 
 Results
 -------
 
-The figures below are from the sign-off in the clean-clone CI run of commit 533da04. The
+The figures below are from the sign-off in the clean-clone CI run of commit 4fb91c1. The
 multiplier is the extracted layout, the other cells are schematic netlists with estimated wire
 loads, and rows marked with 10 samples run mismatch. The reset fall (own row, 0.65 V) is met at
 tt and ff_hot but not at ss_cold, and the model's agreement with the extracted multiplier at
--15 dBm (+-60 mV) is +52.9 mV at tt, with no fit at ss_cold and ff_hot (README, section Results).
+-15 dBm (+-60 mV) is +53.2 mV at tt, with no fit at ss_cold and ff_hot (README, section Results).
 
 .. list-table::
    :header-rows: 1
@@ -157,16 +159,16 @@ tt and ff_hot but not at ss_cold, and the model's agreement with the extracted m
    * - V_L with reset released
      - -15 dBm, 2 uA
      - >= 1.0 V
-     - 1.237 V
+     - 1.236 V
      - 1.204 V
-     - 1.193 V
+     - 1.194 V
      - whole circuit, extracted multiplier
    * - V_L drift over the last 100 cycles
      - -15 dBm, 2 uA
      - +-2 mV
+     - 0.012 mV
      - 0.022 mV
-     - 0.016 mV
-     - 0.020 mV
+     - 0.001 mV
      - whole circuit, extracted multiplier
    * - Efficiency at the best sink code
      - -15 dBm
@@ -179,15 +181,15 @@ tt and ff_hot but not at ss_cold, and the model's agreement with the extracted m
      - 0 dBm
      - <= 1.45 V
      - 1.248 V
-     - 1.216 V
+     - 1.215 V
      - 1.209 V
      - whole circuit, extracted multiplier
    * - Peak V_L in a 0 dBm carrier step
      - settled at -15 dBm
      - <= 1.45 V
-     - 1.381 V
-     - 1.351 V
-     - 1.343 V
+     - 1.357 V
+     - 1.328 V
+     - 1.316 V
      - whole circuit, extracted multiplier
    * - RST_N high when 0 dBm follows a -20 dBm gap of 1, 3 or 6 us
      - settled at -15 dBm, 2 uA
@@ -199,9 +201,16 @@ tt and ff_hot but not at ss_cold, and the model's agreement with the extracted m
    * - Peak V_L when 0 dBm follows a -20 dBm gap of 1, 3 or 6 us
      - settled at -15 dBm, 2 uA
      - <= 1.45 V
-     - 1.427 V
-     - 1.381 V
-     - 1.416 V
+     - 1.378 V
+     - 1.343 V
+     - 1.359 V
+     - housekeeping on the extracted chain's lines
+   * - Peak V_L when 0 dBm arrives on a tag below its clamp
+     - settled at -15 dBm, V_L 1.15 V
+     - <= 1.45 V
+     - 1.409 V
+     - 1.352 V
+     - 1.401 V
      - housekeeping on the extracted chain's lines
    * - Reset release, 10 samples
      - slow and fast ramps
@@ -220,14 +229,14 @@ tt and ff_hot but not at ss_cold, and the model's agreement with the extracted m
    * - Limiter phase margin
      - 0.1 to 100 uA, chain's own line
      - >= 45 deg
-     - 55.0 deg
-     - 61.9 deg
-     - 59.7 deg
+     - 64.6 deg
+     - 64.8 deg
+     - 63.2 deg
      - schematic block
    * - Housekeeping current
      - V_L 1.2 V
      - <= 300 nA
-     - 160 nA
+     - 183 nA
      -
      -
      - schematic block
@@ -248,14 +257,14 @@ tt and ff_hot but not at ss_cold, and the model's agreement with the extracted m
    * - V_L (stretch)
      - -20 dBm, 1 uA
      - >= 1.0 V
-     - 0.964 V
+     - 0.945 V
      - 0.203 V
      - 1.182 V
      - whole circuit, extracted multiplier
    * - Model V_L less the transistors'
      - -15 dBm, load for 1.06 V
      - +-60 mV
-     - +52.9 mV
+     - +53.2 mV
      - no fit
      - no fit
      - model on the fitted test sweep, against the extracted multiplier

@@ -292,7 +292,9 @@ Loop bench modelled an earlier chain
    at 146, 207 and 49 us at tt, ss_cold and ff_hot, against 100, 160 and 45 us on the cells of
    a41fb27 (signoff sim, schematic). Before the reference starts, the amplifier keeps the shunt
    on and V_L stalls near 0.6 V; with CPD in place that stall sits 15 to 20 mV lower (scratch
-   runs at tt), where the reference starts later. Every power-up row still holds.
+   runs at tt), where the reference starts later. Every power-up row still holds, but rf_m20dbm at
+   tt now takes ten solver steps (1878 s in the CI run of a3dd51a), because its state runs along
+   the -20 dBm line still rise at the end of their 300 us.
 
 Reference and power-on reset
 ----------------------------

@@ -51,14 +51,16 @@ through the sink at 915 MHz, still drives the bits from the bench (pending).
 Nothing that limits V_L holds state or waits for RST_N. The limiter has two paths into two
 shunts, and the power-on reset only reports.
 
-The levels in this table come from schematic scratch runs of the reference, POR and limiter on
-20 pF along a -15 dBm line at tt, ss_cold and ff_hot, and the reset figures below from the por rows
-of the CI run in the Results.
+The regulated loop's levels come from limiter_loop and the gate floor's from quiescent (shunt at
+1.15 V), both in the CI run in the Results, except ss_cold's floor (signoff sim of the same cells).
+The other levels come from schematic scratch runs of the reference, POR and limiter on 20 pF along
+a -15 dBm line at tt, ss_cold and ff_hot, and the reset figures below from the por rows of that
+CI run.
 
 | Path | Works | Sets |
 |---|---|---|
-| Regulated loop | whenever the reference's IB flows | V_L/3 against VREF, 1.19 to 1.24 V over the corners |
-| Gate floor | whenever IB flows | keeps the regulated shunt's gate where the shunt draws 10 to 30 nA |
+| Regulated loop | whenever the reference's IB flows | V_L/3 against VREF, 1.17 to 1.25 V over the corners and 0.1 to 100 uA |
+| Gate floor | whenever IB flows | keeps the regulated shunt's gate where the shunt draws 12 to 32 nA at 1.15 V |
 | Protection | from the first edge of V_L, and again above about 3 VREF plus 50 mV | about 1.4 V at the 0 dBm current |
 | Gate hold | while IB is absent | holds the regulated shunt's gate low |
 
@@ -72,7 +74,7 @@ G with V_L through a carrier gap and a 0 dBm arrival faster than the mirrors' 80
 Below the clamp the amplifier would pull G to VSS, and the shunt then needs 0.6 V more on G to
 carry the 0 dBm current, while V_L may rise only about 0.25 V. Two parts close that gap. A source
 follower holds G at a replica of four of the shunt's eight fingers biased at 5 nA from the loop's
-bias, so the shunt draws 10 to 30 nA there over the corners. The follower's drain is the pair's
+bias, so the shunt draws 12 to 32 nA there over the corners. The follower's drain is the pair's
 tail, so what it gives G comes out of the amplifier's own current, and M4 then sinks no more
 than that. And 0.25 pF from the pull-up mirror's gate PD to VSS makes PD lag a fast rise of V_L,
 so that M8 drives microamps into G while CF carries it with the rise. A slow rise, and the
@@ -183,67 +185,71 @@ it is a deliberate test bug.
 
 ## Results
 
-The figures below are from `signoff run` in `.ci/run` on a clean clone of commit 533da04 with an
-empty HOME and a read-only copy of the shared folder: exit 0 in 1816 s of wall time on 8 cores,
-pytest 219 passed. That is just over the 30-minute aim. The multiplier is the extracted layout in
+The figures below are from `signoff run` in `.ci/run` on a clean clone of commit 4fb91c1 with an
+empty HOME and a read-only copy of the shared folder: exit 0 in 3160 s of wall time on 8 cores,
+pytest 228 passed. That is well over the 30-minute aim: rf_m20dbm at tt took ten solver steps
+(1878 s in the run before it), because its state runs, which power the tag up along the chain's
+-20 dBm line, still rise at the end of their 300 us. The multiplier is the extracted layout in
 every RF bench (rf_*), in model_agreement and in the chain's line of the power-up and loop benches,
 although signoff labels the rows "on the schematic". Every other cell is a schematic netlist with
 estimated wire loads, and the scan chain runs as RTL in Icarus. `signoff/junrect.toml` gave
-SIGNOFF OPEN, 41 of 51 items met, with every miss on `signoff/pending` and its reason, and its
+SIGNOFF OPEN, 43 of 53 items met, with every miss on `signoff/pending` and its reason, and its
 three planted faults caught. `signoff/multiplier.toml` (DRC, LVS, extraction) gave SIGNOFF OPEN
 with its test-carrier row missed at ss_cold, and `signoff/multiplier_rules.toml` gave SIGNOFF PASS.
 The datasheet repeats the main rows.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| V_L with reset released, -15 dBm, 2 uA (main_function, extracted multiplier) | >= 1 V | 1.237 V | 1.204 V | 1.193 V | met |
-| Drift over the last 100 cycles, -15 dBm | +-2 mV | 0.022 mV | 0.016 mV | 0.020 mV | met |
-| Residual C_L dV_L/dt, -15 dBm (own row) | +-10 nA | 4.0 nA | 3.3 nA | 3.3 nA | met |
-| Residual C_L dV_L/dt, -20 dBm (own row) | +-10 nA | 0.9 nA | -0.8 nA | -4.3 nA | met |
-| Residual C_L dV_L/dt, 0 dBm (own row) | +-10 nA | -3.2 nA | -1.6 nA | -5.0 nA | met |
+| V_L with reset released, -15 dBm, 2 uA (main_function, extracted multiplier) | >= 1 V | 1.236 V | 1.204 V | 1.194 V | met |
+| Drift over the last 100 cycles, -15 dBm | +-2 mV | 0.012 mV | 0.022 mV | 0.001 mV | met |
+| Residual C_L dV_L/dt, -15 dBm (own row) | +-10 nA | 2.2 nA | 4.5 nA | 0.1 nA | met |
+| Residual C_L dV_L/dt, -20 dBm (own row) | +-10 nA | 2.5 nA | -0.8 nA | -2.9 nA | met |
+| Residual C_L dV_L/dt, 0 dBm (own row) | +-10 nA | 0.3 nA | 0.6 nA | -4.7 nA | met |
 | Efficiency, -15 dBm, best code | >= 10 % | 15.1 % |  |  | met; 20 % stretch missed |
-| V_L at 0 dBm, unloaded | <= 1.45 V | 1.248 V | 1.216 V | 1.209 V | met |
-| 0 dBm carrier step onto the settled tag, peak (own row) | <= 1.45 V | 1.381 V | 1.351 V | 1.343 V | met |
+| V_L at 0 dBm, unloaded | <= 1.45 V | 1.248 V | 1.215 V | 1.209 V | met |
+| 0 dBm carrier step onto the settled tag, peak (own row) | <= 1.45 V | 1.357 V | 1.328 V | 1.316 V | met |
 | RST_N high through the step (own row) | 1 | 1 | 1 | 1 | met |
 | RST_N high after a -20 dBm gap of 1, 3 and 6 us and 0 dBm in 20 cycles (carrier_gap_reset, own row) | 1 | 1 | 1 | 1 | met |
-| Least RST_N over V_L/2 from the gap on, 1 / 3 / 6 us gap | | 0.500 / 0.374 / 0.205 V | 0.499 / 0.387 / 0.182 V | 0.436 / 0.329 / 0.238 V | the 6 us gap is not judged at tt and ss_cold, where V_L fell to 0.842 and 0.700 V |
-| Peak V_L after those gaps, 1 / 3 / 6 us (carrier_gap_peak_*, own rows) | <= 1.45 V | 1.400 / 1.427 / 1.425 V | 1.366 / 1.381 / 1.367 V | 1.363 / 1.405 / 1.416 V | met |
-| Power-up along the -15 dBm line, 2 uA, V_L at the end (own row) | >= 1 V | 1.237 V | 1.203 V | 1.193 V | met |
-| Power-up along the 0 dBm line, peak (own row) | <= 1.45 V | 1.255 V | 1.297 V | 1.209 V | met |
+| Least RST_N over V_L/2 from the gap on, 1 / 3 / 6 us gap | | 0.510 / 0.405 / 0.250 V | 0.510 / 0.409 / 0.208 V | 0.446 / 0.364 / 0.304 V | the 6 us gap is not judged at tt and ss_cold, where V_L fell to 0.850 and 0.703 V |
+| Peak V_L after those gaps, 1 / 3 / 6 us (carrier_gap_peak_*, own rows) | <= 1.45 V | 1.378 / 1.372 / 1.347 V | 1.343 / 1.336 / 1.319 V | 1.347 / 1.359 / 1.322 V | met |
+| Peak V_L when 0 dBm arrives on the tag settled at -18 dBm with 2 uA (carrier_arrival_light_peak, own row) | <= 1.45 V | 1.249 V | 1.209 V | 1.366 V | met; V_L was 0.864, 0.093 and 1.183 V at the arrival |
+| Peak V_L when 0 dBm arrives on the tag held at 1.15 V at -15 dBm (carrier_arrival_hold_peak, own row) | <= 1.45 V | 1.409 V | 1.352 V | 1.401 V | met; at ss_cold V_L was still rising, 1.104 V at the arrival |
+| Power-up along the -15 dBm line, 2 uA, V_L at the end (own row) | >= 1 V | 1.237 V | 1.202 V | 1.193 V | met; released at 146, 207 and 49 us |
+| Power-up along the 0 dBm line, peak (own row) | <= 1.45 V | 1.248 V | 1.253 V | 1.210 V | met |
 | Power-up along the -20 dBm line, 1 uA, released (stretch) | 1 | 0 | 0 | 1 | stretch missed at tt and ss_cold |
-| Brown-out, reset fall (own row) | >= 0.65 V | 0.315 V | 0.000 V | 0.521 V | missed at every corner (pending) |
+| Brown-out, reset fall (own row) | >= 0.65 V | 0.298 V | 0.000 V | 0.522 V | missed at every corner (pending) |
 | Reset release, 10 samples | 0.76 to 0.98 V | 0.881 to 0.919 V | 0.829 to 0.921 V | 0.842 to 0.881 V | met |
 | Reset hysteresis, 10 samples | >= 80 mV | 227 mV least | 396 mV least | 178 mV least | met |
 | Reset fall, 10 samples (own row) | >= 0.65 V | 0.651 to 0.690 V | 0.432 to 0.465 V | 0.664 to 0.684 V | missed at ss_cold (pending) |
-| Clamp at 0.1 uA in the shunts, 10 samples (own row) | >= 1.10 V | 1.208 V least | 1.180 V least | 1.155 V least | met |
+| Clamp at 0.1 uA in the shunts, 10 samples (own row) | >= 1.10 V | 1.202 V least | 1.177 V least | 1.145 V least | met |
 | Clamp up to 100 uA, 10 samples (own row) | <= 1.45 V | 1.288 V most | 1.265 V most | 1.252 V most | met |
-| Limiter phase margin, 0.1 to 100 uA, chain's own line | >= 45 deg | 55.0 deg least | 61.9 deg least | 59.7 deg least | met |
+| Limiter phase margin, 0.1 to 100 uA, chain's own line | >= 45 deg | 64.6 deg least | 64.8 deg least | 63.2 deg least | met |
 | Reference starts | 1 | 1 | 1 | 1 | met |
-| Housekeeping at 1.2 V | <= 300 nA | 160 nA |  |  | met |
-| Housekeeping and shunts at 1.15 V (own row) | <= 500 nA |  |  | 353 nA | met |
+| Housekeeping at 1.2 V | <= 300 nA | 183 nA |  |  | met |
+| Housekeeping and shunts at 1.15 V (own row) | <= 500 nA |  |  | 379 nA | met |
 | Sink code error, 10 samples | +-10 % | -1.8 to 1.0 % | -1.4 to 1.4 % | -3.5 to 0.6 % | met |
 | Mux error into 10 Mohm and 10 pF | +-5 mV | -0.26 to -0.09 mV | -0.35 to -0.12 mV | -0.18 to -0.05 mV | met |
-| V_L at 1 uA, -20 dBm (stretch) | >= 1 V | 0.964 V | 0.203 V | 1.182 V | stretch missed at tt and ss_cold |
+| V_L at 1 uA, -20 dBm (stretch) | >= 1 V | 0.945 V | 0.203 V | 1.182 V | stretch missed at tt and ss_cold |
 | Test clamp, DC feed to 25 uA, hk_off (own row) | <= 1.45 V | 1.337 V | 1.273 V | 1.416 V | met |
-| Current left on V_L with hk_off, 0.35 to 1.2 V (own row, tt) | +-5 nA | 8.63 nA |  |  | missed (pending) |
+| Current left on V_L with hk_off, 0.35 to 1.2 V (own row, tt) | +-5 nA | 8.79 nA |  |  | missed (pending) |
 | Test sweep points in 0.35 to 1.2 V (own row) | >= 8 | 8 | 0 | 12 | missed at ss_cold (pending) |
 | Test sweep span of sink current (own row) | >= 8 | 8.0 | 0.0 | 6.2 | missed at ss_cold and ff_hot (pending) |
-| Test sweep drift, worst point (own row) | +-2 mV | -0.33 mV | none | 2.93 mV | missed at ss_cold and ff_hot (pending) |
-| Model V_L against the extracted multiplier, -15 dBm | +-60 mV | +52.9 mV | none | none | met at tt; no fit at ss_cold and ff_hot (pending) |
+| Test sweep drift, worst point (own row) | +-2 mV | -0.32 mV | none | 2.75 mV | missed at ss_cold and ff_hot (pending) |
+| Model V_L against the extracted multiplier, -15 dBm | +-60 mV | +53.2 mV | none | none | met at tt; no fit at ss_cold and ff_hot (pending) |
 | Scan bench failures | 0 | 0 |  |  | met |
 | Unknown outputs after reset (Icarus) | 0 | 0 |  |  | met |
 | Scan flow setup slack, slow and fast, 5 % derate | >= 0 ns | 78.96 ns |  |  | met |
 | Scan flow hold slack | >= 0 ns | 0.199 ns |  |  | met |
 | Scan flow route violations | 0 | 0 |  |  | met |
 
-model_agreement at tt fitted I_S = 0.697 nA, nphi_t = 34.4 mV and 31.7 nA of offset to 8 points
-(rms 1.3 mV), and the model gave 1.099 V against the extracted multiplier's 1.046 V at 5.295 uA
+model_agreement at tt fitted I_S = 0.690 nA, nphi_t = 34.4 mV and 31.5 nA of offset to 8 points
+(rms 1.2 mV), and the model gave 1.099 V against the extracted multiplier's 1.046 V at 5.295 uA
 and -15 dBm. At ss_cold no code falls in the fit window and at ff_hot the window's codes span 6.2,
 so the fitter refuses the sweep there and no model figure is printed.
 
 `signoff run signoff/junrect.toml --release` was last run on commit 92b05d6, in the working
 checkout, and printed SIGNOFF FAIL (exit 1), because the open rows of `signoff/pending` count as
-failures under the release bars. It was not run on 533da04, whose open rows are the same ten
+failures under the release bars. It was not run on 4fb91c1, whose open rows are the same ten
 (model_agreement, test_sweep_points, test_sweep_span, test_sweep_settled, model_agreement_settled,
 test_mode_residual, por_fall and the three brown-out rows).
 
@@ -254,11 +260,13 @@ of the same bench and cells at ss_cold gave 2.9 mA and 0.14 uA. The tag reaches 
 with power to spare, so the leakage row is held below the clamp.
 
 `make crossings` (doc/records/crossings.txt, schematic, nominal devices) ran each block's shortest
-bench at four crossings, on the cells of commit d99f616. The POR releases too early and does not
+bench at four crossings, on the cells of commit 272bd3d. The POR releases too early and does not
 hold reset from zero at ff, 0 C and 1.0 V (0.483 V, with the reference still starting), and reset
-falls at 0.539 V at ss with bcs passives. These misses are listed on the pending list. The
-limiter's margin, behind the chain's own line at each crossing, is 47.9 deg at ff, 0 C and 1.0 V
-and 49.7 deg at ff with wcs passives, its least.
+falls at 0.539 V at ss with bcs passives. At ff, 1.2 V and 27 C with wcs passives the housekeeping
+draws 339.9 nA at 1.2 V, above the 300 nA that the specification sets at the typical corner,
+because 1.2 V lies at that crossing's clamp knee, where the shunt carries 80.6 nA. These misses
+are listed on the pending list. The limiter's margin, behind the chain's own line at each
+crossing, is 63.1 deg at ff with wcs passives, its least.
 
 ## How the RF benches run
 
@@ -354,7 +362,7 @@ housekeeping. Its figures, measured again with the release judged on cycle means
 | Corner | Reset released | V_L peak | V_L at the end, drift over 100 cycles | Verdict |
 |---|---|---|---|---|
 | tt | at 75.2 us, V_L 1.238 V | 1.270 V at 58 us | 1.238 V, 0.014 mV | met |
-| ss_cold | not within 80 us | 1.249 V at 65 us | 1.204 V, 0.012 mV | failed: the run ended first (the power-up along the chain's line releases at 98 us) |
+| ss_cold | not within 80 us | 1.249 V at 65 us | 1.204 V, 0.012 mV | failed: the run ended first (the power-up along the chain's line released at 98 us on those cells) |
 | ff_hot | at 45.6 us, V_L 1.199 V | 1.200 V at the end | 1.200 V, 0.00003 mV | failed: V_L still rises by microvolts at the clamp, so its peak lies in the last 5 % |
 
 ## Multiplier layout
