@@ -310,7 +310,7 @@ C {lab_pin.sym} 1120 2420 0 1 {name=l214 lab=TAIL}
 C {lab_pin.sym} 1120 2480 0 1 {name=l215 lab=G}
 C {lab_pin.sym} 1080 2450 0 0 {name=l216 lab=Y}
 C {lab_pin.sym} 1120 2450 0 1 {name=l217 lab=VSS}
-T {follower holds G up: a 0 dBm arrival needs G within about 0.3 V of its 0 dBm level, which CF and CPD can add. Drain on TAIL: what it gives G comes out of the pair, so M4 then sinks no more than that and the floor draws no supply current} 1060 2500 0 0 0.2 0.2 {}
+T {follower holds G up: a 0 dBm arrival needs G within about 0.3 V of its 0 dBm level, which CF and CPD can add. Drain on TAIL: what it gives G comes out of the pair, so M4 then sinks no more than that and the follower adds no supply current} 1060 2500 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 2450 0 0 {name=CPD model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 2420 0 0 {name=l218 lab=PD}
 C {lab_pin.sym} 1400 2480 0 0 {name=l219 lab=PC}

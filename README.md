@@ -80,7 +80,10 @@ than that. And 0.25 pF from the pull-up mirror's gate PD to VSS makes PD lag a f
 so that M8 drives microamps into G while CF carries it with the rise. A slow rise, and the
 carrier's millivolts of ripple, move PD with V_L. The capacitor is switched in by the floor's
 bias, because before IB flows the amplifier's output is not valid and a held PD would keep the
-shunt on during start-up. HKOFF and the bias detector pull the follower's gate down, so it stays
+shunt on during start-up. Even so, the -15 dBm power-up along the chain's line releases later
+than before the floor and CPD: at 146, 207 and 49 us at tt, ss_cold and ff_hot (CI run in the
+Results), against 100, 160 and 45 us on the cells of a41fb27 (signoff sim), as Design failures,
+section Limiter, explains. HKOFF and the bias detector pull the follower's gate down, so it stays
 off wherever MKG or MGD holds G low. The protection needs no reference. Each of its two
 stages is a pair of a thick-oxide gate on V_L against a thin-oxide gate on 2/3 V_L, whose
 threshold tracks like VREF over process and temperature, and the second stage's tail is the first
