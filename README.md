@@ -199,7 +199,8 @@ estimated wire loads, and the scan chain runs as RTL in Icarus. `signoff/junrect
 SIGNOFF OPEN, 43 of 53 items met, with every miss on `signoff/pending` and its reason, and its
 three planted faults caught. `signoff/multiplier.toml` (DRC, LVS, extraction) gave SIGNOFF OPEN
 with its test-carrier row missed at ss_cold, and `signoff/multiplier_rules.toml` gave SIGNOFF PASS.
-The datasheet repeats the main rows.
+A second clean-clone run, of commit ce3fee8 (comments and documents changed), gave exit 0 in
+3424 s with the same figures. The datasheet repeats the main rows.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
