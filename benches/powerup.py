@@ -144,6 +144,19 @@ def brownout_deck(header, netlist, first, second, load, off_at, back_at, data_fi
     return housekeeping_deck("housekeeping brown-out along the chain's lines", header, netlist, feed, load, data_file, stop, step)
 
 
+def envelope_feed(envelopes, lines):
+    """A PWL source env_NAME for each envelope, and for each named line (volts, ohms) a current
+    into V_L scaled by its envelope, so that ngspice lands on every edge."""
+    feed = []
+    for name, corners in envelopes.items():
+        points = " ".join(f"{when:.9e} {level:g}" for when, level in corners)
+        feed.append(f"venv_{name} env_{name} 0 pwl({points})")
+        if name in lines:
+            volts, ohms = lines[name]
+            feed.append(f"b{name} 0 vl i={{v(env_{name})*max(0, {volts:.6f}-v(vl))/{ohms:.6g}}}")
+    return feed
+
+
 def gap_deck(header, netlist, lines, load, gap_at, gap_s, data_file, stop, step=STEPS_S[0]):
     """The -15 dBm line until gap_at, the gap line for gap_s, then the step line. Each envelope is
     a PWL source, so that ngspice lands on its edges; no line draws current from V_L, where the
@@ -155,11 +168,7 @@ def gap_deck(header, netlist, lines, load, gap_at, gap_s, data_file, stop, step=
         "gap": [(0, 0), (gap_at, 0), (gap_at + GAP_EDGE_S, 1), (rise_at, 1), (rise_at + GAP_EDGE_S, 0)],
         "second": [(0, 0), (rise_at, 0), (rise_at + GAP_EDGE_S, 1)],
     }
-    feed = []
-    for (name, corners), (volts, ohms) in zip(envelopes.items(), (first, gap, second)):
-        points = " ".join(f"{when:.9e} {level:g}" for when, level in corners)
-        feed += [f"venv_{name} env_{name} 0 pwl({points})",
-                 f"b{name} 0 vl i={{v(env_{name})*max(0, {volts:.6f}-v(vl))/{ohms:.6g}}}"]
+    feed = envelope_feed(envelopes, {"first": first, "gap": gap, "second": second})
     return housekeeping_deck("housekeeping through a carrier gap along the chain's lines", header, netlist, feed, load, data_file, stop, step)
 
 
@@ -227,12 +236,7 @@ def arrival_deck(header, netlist, lines, load, arrive_at, data_file, stop, step=
         "second": [(0, 0), (arrive_at, 0), (arrive_at + GAP_EDGE_S, 1)],
         "load": [(0, 1), (arrive_at, 1), (arrive_at + GAP_EDGE_S, 0)],
     }
-    feed = []
-    for name, corners in envelopes.items():
-        points = " ".join(f"{when:.9e} {level:g}" for when, level in corners)
-        feed.append(f"venv_{name} env_{name} 0 pwl({points})")
-    for name, (volts, ohms) in zip(("first", "second"), (first, second)):
-        feed.append(f"b{name} 0 vl i={{v(env_{name})*max(0, {volts:.6f}-v(vl))/{ohms:.6g}}}")
+    feed = envelope_feed(envelopes, {"first": first, "second": second})
     return housekeeping_deck("housekeeping when a carrier arrives on a settled tag", header, netlist, feed, load, data_file, stop, step,
                              probes=("v(vl)", "v(rst_n)", "v(xhk.xlim.g)"), load_envelope="env_load")
 
