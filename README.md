@@ -216,7 +216,7 @@ A second clean-clone run, of commit ce3fee8 (comments and documents changed), ga
 | RST_N high after a -20 dBm gap of 1, 3 and 6 us and 0 dBm in 20 cycles (carrier_gap_reset, own row) | 1 | 1 | 1 | 1 | met |
 | Least RST_N over V_L/2 from the gap on, 1 / 3 / 6 us gap | | 0.510 / 0.405 / 0.250 V | 0.510 / 0.409 / 0.208 V | 0.446 / 0.364 / 0.304 V | the 6 us gap is not judged at tt and ss_cold, where V_L fell to 0.850 and 0.703 V |
 | Peak V_L after those gaps, 1 / 3 / 6 us (carrier_gap_peak_*, own rows) | <= 1.45 V | 1.378 / 1.372 / 1.347 V | 1.343 / 1.336 / 1.319 V | 1.347 / 1.359 / 1.322 V | met |
-| Peak V_L when 0 dBm arrives on the tag settled at -18 dBm with 2 uA (carrier_arrival_light_peak, own row) | <= 1.45 V | 1.249 V | 1.209 V | 1.366 V | met; V_L was 0.864, 0.093 and 1.183 V at the arrival |
+| Peak V_L when 0 dBm arrives on the tag settled at -18 dBm with 2 uA (carrier_arrival_light_peak, own row) | <= 1.45 V | 1.249 V | 1.209 V | 1.366 V | met on the chain's line, which at 20 points a cycle gives less current than the chain at -18 dBm, so at tt and ss_cold the tag was below its clamp at the arrival (0.864 and 0.093 V; 1.183 V at ff_hot) and the row does not show a tag near its clamp there; the hold row does |
 | Peak V_L when 0 dBm arrives on the tag held at 1.15 V at -15 dBm (carrier_arrival_hold_peak, own row) | <= 1.45 V | 1.409 V | 1.352 V | 1.401 V | met; at ss_cold V_L was still rising, 1.104 V at the arrival |
 | Power-up along the -15 dBm line, 2 uA, V_L at the end (own row) | >= 1 V | 1.237 V | 1.202 V | 1.193 V | met; released at 146, 207 and 49 us |
 | Power-up along the 0 dBm line, peak (own row) | <= 1.45 V | 1.248 V | 1.253 V | 1.210 V | met |
@@ -306,10 +306,15 @@ apart (doc/records/preset_check.txt). `make points-per-cycle` found 20 and 40 po
 
 `benches/powerup.py BENCH` takes the chain's line at the bench's power as above and powers
 `junrect_housekeeping` up from every node at 0 V through that line, with 20 pF of cap_cmim on VL,
-the bench's load, and VDDT and the scan pins open on their pull-downs. The run is 300 us long at
-steps of at most 50 ns, repeated at 20 ns where ngspice stops with timestep too small. The
-load fades out below 0.1 V, as the tag's logic draws nothing without a supply. RST_N counts as
-high while it is more than 0.1 V above V_L/2.
+the bench's load, and VDDT and the scan pins open on their pull-downs. That line is taken at 20
+points a cycle, where Gear damps the match's tank, so it gives less current than the chain, most at
+low power, and these benches' tags run further below their clamps than the circuit's. With V_L held
+at 1.0 V at tt it gives 1.99, 4.72 and 56.4 uA at -18, -15 and 0 dBm, where 160 points a cycle under
+trap give 2.49, 5.38 and 58.0 uA, so the line's current is 20, 12 and 2.6 % short (scratch runs of
+the line deck on the extracted multiplier of 1ba8b12). The run is 300 us long at steps of at most 50
+ns, repeated at 20 ns where ngspice stops with timestep too small. The load fades out below 0.1 V,
+as the tag's logic draws nothing without a supply. RST_N counts as high while it is more than 0.1 V
+above V_L/2.
 
 | Bench | Line | Load | Figures |
 |---|---|---|---|
