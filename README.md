@@ -190,17 +190,19 @@ it is a deliberate test bug.
 
 The figures below are from `signoff run` in `.ci/run` on a clean clone of commit 4fb91c1 with an
 empty HOME and a read-only copy of the shared folder: exit 0 in 3160 s of wall time on 8 cores,
-pytest 228 passed. That is well over the 30-minute aim: rf_m20dbm at tt took ten solver steps
-(1878 s in the run before it), because its state runs, which power the tag up along the chain's
--20 dBm line, still rise at the end of their 300 us. The multiplier is the extracted layout in
+pytest 228 passed. That is well over the 30-minute aim: rf_m20dbm at tt takes ten solver steps,
+because its state runs, which power the tag up along the chain's -20 dBm line, still rise at the
+end of their 300 us. The multiplier is the extracted layout in
 every RF bench (rf_*), in model_agreement and in the chain's line of the power-up and loop benches,
 although signoff labels the rows "on the schematic". Every other cell is a schematic netlist with
 estimated wire loads, and the scan chain runs as RTL in Icarus. `signoff/junrect.toml` gave
 SIGNOFF OPEN, 43 of 53 items met, with every miss on `signoff/pending` and its reason, and its
 three planted faults caught. `signoff/multiplier.toml` (DRC, LVS, extraction) gave SIGNOFF OPEN
 with its test-carrier row missed at ss_cold, and `signoff/multiplier_rules.toml` gave SIGNOFF PASS.
-A second clean-clone run, of commit ce3fee8 (comments and documents changed), gave exit 0 in
-3424 s with the same figures. The datasheet repeats the main rows.
+The latest clean-clone run, of commit b776724 (documents changed since), gave exit 0 in 2280 s,
+still over that aim (rf_m20dbm at tt: ten steps, 1114 s), pytest 228 passed, the same three
+verdicts and item counts, and the same values in the 12 table cells compared with its values.csv.
+The datasheet repeats the main rows.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
