@@ -133,9 +133,9 @@ such as a 0 dBm carrier that arrives after a weak spell, leaves RST_N high, beca
 logic runs from V_L through a filter of about 1 us. Such a carrier keeps V_L below 1.45 V also
 when your tag has run below the clamp for long: the limiter keeps its shunt's gate near the
 shunt's onset there, at a cost of 12 to 32 nA at 1.15 V (quiescent bench, schematic, CI run of
-commit 4fb91c1 at tt and ff_hot and a signoff sim of the same cells at ss_cold). RST_N's high level is that filtered supply,
-10 mV below V_L at tt and 1.2 V, and 42 mV below at ff_hot and 1.45 V (quiescent bench in the
-CI run of commit 4fb91c1, schematic). The limiter needs neither RST_N nor the reference to clamp.
+commit 4fb91c1 at tt and ff_hot and a signoff sim of the same cells at ss_cold). RST_N's high
+level is that filtered supply, 10 mV below V_L at tt and 1.2 V, and 42 mV below at ff_hot and
+1.45 V (quiescent bench in the CI run of commit 4fb91c1, schematic). The limiter needs neither RST_N nor the reference to clamp.
 
 Results
 -------
