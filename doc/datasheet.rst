@@ -135,7 +135,8 @@ when your tag has run below the clamp for long: the limiter keeps its shunt's ga
 shunt's onset there, at a cost of 12 to 32 nA at 1.15 V (quiescent bench, schematic, CI run of
 commit 4fb91c1 at tt and ff_hot and a signoff sim of the same cells at ss_cold). RST_N's high
 level is that filtered supply, 10 mV below V_L at tt and 1.2 V, and 42 mV below at ff_hot and
-1.45 V (quiescent bench in the CI run of commit 4fb91c1, schematic). The limiter needs neither RST_N nor the reference to clamp.
+1.45 V (quiescent bench in the CI run of commit 4fb91c1, schematic). The limiter needs neither
+RST_N nor the reference to clamp.
 
 Results
 -------

@@ -341,8 +341,8 @@ has its item on ``signoff/pending``.
        it fast.
      - carrier_arrival (own rows)
    * - G4
-     - The benches' chain line, at 20 points a cycle, is 12 to 20 % short at -15 and -18 dBm;
-       their tags sit below the clamp.
+     - The benches' chain line, at 20 points a cycle, is 12 to 20 % short at -15 and -18 dBm
+       at tt; their tags sit below the clamp.
      - Low
      - The hold case loads V_L to 1.15 V; the light row says so.
      - carrier_arrival (own rows)

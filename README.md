@@ -192,9 +192,9 @@ The figures below are from `signoff run` in `.ci/run` on a clean clone of commit
 empty HOME and a read-only copy of the shared folder: exit 0 in 3160 s of wall time on 8 cores,
 pytest 228 passed. That is well over the 30-minute aim: rf_m20dbm at tt takes ten solver steps,
 because its state runs, which power the tag up along the chain's -20 dBm line, still rise at the
-end of their 300 us. The multiplier is the extracted layout in
-every RF bench (rf_*), in model_agreement and in the chain's line of the power-up and loop benches,
-although signoff labels the rows "on the schematic". Every other cell is a schematic netlist with
+end of their 300 us. The multiplier is the extracted layout in every RF bench (rf_*), in
+model_agreement and in the chain's line of the power-up and loop benches, although signoff labels
+the rows "on the schematic". Every other cell is a schematic netlist with
 estimated wire loads, and the scan chain runs as RTL in Icarus. `signoff/junrect.toml` gave
 SIGNOFF OPEN, 43 of 53 items met, with every miss on `signoff/pending` and its reason, and its
 three planted faults caught. `signoff/multiplier.toml` (DRC, LVS, extraction) gave SIGNOFF OPEN
